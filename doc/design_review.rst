@@ -1,0 +1,156 @@
+Design review
+=============
+
+This table holds the findings of the design review of the rectifier (R1 to R11) and the case
+from a second review of the architecture that held (S1). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. In this release
+only the leaf cells and their test cells are built, so for every other part the last column
+names its row on ``signoff/pending`` and the run that will close it. Figures in the rows come
+from the review's own schematic runs, or from arithmetic where this is said.
+
+Severity is high where a row of the specification would pass or fail wrongly. It is medium where
+a figure or a fault check would be weakened without any row being judged wrongly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A steady bench started near the predicted output and run for about 10 us mostly reports
+       its own start, because the reservoir time constant is 7 to 13 us. The review's runs gave
+       2.109 V and 110.9 % for tag-13m56 at ss_cold started at 2.2 V, where the settled figures
+       are 2.011 V and 77.8 %, and 21 mV of ripple instead of 3.5 mV for implant-6m78 at tt
+       started 10 % off. Seeded from the prediction, the bench would also agree with it by
+       construction.
+     - high
+     - The steady bench finds the periodic steady state inside the deck from fixed starting
+       values of VOUT, never from a predicted figure. It prints drift_mv, which steady_state
+       holds to 1 mV.
+     - ``implant-6m78:spec``. Closed when runs started at 0.9, 1.0 and 1.1 times the expected
+       output agree with a run from rest within 1 mV and 0.5 points of efficiency, and a 10 us
+       run started 2 % high fails steady_state.
+   * - R2
+     - With the search capped at 300 fingers, tag-13m56 misses dc_output (1.966 to 1.987 V at
+       ss_cold in the review's runs). dc_output would then fail on every configuration, and the
+       PMOS-quarter fault would have no passing row to break.
+     - high
+     - The search is bounded by simulation cost, not by a finger count. tag-13m56 is expected
+       near 800 fingers, and the review found 2.041 V with 2 x 4000 um of PMOS. The fault entry
+       is added only after the tag-13m56 build meets dc_output at every corner.
+     - ``rectgen:engine:sizing`` and ``tag-13m56:spec``, closed when the schematic steady bench
+       of the engine's tag-13m56 sizes reaches 2.0 V at ss_cold with room for extraction.
+       ``rectgen:fault:pmos_quarter``, closed when the patch turns spec:dc_output on tag-13m56
+       from pass to fail.
+   * - R3
+     - The CI budget was counted in microseconds of simulation instead of carrier periods. Bench
+       lengths that give valid figures (139 to 183 us per corner) come to about 214 core-minutes
+       at an assumed RC factor of 2.8, about 107 minutes on 2 cores against the 60-minute limit.
+     - high
+     - Cost is counted in fingers times periods, with the RC factor measured on the first
+       extracted bridge. The steady search uses about 50 periods, the settle bench stops at its
+       crossing, and CI times every bench and every signoff run.
+     - ``rectgen:budget:ci_time``, closed by a timed .ci/run on 2 cores that prints the time of
+       each bench. The RC factor comes with ``implant-6m78:pex``.
+   * - R4
+     - The settle bench took its final value from the last point of its own run. bench-1m with
+       70 nF truly settles in 55.8 us and fails, yet runs of 50 to 80 us reported 36 to 48 us and
+       passed. The earlier estimate of about 52 us for 47 nF was also wrong, since the review's
+       run gave 37.3 us.
+     - medium
+     - The final value comes from the steady search at the same corner. The bench stops at the
+       90 % crossing or at 52 us, and a missing crossing is a failed measure. The reservoir
+       window is about 24 to 60 nF.
+     - ``implant-6m78:spec``, where the settle bench first runs, and ``bench-1m:spec``, closed
+       when the bench at ss_cold passes with 33 and 47 nF and fails with 70 nF (26.8, 37.3 and
+       55.8 us in the review's runs).
+   * - R5
+     - Straps sized by current density alone spend the tag-13m56 margin. A 1.1 um Metal2 strap
+       along a 180 um row fed from one end is about 4.8 ohm, and four in the conduction path
+       cost about 27 mV at the review's 1.4 mV per ohm.
+     - medium
+     - Strap widths come from a budget of 2 ohm for the whole conduction path, with straps fed
+       at the middle or meshed. Current density gives only a lower bound.
+     - ``rectgen:engine:sizing``, ``tag-13m56:pex`` and ``tag-13m56:spec``, closed by the path
+       resistance listed from the extracted tag-13m56 netlist and its steady bench at ss_cold
+       at or above 2.0 V.
+   * - R6
+     - At 5.0 V amplitude with VOUT held at 3.4 V the review's runs put RFP and RFN at 3.88 to
+       4.03 V, above the 3.3 V drain-source maximum of the hv devices. Signoff does not judge
+       device voltages, so nothing would fail.
+     - high
+     - An RF limiter made from the limiter cell sits on each input. device_stress holds every
+       device at or below 3.3 V, with one run per corner at SWSOA=1, and the device tables
+       reach 4.5 V.
+     - ``rectgen:limiter:rf`` and ``implant-6m78:spec``, closed by the limit bench at 5.0 V at
+       three corners, no load and full load, printing vstress_max_v at or below 3.3 V.
+       ``tag-13m56:spec`` adds the RF limiter current at the normal input peak at ff_hot, under
+       1 % of the load. ``rectgen:engine:device_tables`` covers the sweep to 4.5 V.
+   * - R7
+     - The PMOS leaf held no n+, so a cut n-well to n+ spacing had nothing to break, and in a
+       tiled array the neighbouring wells would cover a cut edge.
+     - medium
+     - Fixed in this release. The PMOS leaf ends in an n+ well tie, which also meets LU.a. The
+       leaves are signed off alone, and tests/faults/nwell_nplus_spacing.patch, a [[fault]]
+       entry of signoff/leaves.toml that must fail drc, cuts the n-well enclosure of that tie.
+     - ``signoff run signoff/leaves.toml`` in CI, with DRC clean on the leaves and the faults
+       check showing the patch failing drc.
+   * - R8
+     - The 30 mismatch samples of the clamp bench ran only at tt, where the clamp sits 0.41 to
+       0.50 V below its ss_cold value against a sigma of about 7 to 30 mV, so no sample could
+       fail limiter_clamp_mismatch.
+     - medium
+     - limiter_clamp_mismatch runs 30 samples at tt and at ss_cold, and the one-off ss crossing
+       runs 30 samples of the clamp bench too.
+     - ``rectgen:limiter:dc`` and ``implant-6m78:spec``, closed when signoff shows 30 samples at
+       ss_cold with the worst at or below 3.4 V. ``rectgen:study:crossings`` for the ss crossing.
+   * - R9
+     - Tables swept with the PMOS well at its source give a drop of 0.74 V at 2.2 mA, against
+       0.49 V with the well at the drain as in the bridge. The engine would then predict 1.05 V
+       for implant-6m78, 24 % under the review's schematic 1.39 V, and call tag-13m56 infeasible.
+     - high
+     - Each device is swept as it is connected in the block, and the stack PMOS has a sweep of
+       its own with its well at its source.
+     - ``rectgen:engine:device_tables``, closed when table lookups match an operating point of
+       the connected device within 10 mV at tt, ss_cold and ff_hot.
+   * - R10
+     - With no pull-down at the sense gate the sense NMOS stays on (1 mA at 1.02 V at tt and
+       efficiency near 41 % in the review's runs). With every stack well at VOUT, a stack of
+       three held 4.41 V at ss_cold, against 3.42 V with a well of its own for each device.
+     - high
+     - A poly resistor pulls the sense gate down to the limiter's low terminal, and each stack
+       PMOS sits in its own n-well tied to its source. Both are carried in the sizes, the
+       netlist, the limiter cell and the threshold relation.
+     - ``rectgen:limiter:dc`` and ``rectgen:limiter:rf``, closed by the clamp bench at every
+       corner, drawing at most 5 uA at 2.19 V at ff_hot and holding at most 3.4 V with iclamp
+       at ss_cold.
+   * - R11
+     - A gate-charge loss term counts power that is not spent after the source resistance,
+       since the coil drives the NMOS gates. It predicts 63 % for tag-13m56 against the review's
+       simulated 77.9 %, and steers the search to smaller NMOS.
+     - medium
+     - The term is dropped from the loss relation.
+     - ``rectgen:engine:sizing``, closed when the predicted loss for tag-13m56 at ss_cold lies
+       within 10 % of the simulated input power minus output power. A larger miss becomes a
+       ``rectgen:predict:*`` row.
+   * - S1
+     - Mismatch never reaches the RF limiters. The clamp bench holds both inputs at VSS, which
+       keeps the RF limiters off, and device_stress runs without mismatch. An RF limiter holding
+       the input at 3.29 V at ss_cold and 5.0 V passes that row, yet its threshold is the sum of
+       three stack PMOS voltages and the sense NMOS threshold. By arithmetic, not simulation, four
+       independent 10 mV sigmas add to 20 mV, so the 10 mV margin is half a sigma and about 31 %
+       of limiters exceed 3.3 V. That is about 9 of 30 samples, and about half of all chips,
+       which carry two limiters each. The ss crossing uses the clamp bench and misses it too.
+     - high
+     - Not built yet. The rule for the RF limiter: a mismatch-sampled DC bench forces
+       (5.0 - 3.3) V / 200 ohm = 8.5 mA into each input with VOUT at its clamped value, at tt and
+       ss_cold with 30 samples, and every sample must hold the input at or below 3.3 V. The
+       one-off ss crossing runs it too. All 30 samples of the case above would stay under 3.3 V
+       with a chance of about 2e-5. The worst of 30 lies about 2 sigma above the mean, so the
+       nominal input peak must sit near 3.26 V or lower at ss_cold.
+     - ``rectgen:limiter:rf``, whose row carries the rule, closed when that bench passes every
+       sample at tt and ss_cold. ``rectgen:study:crossings`` for the ss crossing.

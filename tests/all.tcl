@@ -1,0 +1,129 @@
+#!/usr/bin/env tclsh
+
+proc usage {} {
+    puts stderr "usage: tclsh tests/all.tcl ?-dir FOLDER? ?-pending FILE?"
+    exit 1
+}
+
+# child: one test file, one result line for each test
+if {[lindex $argv 0] eq "-child"} {
+    set file [lindex $argv 1]
+    set argv {}
+    if {[catch {package require tcltest} message]} {
+        puts "cannot load tcltest: $message"
+        exit 1
+    }
+
+    # The counters are compared around each call because tcltest keeps no list of results by name.
+    rename ::tcltest::test ::tcltest::RawTest
+    proc ::tcltest::test {name args} {
+        variable numTests
+        array set before [array get numTests]
+        set result [uplevel 1 [list ::tcltest::RawTest $name {*}$args]]
+        set status Unknown
+        foreach kind {Failed Skipped Passed} {
+            if {$numTests($kind) > $before($kind)} {
+                set status $kind
+                break
+            }
+        }
+        puts [list @result $status $name]
+        return $result
+    }
+
+    if {[catch {uplevel #0 [list source $file]} message]} {
+        puts "error while sourcing [file tail $file]: $message"
+        exit 1
+    }
+    exit 0
+}
+
+# options
+set here [file dirname [file normalize [info script]]]
+set folder $here
+set pending [file join [file dirname $here] signoff pending]
+if {[llength $argv] % 2} usage
+foreach {option value} $argv {
+    switch -- $option {
+        -dir { set folder $value }
+        -pending { set pending $value }
+        default usage
+    }
+}
+
+# known misses from the pending list
+set exitCode 0
+set known {}
+if {[catch {open $pending} channel]} {
+    puts "cannot read the pending list: $channel"
+    set exitCode 1
+} else {
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^rectgen:test:(\S+)} $line -> name] && $name ne "*"} {
+            lappend known $name
+        }
+    }
+    close $channel
+}
+
+# each file in a process of its own
+set passed {}
+set failed {}
+set statusOf {}
+set broken {}
+foreach file [lsort [glob -nocomplain -directory $folder *.test]] {
+    puts "---- [file tail $file]"
+    set channel [open |[list [info nameofexecutable] [file join $here all.tcl] -child $file 2>@1]]
+    set output [read $channel]
+    if {[catch {close $channel} message options]} {
+        set errorCode [dict get $options -errorcode]
+        if {[lindex $errorCode 0] eq "CHILDSTATUS"} {
+            set message "its process exited with [lindex $errorCode 2]"
+        }
+        lappend broken [file tail $file] $message
+    }
+    foreach line [split [string trimright $output \n] \n] {
+        if {[string match "@result *" $line]} {
+            lassign $line -> status name
+            if {$status eq "Passed"} {
+                lappend passed $name
+            } else {
+                lappend failed $name
+                dict set statusOf $name [string tolower $status]
+            }
+        } else {
+            puts $line
+        }
+    }
+}
+
+# verdict
+puts ""
+foreach {file message} $broken {
+    puts "FAILED file $file: $message"
+    set exitCode 1
+}
+foreach name $failed {
+    if {$name in $known} {
+        puts "known miss: $name, [dict get $statusOf $name], listed in $pending"
+    } else {
+        puts "FAILED $name: [dict get $statusOf $name]"
+        set exitCode 1
+    }
+}
+foreach name $known {
+    if {$name ni $failed} {
+        if {$name in $passed} {
+            puts "stale pending row rectgen:test:$name: the test passes, remove the row"
+        } else {
+            puts "stale pending row rectgen:test:$name: no such test was run"
+        }
+        set exitCode 1
+    }
+}
+if {[llength $passed] + [llength $failed] == 0} {
+    puts "no tests found in $folder"
+    set exitCode 1
+}
+puts "[llength $passed] passed, [expr {[llength $failed] + [llength $broken] / 2}] failed"
+exit $exitCode
