@@ -8,7 +8,7 @@ TEST_CELLS := $(sort $(basename $(notdir $(wildcard layout/test/*.mag))))
 LEAF_CELLS := $(wildcard layout/leaf/*.mag)
 TEST_GDS := $(TEST_CELLS:%=build/gds/%.gds)
 
-.PHONY: all gds test signoff clean
+.PHONY: all gds test check signoff clean
 .DELETE_ON_ERROR:
 
 all: gds signoff
@@ -36,6 +36,10 @@ signoff: gds
 # tests
 test:
 	tclsh tests/all.tcl
+
+# own checks
+check:
+	tclsh checks/guard_ring.tcl $(wildcard layout/test/*.mag)
 
 clean:
 	rm -rf build

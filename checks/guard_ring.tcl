@@ -156,14 +156,18 @@ proc guard_ring::check {path} {
     return $checked
 }
 
+# command: each layout is flattened by Magic under build/check, then checked
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] == 0} {
-        puts stderr "usage: tclsh checks/guard_ring.tcl FLAT.mag ..."
+        puts stderr "usage: tclsh checks/guard_ring.tcl LAYOUT.mag ..."
         exit 2
     }
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root engine magic.tcl]
     set status 0
     foreach path $argv {
-        if {[catch {guard_ring::check $path} result]} {
+        set folder [file join $root build check [file rootname [file tail $path]]]
+        if {[catch {guard_ring::check [magic::flatten $path $folder]} result]} {
             puts stderr $result
             set status 1
         } else {

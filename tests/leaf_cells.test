@@ -23,6 +23,51 @@ foreach name {nmos_finger pmos_finger} {
     } -result {1 1 1}
 }
 
+# Three fingers at the table's pitch, the middle one mirrored about the shared drain column.
+# Magic's DRC must find nothing but the latch-up rule of a lone NMOS, which its ring clears.
+proc finger_row {name table folder} {
+    set pitch [dict get $table $name pitch]
+    set drain [lindex [dict get $table $name drain] 0]
+    set lines [list magic "tech ihp-sg13g2" "timestamp 1798000000"]
+    foreach i {0 1 2} transform [list \
+            "1 0 0 0 1 0" \
+            "-1 0 [expr {round(200 * $drain)}] 0 1 0" \
+            "1 0 [expr {round(200 * $pitch)}] 0 1 0"] {
+        lappend lines "use $name finger_$i" "timestamp 1798000000" "transform $transform" "box 0 0 1 1"
+    }
+    lappend lines "<< end >>"
+    file mkdir $folder
+    set channel [open [file join $folder ${name}_row.mag] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return [file join $folder ${name}_row]
+}
+
+foreach {name expected} {nmos_finger LU.b pmos_finger {}} {
+    test leaf_cells-row-$name {three fingers abut at the table's pitch} -body {
+        set folder [file join $work row_$name]
+        set row [finger_row $name $table $folder]
+        set log [magic::run $folder [join [list \
+            "addpath [file join $root layout leaf]" "load $row" "select top cell" "expand" \
+            "drc style drc(full)" "drc check" "drc catchup" \
+            {foreach {why boxes} [drc listall why] { puts "drc: $why" }} \
+            "extract path $folder" "extract all" "ext2spice lvs" "ext2spice hierarchy off" \
+            "ext2spice -p $folder -o [file join $folder row.spice]"] \n]]
+        set rules {}
+        foreach line [split $log \n] {
+            if {[regexp {^drc: .*\((\S+)\)\s*$} $line -> rule]} {
+                lappend rules $rule
+            } elseif {[string match "drc: *" $line]} {
+                lappend rules $line
+            }
+        }
+        set channel [open [file join $folder row.spice]]
+        set devices [regexp -all -line {^X\S+ .* sg13_hv_\w+ } [read $channel]]
+        close $channel
+        list $rules $devices
+    } -result [list $expected 3]
+}
+
 # rings from the segments
 foreach {cell count} {test_nmos_finger 11 test_pmos_finger 11} {
     test leaf_cells-ring-$cell {the ring built from the segments is closed around the finger} -body {

@@ -21,7 +21,7 @@ foreach {number file pattern} {
     2.1 missing_length.tcl {*nmos_finger: field length is missing*}
     2.2 bad_width.tcl      {*field width: expected a positive number, got 'ten'*}
     2.3 negative_pitch.tcl {*field pitch: expected a positive number, got '-0.83'*}
-    2.4 wrong_pitch.tcl    {*field pitch: 0.90 is not the source to drain distance*}
+    2.4 wrong_pitch.tcl    {*field pitch: 0.84 is not the source to drain distance*}
     2.5 unknown_device.tcl {*field device: 'nokit_nmos' is not one of*}
     2.6 bad_point.tcl      {*field drain: expected two numbers*}
     2.7 unknown_field.tcl  {*field colour is not a field of a finger*}

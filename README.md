@@ -30,6 +30,7 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 |---|---|
 | `make` | builds the GDS of every test cell under build/gds and signs off the default configuration, for now the leaves |
 | `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
+| `make check` | runs the guard-ring check on every test cell |
 | `make gds` | builds the GDS of every test cell only, with Magic's log in build/log |
 | `make signoff` | runs `signoff run signoff/leaves.toml` on the built GDS |
 | `make clean` | removes build/ |
@@ -47,7 +48,8 @@ CI runs `bash .ci/run`, which installs the Debian packages that the project uses
 | layout/leaf | the hand-drawn Magic leaf cells |
 | layout/test | the test cells that hold each finger inside its guard ring, with their schematics |
 | benches | ngspice decks |
-| engine | the Tcl sizing engine and its writers |
+| engine | the generator's Tcl code: the leaf table reader and the Magic runner |
+| checks | the project's own layout checks, for now the guard-ring check |
 | signoff | the signoff configurations, the locked limits and the pending list |
 | tests | tcltest files, with the inputs written for them under tests/cases |
-| doc | design notes and datasheets |
+| doc | the leaf cells and the design review |
