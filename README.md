@@ -18,7 +18,7 @@ The leaf cells and their test cells are what is built now. Each test cell in lay
 The following must be on PATH:
 
 - magic, klayout, ngspice and netgen
-- tclsh with tcltest and tcllib
+- tclsh with tcltest
 - GNU make
 - signoff, the sign-off command
 
