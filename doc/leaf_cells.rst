@@ -138,9 +138,9 @@ same commit.
      - 4706.5
      - at most 6580
 
-Extraction adds 18 ohm um at every corner. Magic's RC netlist of each test cell puts 0.90 ohm
-of Metal1 between each of the source and drain labels and the device, and 2 times 0.90 ohm times
-10 um is 18.0 ohm um, which accounts for the difference. The test cells measure 78.2 um2 and
+Extraction adds 17.6 to 18.0 ohm um at the six points of the table. Magic's RC netlist of each
+test cell puts 0.90 ohm of Metal1 between each of the source and drain labels and the device,
+and 2 times 0.90 ohm times 10 um is 18.0 ohm um, which accounts for the difference. The test cells measure 78.2 um2 and
 139.9 um2.
 
 The planted fault ``tests/faults/nwell_nplus_spacing.patch`` pulls the bottom of the PMOS leaf's

@@ -25,6 +25,8 @@ foreach name {nmos_finger pmos_finger} {
 
 # Three fingers at the table's pitch, the middle one mirrored about the shared drain column.
 # Magic's DRC must find nothing but the latch-up rule of a lone NMOS, which its ring clears.
+# A .mag unit is 0.01 um, so the factor 200 puts the mirrored finger's origin at twice the
+# drain column and the third finger two pitches along.
 proc finger_row {name table folder} {
     set pitch [dict get $table $name pitch]
     set drain [lindex [dict get $table $name drain] 0]
