@@ -1,0 +1,105 @@
+Rectifier layout
+================
+
+The tiler ``layout/tile.tcl`` is a Magic script that builds the top cell of a configuration from
+its size table (``build/CONFIG/sizes.tcl``) and the leaf table (``layout/leaf/leaves.tcl``). It
+places the leaf fingers in arrays, closes a guard ring of the right tap type around each array,
+draws the straps, feeds and buses, joins the cross-coupled gates and labels the four pins on
+Metal3. make runs it with the size table in ``SIZES`` and writes ``build/gds/CELL.gds`` and the
+Magic hierarchy under ``build/CONFIG/mag``. The netlist ``build/CONFIG/CELL.spice`` is written
+by ``engine/netlist.tcl`` from the same size table alone, apart from the layout.
+
+Floorplan
+---------
+
+The block is two columns. The left column holds MP1 above MN1 and the right column MP2 above
+MN2, each array centred in its column. Four Metal3 buses run across the block between and
+around the arrays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band, bottom to top
+     - contents
+   * - VSS bus
+     - Metal3, doubled on Metal4 and Metal5, over the bottom sides of the NMOS rings
+   * - NMOS arrays
+     - MN1 (drain RFP, gate RFN) left, MN2 (drain RFN, gate RFP) right, each in a p+ ring
+   * - RF buses
+     - RFP bus under MP1, RFN bus under MP2, Metal3
+   * - PMOS arrays
+     - MP1 (source RFP) left, MP2 (source RFN) right, each in an n+ ring in its own n-well
+   * - VOUT bus
+     - Metal3, doubled on Metal4 and Metal5, over the top sides of the PMOS rings
+
+Every array has its drain feed leaving upwards and its source feed leaving downwards, so the
+four nets of the bridge meet their arrays without a crossing. The pins are 1 um squares of
+Metal3 at the centre of each bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - place
+   * - RFP
+     - centre of the left RF bus
+   * - RFN
+     - centre of the right RF bus
+   * - VOUT
+     - middle of the VOUT bus
+   * - VSS
+     - middle of the VSS bus
+
+Arrays
+------
+
+Finger i of a row sits at i times the leaf pitch, and every odd finger is mirrored about its
+drain column, so a row of F fingers has F + 1 contact columns, sources on the even ones. PMOS
+rows abut, so that their wells merge. NMOS rows keep 0.80 um between them. Rows are stacked
+upwards, and every array of the bridge is one transistor.
+
+Horizontal Metal2 stripes cross each row and alternate between source and drain. Via1 joins
+each contact column to the stripes of its own net. In a PMOS row the outer stripes are drain
+stripes that also cover the gate bar and the well tie bar, which are at VOUT, and take a via1
+at every drain column. The number and width of the stripes are fields of the size table, and
+the tiler refuses a table whose stripes leave less than 0.30 um between them.
+
+Two vertical Metal3 feeds sit at the middle of the rows, the source feed left of the centre
+line and the drain feed right of it, 0.30 um apart. Via2 joins each feed to every stripe of its
+net in every row. The feeds run out through the ring to the middle of the bus of their net.
+Feeding at the middle halves the length of stripe that the current of each finger crosses.
+
+The NMOS gate bars are carried on Metal2 along each row. At the outer end of the row, MN1 on
+the left and MN2 on the right, they are joined, taken out of the ring on Metal2 and raised to a
+Metal4 strap. The strap of MN1 rises at the left of the block and crosses to the RFN bus 1 um
+above the middle of the RF band. The strap of MN2 rises at the right and crosses to the RFP bus
+1 um below it. The two straps never cross each other, and Metal4 is used nowhere else in that
+band.
+
+Guard rings
+-----------
+
+Each array sits in a closed ring of straight pieces and corners from the leaf cells, p+ around
+NMOS and n+ in its own n-well around PMOS, at the clearance of the test cells (1.44 um for a p+
+ring, 1.84 um for an n+ ring) rounded up to whole 2.0 um pieces and centred. The NMOS rings are
+tied to the VSS bus and the PMOS rings to the VOUT bus along one side each. The tie is a strip
+of Metal1 joined to the ring's own Metal1 and run outwards past the tap, with via1, Metal2 and
+via2 beside the tap contacts rather than on them.
+
+Conduction path
+---------------
+
+The straps are sized by resistance. ``checks/path_resistance.tcl`` reads the netlist that
+signoff extracts with Magic (``build/signoff/CONFIG/netlists/CELL.spice``), groups the fingers
+into the four transistors by their nets, and solves the wiring network for the resistance
+between each pin and the shorted terminals of each transistor on that pin's net. The two
+conduction paths are the sums over the four terminals that carry current in each half period.
+``make path-resistance`` prints them and fails where the worse path exceeds the budget in the
+Makefile, 2 ohm.
+
+Notes
+-----
+
+Magic reports "parent and child disagree on CIF" for the ThickGateOx layer where ring pieces
+overlap, when it writes the GDS of the rectifier and of the leaf test cells alike. The layer is
+written from the flattened interaction, and the kit's KLayout deck finds no violation in either.

@@ -11,7 +11,7 @@ rectgen generates the power front end of an inductively powered implant receiver
 
 ## What is built
 
-The leaf cells and their test cells are what is built now. Each test cell in layout/test places one leaf finger inside a closed guard ring made of the ring segments, and the configuration signoff/leaves.toml signs the test cells off. The tiled rectifier configurations follow as the engine is written.
+The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78: its hand-calculated size table `sizes/implant-6m78.tcl` gives the finger counts, widths, lengths and strap widths, `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off after RC extraction at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The sizing engine, which will write the size table from the configuration, follows.
 
 ## Tools
 
@@ -28,18 +28,21 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 
 | command | action |
 |---|---|
-| `make` | builds the GDS of every test cell under build/gds and signs off the default configuration, for now the leaves |
+| `make` | builds the netlist and layout of implant-6m78 and the GDS of every test cell, then signs off implant-6m78 |
 | `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
 | `make check` | runs the guard-ring check on every test cell |
-| `make gds` | builds the GDS of every test cell only, with Magic's log in build/log |
-| `make signoff` | runs `signoff run signoff/leaves.toml` on the built GDS |
+| `make gds` | builds the GDS of every test cell and rectifier only, with Magic's logs in build/log |
+| `make netlists` | writes the netlist of every configuration under build/CONFIG |
+| `make signoff` | runs `signoff run signoff/$(CONFIG).toml`, CONFIG being implant-6m78 unless given |
+| `make signoff-leaves` | runs `signoff run signoff/leaves.toml` on the test cells |
+| `make path-resistance` | prints the conduction-path resistance of the netlist that the last signoff run of CONFIG extracted, and fails above 2 ohm |
 | `make clean` | removes build/ |
 
 The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR fails the build. The report of each run is kept in build/signoff/NAME/.
 
 The test suite runs each tests/*.test file in a process of its own. A test that is skipped counts as failed. A failing test named on signoff/pending by a row `rectgen:test:NAME` is reported as a known miss and does not fail the suite, and such a row whose test passes fails it until the row is removed.
 
-CI runs `bash .ci/run`, which installs the Debian packages that the project uses, runs the tests, builds every layout and runs signoff on each configuration, and prints signoff/pending at the end.
+CI runs `bash .ci/run`, which installs the Debian packages that the project uses, runs the tests, builds every layout and netlist, runs signoff on the leaves and on implant-6m78, prints the conduction-path resistance of implant-6m78 and the time of each signoff run, and prints signoff/pending at the end.
 
 ## Folders
 
@@ -47,9 +50,11 @@ CI runs `bash .ci/run`, which installs the Debian packages that the project uses
 |---|---|
 | layout/leaf | the hand-drawn Magic leaf cells |
 | layout/test | the test cells that hold each finger inside its guard ring, with their schematics |
+| layout | the tiler tile.tcl and the GDS writer of the test cells |
+| sizes | the size table of each configuration, worked out in doc/ until the engine writes it |
 | benches | ngspice decks |
-| engine | the generator's Tcl code: the leaf table reader and the Magic runner |
-| checks | the project's own layout checks, for now the guard-ring check |
+| engine | the generator's Tcl code: the leaf and size table readers, the netlist writer, the ngspice and Magic runners |
+| checks | the project's own checks: the guard-ring check and the conduction-path resistance |
 | signoff | the signoff configurations, the locked limits and the pending list |
-| tests | tcltest files, with the inputs written for them under tests/cases |
-| doc | the leaf cells and the design review |
+| tests | tcltest files, with the inputs written for them under tests/cases and the planted faults under tests/faults |
+| doc | the leaf cells, the rectifier layout, the sizing of implant-6m78, the simulation budget and the design review |
