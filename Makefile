@@ -73,9 +73,10 @@ path-resistance:
 test:
 	tclsh tests/all.tcl
 
-# own checks
-check:
-	tclsh checks/guard_ring.tcl $(wildcard layout/test/*.mag)
+# own checks; the tiler leaves each rectifier's Magic hierarchy under build/CONFIG/mag
+check: $(RECTIFIER_GDS)
+	tclsh checks/guard_ring.tcl $(wildcard layout/test/*.mag) \
+		$(foreach c,$(CONFIGS),build/$(c)/mag/$(call cell,$(c)).mag)
 
 clean:
 	rm -rf build

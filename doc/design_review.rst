@@ -4,9 +4,9 @@ Design review
 This table holds the findings of the design review of the rectifier (R1 to R11) and the case
 from a second review of the architecture that held (S1). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. In this release
-only the leaf cells and their test cells are built, so for every other part the last column
-names its row on ``signoff/pending`` and the run that will close it. Figures in the rows come
-from the review's own schematic runs, or from arithmetic where this is said.
+the leaf cells and the bridge of implant-6m78 are built. Where a part is not built yet, the
+last column names its row on ``signoff/pending`` and the run that will close it. Figures in the
+failing cases come from the review's own schematic runs, or from arithmetic where this is said.
 
 Severity is high where a row of the specification would pass or fail wrongly. It is medium where
 a figure or a fault check would be weakened without any row being judged wrongly.
@@ -31,9 +31,10 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - The steady bench finds the periodic steady state inside the deck from fixed starting
        values of VOUT, never from a predicted figure. It prints drift_mv, which steady_state
        holds to 1 mV.
-     - ``implant-6m78:spec``. Closed when runs started at 0.9, 1.0 and 1.1 times the expected
-       output agree with a run from rest within 1 mV and 0.5 points of efficiency, and a 10 us
-       run started 2 % high fails steady_state.
+     - ``tests/benches.test`` on the schematic of implant-6m78: runs started at 0.9, 1.0 and 1.1
+       times the output agree with each other and with a run from rest within 1 mV and 0.5
+       points of efficiency, and a 10 us run started 2 % high or low without the search fails
+       steady_state. The steady_state row holds in ``signoff run signoff/implant-6m78.toml``.
    * - R2
      - With the search capped at 300 fingers, tag-13m56 misses dc_output (1.966 to 1.987 V at
        ss_cold in the review's runs). dc_output would then fail on every configuration, and the
@@ -54,8 +55,9 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - Cost is counted in fingers times periods, with the RC factor measured on the first
        extracted bridge. The steady search uses about 50 periods, the settle bench stops at its
        crossing, and CI times every bench and every signoff run.
-     - ``rectgen:budget:ci_time``, closed by a timed .ci/run on 2 cores that prints the time of
-       each bench. The RC factor comes with ``implant-6m78:pex``.
+     - The benches print their periods and CPU time, and ``doc/budget.rst`` gives both for each
+       bench and corner on the extracted implant-6m78 with the RC factor against the schematic.
+       ``rectgen:budget:ci_time`` for the time of .ci/run on 2 cores.
    * - R4
      - The settle bench took its final value from the last point of its own run. bench-1m with
        70 nF truly settles in 55.8 us and fails, yet runs of 50 to 80 us reported 36 to 48 us and
@@ -65,9 +67,10 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - The final value comes from the steady search at the same corner. The bench stops at the
        90 % crossing or at 52 us, and a missing crossing is a failed measure. The reservoir
        window is about 24 to 60 nF.
-     - ``implant-6m78:spec``, where the settle bench first runs, and ``bench-1m:spec``, closed
-       when the bench at ss_cold passes with 33 and 47 nF and fails with 70 nF (26.8, 37.3 and
-       55.8 us in the review's runs).
+     - ``tests/benches.test``: a reservoir that puts t90 just past 50 us at ss_cold prints a
+       figure over the settling limit, and more reservoir has no crossing by 52 us and fails the
+       run. ``bench-1m:spec``, closed when the bench at ss_cold passes with 33 and 47 nF and
+       fails with 70 nF (26.8, 37.3 and 55.8 us in the review's runs).
    * - R5
      - Straps sized by current density alone spend the tag-13m56 margin. A 1.1 um Metal2 strap
        along a 180 um row fed from one end is about 4.8 ohm, and four in the conduction path
@@ -75,9 +78,11 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - medium
      - Strap widths come from a budget of 2 ohm for the whole conduction path, with straps fed
        at the middle or meshed. Current density gives only a lower bound.
-     - ``rectgen:engine:sizing``, ``tag-13m56:pex`` and ``tag-13m56:spec``, closed by the path
-       resistance listed from the extracted tag-13m56 netlist and its steady bench at ss_cold
-       at or above 2.0 V.
+     - ``make path-resistance`` in CI lists the conduction path of the extracted implant-6m78
+       and fails above 2 ohm, with the straps fed at the middle of each row
+       (``doc/rectifier_layout.rst``). ``rectgen:engine:sizing``, ``tag-13m56:pex`` and
+       ``tag-13m56:spec``, closed by the same listing for tag-13m56 and its steady bench at
+       ss_cold at or above 2.0 V.
    * - R6
      - At 5.0 V amplitude with VOUT held at 3.4 V the review's runs put RFP and RFN at 3.88 to
        4.03 V, above the 3.3 V drain-source maximum of the hv devices. Signoff does not judge

@@ -375,7 +375,9 @@ Settling from rest is found by integrating
 where I(V) is the conduction relation at the output V, with sin a = (V + Vd) / Vs and Vd from
 the peak current and the gate drive V + V_P at that angle. The integral gives 19.4 us at tt,
 20.4 us at ss_cold and 19.3 us at ff_hot. Near the start the gate drive lies below the NMOS
-table, where the on-resistance is held at its 0.8 V entry, so the estimate is short there.
+table, where the on-resistance is held at its 0.8 V entry. The drop taken at the peak current
+understates the charging current over most of the window, as it understates the output, so the
+estimate leans long.
 
 Each array is taken as its rows inside a ring with 2.0 um of clearance, a 0.30 um tap and, for
 the n+ ring of a PMOS array, 0.62 um of well beyond the tap. A row is its finger count less one
@@ -440,3 +442,44 @@ at each corner.
      - 19.3
    * - area_um2
      - 7800
+
+Against the extracted block
+---------------------------
+
+The CI run of commit 1521dc4 described in ``doc/budget.rst`` simulated the extracted layout of
+these sizes at the three corners. The output and efficiency lie within 10 % of the prediction,
+and the prediction leans low, as said above. The settling estimate is 11 to 18 % long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vout_v, extracted
+     - 1.308
+     - 1.235
+     - 1.383
+   * - vout_v, predicted over extracted
+     - 0.939
+     - 0.941
+     - 0.937
+   * - pce_pct, extracted
+     - 67.4
+     - 63.6
+     - 71.2
+   * - pce_pct, predicted over extracted
+     - 0.972
+     - 0.973
+     - 0.973
+   * - t90_us, extracted
+     - 17.38
+     - 17.30
+     - 17.45
+   * - t90_us, predicted over extracted
+     - 1.116
+     - 1.179
+     - 1.106
+
+The area of the laid-out block is 6287.9 um2, against the estimate of 7800 um2.

@@ -103,3 +103,13 @@ Notes
 Magic reports "parent and child disagree on CIF" for the ThickGateOx layer where ring pieces
 overlap, when it writes the GDS of the rectifier and of the leaf test cells alike. The layer is
 written from the flattened interaction, and the kit's KLayout deck finds no violation in either.
+
+Results
+-------
+
+In the CI run of commit 1521dc4 described in ``doc/budget.rst``, ``signoff run
+signoff/implant-6m78.toml`` found rectifier_implant_6m78 clean in the kit's DRC deck and
+matching its schematic in LVS, with an area of 6287.9 um2 and 521.7 fF of wiring. The planted
+fault ``tests/faults/open_gate_strap.patch``, which leaves out the via that lands the gate strap
+of MN1 on the RFN bus, was caught by LVS. The conduction-path resistance of that run is listed
+in ``doc/budget.rst``.

@@ -30,7 +30,7 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 |---|---|
 | `make` | builds the netlist and layout of implant-6m78 and the GDS of every test cell, then signs off implant-6m78 |
 | `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
-| `make check` | runs the guard-ring check on every test cell |
+| `make check` | runs the guard-ring check on every test cell and rectifier |
 | `make gds` | builds the GDS of every test cell and rectifier only, with Magic's logs in build/log |
 | `make netlists` | writes the netlist of every configuration under build/CONFIG |
 | `make signoff` | runs `signoff run signoff/$(CONFIG).toml`, CONFIG being implant-6m78 unless given |
