@@ -64,7 +64,6 @@ proc tile::via {layer a b} {
 proc tile::arrayGeometry {leaves sizes role} {
     variable feedGap
     variable column
-    variable columnHalf
     variable gateBar
     variable tieBar
     variable rowGap
@@ -94,7 +93,8 @@ proc tile::arrayGeometry {leaves sizes role} {
     set rowPitch [expr {$by2 - $by1 + [dict get $rowGap $leafName]}]
     set pmos [expr {[dict get $leaf device] eq "sg13_hv_pmos"}]
 
-    # stripes cover the columns, and in the PMOS also the gate and tie bars at VOUT
+    # Stripes cover the columns, and in the PMOS also the gate and tie bars at VOUT. In the
+    # NMOS the top stripe stops 0.32 um short of the gate bar, whose Metal2 carries the gate.
     if {$pmos} {
         set span [list [lindex $tieBar 0] [lindex $gateBar 1]]
         set first drain
@@ -180,7 +180,6 @@ proc tile::ring {leaves tap inner} {
 proc tile::fingers {array x0 y0} {
     variable stripeOverhang
     variable column
-    variable columnHalf
     variable gateBar
     variable tieBar
     variable viaInset
@@ -246,7 +245,6 @@ proc tile::feeds {array stripesOf x0 sourceEnd drainEnd} {
     set xm [expr {$x0 + $middle}]
     set sourceFeed [list [expr {$xm - $feedGap / 2 - $feed}] 0 [expr {$xm - $feedGap / 2}] 0]
     set drainFeed [list [expr {$xm + $feedGap / 2}] 0 [expr {$xm + $feedGap / 2 + $feed}] 0]
-    set result {}
     foreach net {source drain} feedRect [list $sourceFeed $drainFeed] end [list $sourceEnd $drainEnd] {
         set bars [dict get $stripesOf $net]
         set low $end
@@ -261,9 +259,7 @@ proc tile::feeds {array stripesOf x0 sourceEnd drainEnd} {
         foreach bar $bars {
             via via2 $feedRect $bar
         }
-        dict set result $net $feedRect
     }
-    return $result
 }
 
 # Metal1, via1, Metal2 and via2 along one side of a ring, from its tap up to a bus on Metal3.
