@@ -67,11 +67,12 @@ last window is measured in either case, so a search that did not converge shows 
      - 1e-3
      - ngspice reltol
 
-On implant-6m78 the search took five windows at every corner, the two fixed starts and three
-secant steps, so a steady run costs 40 carrier periods. The looser settings were chosen against reltol 1e-5 with a step of a 400th of the period.
-At ss_cold on the schematic they move every steady figure by less than 1 % and drift_mv by less
-than 1 % of its limit, which the tests hold. A step of a 20th of the period moved the ripple by
-2.5 to 3.4 % and is not used.
+On implant-6m78 the search took five windows at every corner in the CI run of commit 1521dc4
+described in ``doc/budget.rst``, the two fixed starts and three secant steps, so a steady run
+cost 40 carrier periods. The looser settings are held against reltol 1e-5 with a step of a
+400th of the period by ``tests/benches.test``, which requires every steady figure and t90 at
+ss_cold on the schematic to stay within 1 % of the tight run, and drift_mv within 1 % of its
+limit.
 
 Figures
 -------
