@@ -6,6 +6,9 @@ CONFIGS := implant-6m78
 CONFIG ?= implant-6m78
 PATH_BUDGET_OHM := 2.0
 
+# fingers merged into one device by the reduced extraction, chosen in doc/extraction.rst
+REDUCE_FINGERS := 25
+
 TEST_CELLS := $(sort $(basename $(notdir $(wildcard layout/test/*.mag))))
 LEAF_CELLS := $(wildcard layout/leaf/*.mag)
 TEST_GDS := $(TEST_CELLS:%=build/gds/%.gds)
@@ -14,17 +17,20 @@ TILER := layout/tile.tcl layout/leaf/leaves.tcl engine/leaf_table.tcl engine/siz
 cell = rectifier_$(subst -,_,$(1))
 RECTIFIER_GDS := $(foreach c,$(CONFIGS),build/gds/$(call cell,$(c)).gds)
 NETLISTS := $(foreach c,$(CONFIGS),build/$(c)/$(call cell,$(c)).spice)
+EXTRACTED := $(foreach c,$(CONFIGS),build/extracted/$(call cell,$(c)).spice)
 
-.PHONY: all gds netlists test check signoff signoff-leaves path-resistance clean
+.PHONY: all gds netlists extracted test check signoff signoff-leaves path-resistance reduction clean
 .DELETE_ON_ERROR:
 
-all: gds netlists signoff
+all: gds netlists extracted signoff
 
 # layouts
 gds: $(TEST_GDS) $(RECTIFIER_GDS)
 	@test -n "$(TEST_CELLS)" || { echo "no test cells found in layout/test" >&2; exit 1; }
 
 netlists: $(NETLISTS)
+
+extracted: $(EXTRACTED)
 
 # Magic gets /dev/null as its input so that a script that does not quit fails instead of waiting.
 build/gds/%.gds: layout/test/%.mag $(LEAF_CELLS) layout/write_gds.tcl | build/gds build/log
@@ -54,20 +60,40 @@ build/gds/$(call cell,$(1)).gds: build/$(1)/sizes.tcl $(TILER) | build/gds build
 		</dev/null >build/log/$(1).tile.log 2>&1 && test -s $$@ || { \
 		echo "the tiler failed to write $$@, end of build/log/$(1).tile.log:" >&2; \
 		tail -n 40 build/log/$(1).tile.log >&2; rm -f $$@; exit 1; }
+
+build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext: build/gds/$(call cell,$(1)).gds layout/extract.tcl | build/log
+	@echo "magic: extract $(1) with resistance"
+	@rm -f $$@
+	@CELL=$(call cell,$(1)) GDS=$$< WORK=$$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+		</dev/null >build/log/$(1).extract.log 2>&1 && test -s $$@ || { \
+		echo "magic failed to extract $(1), end of build/log/$(1).extract.log:" >&2; \
+		tail -n 40 build/log/$(1).extract.log >&2; rm -f $$@; exit 1; }
+
+build/extracted/$(call cell,$(1)).spice: build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext \
+		build/$(1)/$(call cell,$(1)).spice engine/reduce.tcl
+	tclsh engine/reduce.tcl -fingers $(REDUCE_FINGERS) -schematic build/$(1)/$(call cell,$(1)).spice \
+		build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat $$@
+
+# Magic's full R and C netlist, as signoff's own extraction writes it
+build/full/$(call cell,$(1)).spice: build/gds/$(call cell,$(1)).gds build/$(1)/$(call cell,$(1)).spice
+	signoff extract signoff/$(1).toml -D reduced= --to build/full --out build/full/signoff-$(1)
 endef
 $(foreach c,$(CONFIGS),$(eval $(call configuration,$(c))))
 
 # sign-off
-signoff: gds netlists
+signoff: gds netlists extracted
 	signoff run signoff/$(CONFIG).toml
 
 signoff-leaves: $(TEST_GDS)
 	signoff run signoff/leaves.toml
 
-# conduction path of the netlist that signoff extracted in its last run
-path-resistance:
-	tclsh checks/path_resistance.tcl -limit $(PATH_BUDGET_OHM) \
-		build/signoff/$(CONFIG)/netlists/$(call cell,$(CONFIG)).spice
+# conduction path of Magic's full netlist
+path-resistance: build/full/$(call cell,$(CONFIG)).spice
+	tclsh checks/path_resistance.tcl -limit $(PATH_BUDGET_OHM) $<
+
+# second simulation of the reduced netlist against the full one
+reduction: build/extracted/$(call cell,$(CONFIG)).spice build/full/$(call cell,$(CONFIG)).spice
+	tclsh checks/reduction.tcl -config $(CONFIG) $^
 
 # tests
 test:

@@ -11,6 +11,10 @@
 
 .options reltol = {solver_reltol}
 
+* KLU nearly halves the CPU time on the extracted bridge, and the kit leaves it off. A deck that
+* needs Sparse puts .options sparse after this file, since the last solver option wins.
+.options klu
+
 * values the control section reads
 .csparam carrier_period = {1 / fcarrier}
 .csparam window_time = {window_periods / fcarrier}

@@ -66,13 +66,200 @@ last window is measured in either case, so a search that did not converge shows 
    * - solver_reltol
      - 1e-3
      - ngspice reltol
+   * - solver
+     - KLU
+     - a fixed ``.options klu`` line, since an option takes no parameter
 
 On implant-6m78 the search took five windows at every corner in the CI run of commit 1521dc4
 described in ``doc/budget.rst``, the two fixed starts and three secant steps, so a steady run
-cost 40 carrier periods. The looser settings are held against reltol 1e-5 with a step of a
-400th of the period by ``tests/benches.test``, which requires every steady figure and t90 at
-ss_cold on the schematic to stay within 1 % of the tight run, and drift_mv within 1 % of its
-limit.
+cost 40 carrier periods.
+
+The solver, reltol and the step were chosen against tight settings, reltol 1e-5 and a step of a
+400th of the period on Sparse. A setting is kept only if every steady figure and t90 stay within
+1 % of the tight run and drift_mv within 1 % of its limit. ``tests/benches.test`` holds the
+bench settings to this rule at ss_cold on the schematic. It runs the tight reference through
+``tests/cases/benches/steady_sparse.sp`` and ``settle_sparse.sp``, which put ``.options sparse``
+after the bench, because the last solver option of a deck is the one used, and it reads the
+solver of each run from the ngspice log. The reference stays on Sparse because the kit's
+``.spiceinit`` leaves KLU off as not yet right for every simulation.
+
+KLU leaves every figure of the full extracted netlist unchanged in its printed digits and
+cuts the CPU time of a steady run by 43 % and of a settle run by 45 %. On the schematic
+of four devices it gains nothing, and the reduced netlist of sign-off lies between the
+two. A step of a 50th of the period lowers ripple_mv at ss_cold by 1.0 %, at the edge of
+the rule. ripple_mv is the spread of the simulated points, which a coarser step places
+further from the peaks. A 20th moves ripple_mv by up to 9 % and drift_mv by up to 0.24 mV,
+and the search takes up to its full count of windows, twice the periods, so the run saves
+little time. The step therefore stays at a 100th. reltol 2e-3 passes but saves no CPU time
+on the full netlist, so reltol stays at 1e-3.
+
+The figures below were made at ss_cold at commit 5d5d761 by ``spice::run`` on
+``benches/steady.sp`` and ``benches/settle.sp`` with ``-params`` holding the corner's
+parameters from ``signoff/implant-6m78.limits.toml`` and the listed solver_reltol
+and points_per_period. KLU was switched on by a deck holding ``.options klu`` and
+an include of the bench. The schematic is the netlist that ``netlist::write`` makes
+from ``sizes/implant-6m78.tcl``, and the full netlist is Magic's R and C extraction
+``build/full/rectifier_implant_6m78.spice``, with 250 fingers and 7228 resistors. Repeated
+runs of the schematic differ in CPU time by up to a quarter, so they show no difference
+between the solvers. The same sweep at tt on the schematic put ripple_mv 0.6 % to 0.9 %
+low at a 50th of the period and failed ripple_mv at a 20th.
+
+.. list-table:: steady bench at ss_cold
+   :header-rows: 1
+
+   * - netlist
+     - solver, reltol, step
+     - vout_v
+     - ripple_mv
+     - pce_pct
+     - drift_mv
+     - steady_periods
+     - steady_cpu_s
+   * - schematic
+     - Sparse, 1e-5, T/400
+     - 1.23989
+     - 3.474
+     - 64.001
+     - 0.010
+     - 40
+     - 1.33
+   * - schematic
+     - Sparse, 1e-3, T/100
+     - 1.23972
+     - 3.466
+     - 63.9526
+     - 0.009
+     - 40
+     - 0.35
+   * - schematic
+     - KLU, 1e-3, T/100
+     - 1.23972
+     - 3.466
+     - 63.9526
+     - 0.009
+     - 40
+     - 0.38
+   * - schematic
+     - KLU, 2e-3, T/100
+     - 1.23981
+     - 3.463
+     - 63.979
+     - 0.009
+     - 40
+     - 0.31
+   * - schematic
+     - Sparse, 1e-3, T/50
+     - 1.2394
+     - 3.439
+     - 63.8328
+     - 0.002
+     - 40
+     - 0.42
+   * - schematic
+     - KLU, 1e-3, T/50
+     - 1.23945
+     - 3.440
+     - 63.8634
+     - 0.001
+     - 40
+     - 0.30
+   * - schematic
+     - KLU, 1e-3, T/20
+     - 1.23546
+     - 3.516
+     - 63.6362
+     - 0.114
+     - 80
+     - 0.40
+   * - full
+     - Sparse, 1e-5, T/400
+     - 1.23496
+     - 3.464
+     - 63.7218
+     - 0.008
+     - 40
+     - 141.92
+   * - full
+     - Sparse, 1e-3, T/100
+     - 1.23482
+     - 3.453
+     - 63.6301
+     - 0.009
+     - 40
+     - 35.62
+   * - full
+     - KLU, 1e-3, T/100
+     - 1.23482
+     - 3.453
+     - 63.6301
+     - 0.009
+     - 40
+     - 20.42
+   * - full
+     - KLU, 2e-3, T/100
+     - 1.23486
+     - 3.455
+     - 63.6945
+     - 0.008
+     - 40
+     - 20.15
+   * - full
+     - KLU, 1e-3, T/20
+     - 1.23142
+     - 3.760
+     - 63.6209
+     - 0.245
+     - 80
+     - 19.11
+
+.. list-table:: settle bench at ss_cold
+   :header-rows: 1
+
+   * - netlist
+     - solver, reltol, step
+     - t90_us
+     - settle_periods
+     - settle_cpu_s
+   * - schematic
+     - Sparse, 1e-5, T/400
+     - 17.2283
+     - 156.808
+     - 6.00
+   * - schematic
+     - Sparse, 1e-3, T/100
+     - 17.2283
+     - 156.809
+     - 0.96
+   * - schematic
+     - KLU, 1e-3, T/100
+     - 17.2281
+     - 156.807
+     - 1.02
+   * - schematic
+     - KLU, 2e-3, T/100
+     - 17.2287
+     - 156.817
+     - 0.92
+   * - schematic
+     - KLU, 1e-3, T/50
+     - 17.2289
+     - 156.818
+     - 0.63
+   * - schematic
+     - KLU, 1e-3, T/20
+     - 17.1563
+     - 196.345
+     - 0.67
+   * - full
+     - Sparse, 1e-3, T/100
+     - 17.3012
+     - 157.303
+     - 134.7
+   * - full
+     - KLU, 1e-3, T/100
+     - 17.3012
+     - 157.303
+     - 73.5
 
 Figures
 -------

@@ -15,6 +15,8 @@ set netlist [netlist::write [file join $root sizes implant-6m78.tcl] [file join 
 set required {
     steady {vout_v ripple_mv pce_pct drift_mv steady_periods steady_cpu_s}
     settle {t90_us settle_periods settle_cpu_s}
+    steady_sparse {vout_v ripple_mv pce_pct drift_mv steady_periods steady_cpu_s}
+    settle_sparse {t90_us settle_periods settle_cpu_s}
     rest {rest_vout_v rest_pce_pct}
     figures {alpha beta}
 }
@@ -40,6 +42,19 @@ proc figure {run name} {
 
 proc near {a b within} {
     return [expr {abs($a - $b) <= $within}]
+}
+
+# solvers named in the log of a run
+proc solvers {folder} {
+    global work
+    set channel [open [file join $work $folder run.log]]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {line name} [regexp -all -inline -line {^Using (\S+) .*Direct Linear Solver} $text] {
+        lappend found $name
+    }
+    return [lsort -unique $found]
 }
 
 set tight {solver_reltol 1e-5 points_per_period 400}
@@ -117,10 +132,10 @@ test benches-3.2 {more reservoir has no crossing by 52 us, and the run fails} -b
     bench settle ss_cold settle_more creservoir [reservoir_for 60]
 } -returnCodes error -match glob -result {*settle.sp at ss_cold: the measure t90_us failed*}
 
-# the bench settings against tight settings
-test benches-4.1 {steady figures at ss_cold within 1 % of tight settings} -body {
+# the bench settings on KLU against tight settings on Sparse
+test benches-4.1 {steady figures at ss_cold within 1 % of tight settings on Sparse} -body {
     set run [bench steady ss_cold steady_ss_cold]
-    set reference [bench steady ss_cold steady_ss_cold_tight {*}$tight]
+    set reference [bench steady_sparse ss_cold steady_ss_cold_tight {*}$tight]
     set agree {}
     foreach name {vout_v ripple_mv pce_pct} {
         lappend agree [near [figure $run $name] [figure $reference $name] [expr {0.01 * abs([figure $reference $name])}]]
@@ -128,11 +143,19 @@ test benches-4.1 {steady figures at ss_cold within 1 % of tight settings} -body 
     lappend agree [near [figure $run drift_mv] [figure $reference drift_mv] [expr {0.01 * [limit steady_state max]}]]
 } -result {1 1 1 1}
 
-test benches-4.2 {t90 at ss_cold within 1 % of tight settings} -body {
+test benches-4.2 {t90 at ss_cold within 1 % of tight settings on Sparse} -body {
     set run [bench settle ss_cold settle_ss_cold]
-    set reference [bench settle ss_cold settle_ss_cold_tight {*}$tight]
+    set reference [bench settle_sparse ss_cold settle_ss_cold_tight {*}$tight]
     near [figure $run t90_us] [figure $reference t90_us] [expr {0.01 * [figure $reference t90_us]}]
 } -result 1
+
+test benches-4.3 {the benches run on KLU and the tight references on Sparse} -body {
+    foreach deck {steady settle} {
+        bench $deck ss_cold ${deck}_ss_cold
+        bench ${deck}_sparse ss_cold ${deck}_ss_cold_tight {*}$tight
+    }
+    lmap folder {steady_ss_cold settle_ss_cold steady_ss_cold_tight settle_ss_cold_tight} {solvers $folder}
+} -result {KLU KLU SPARSE SPARSE}
 
 # runner
 test benches-5.1 {the runner returns every figure printed} -body {

@@ -1,0 +1,830 @@
+namespace eval reduce {
+    variable models {sg13_hv_nmos sg13_hv_pmos}
+    variable extKeywords {timestamp version tech style scale resistclasses parameters port node substrate cap device}
+    variable resKeywords {scale rnode resist device}
+}
+
+proc reduce::slurp {path} {
+    if {![file exists $path]} {
+        error "reduce: no file $path"
+    }
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        error "reduce: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the fields of one line, which Magic quotes as a Tcl list would
+proc reduce::fields {line path number} {
+    if {[catch {llength $line}]} {
+        error "reduce: $path:$number: cannot read '$line'"
+    }
+    return $line
+}
+
+proc reduce::number {text path number what} {
+    if {![string is double -strict $text]} {
+        error "reduce: $path:$number: $what '$text' is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+proc reduce::scale_of {fields path number} {
+    if {[llength $fields] != 4} {
+        error "reduce: $path:$number: cannot read the scale line"
+    }
+    foreach value [lrange $fields 1 end] {
+        number $value $path $number scale
+    }
+    return [lrange $fields 1 end]
+}
+
+# A Magic device record: model, corner, parameters, substrate, gate and terminals. Each
+# terminal is a node with its length and its area,perimeter pair.
+proc reduce::device_record {fields path number} {
+    variable models
+    set model [lindex $fields 2]
+    if {[lindex $fields 1] ne "msubckt" || $model ni $models} {
+        error "reduce: $path:$number: device '[lrange $fields 1 2]' is not an msubckt of [join $models { or }]"
+    }
+    foreach value [lrange $fields 3 6] {
+        if {![string is integer -strict $value]} {
+            error "reduce: $path:$number: device corner '$value' is not an integer"
+        }
+    }
+    set parameters {}
+    set rest [lrange $fields 7 end]
+    while {[llength $rest] && [regexp {^([A-Za-z_]\w*)=(.*)$} [lindex $rest 0] -> key value]} {
+        dict set parameters $key [number $value $path $number "parameter $key"]
+        set rest [lrange $rest 1 end]
+    }
+    if {[llength $rest] != 10} {
+        error "reduce: $path:$number: device $model at [lrange $fields 3 4] has [llength $rest] terminal fields, a MOS needs 10"
+    }
+    lassign $rest substrate gate - - first firstLength firstAttributes second secondLength secondAttributes
+    set terminals {}
+    foreach node [list $first $second] attributes [list $firstAttributes $secondAttributes] {
+        if {![regexp {^([0-9.eE+-]+),([0-9.eE+-]+)$} $attributes -> area perimeter]} {
+            error "reduce: $path:$number: device $model at [lrange $fields 3 4]: cannot read the area and perimeter '$attributes'"
+        }
+        lappend terminals [dict create node $node area [number $area $path $number area] \
+            perimeter [number $perimeter $path $number perimeter]]
+    }
+    return [dict create model $model x [lindex $fields 3] y [lindex $fields 4] \
+        parameters $parameters bulk $substrate gate $gate terminals $terminals line $number]
+}
+
+proc reduce::parse_ext {text path} {
+    variable extKeywords
+    set result [dict create path $path ports {} nets {} substrate "" couplings {} devices {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [fields $line $path $number]
+        set keyword [lindex $fields 0]
+        if {$keyword ni $extKeywords} {
+            error "reduce: $path:$number: cannot read '$line'"
+        }
+        switch -- $keyword {
+            scale {
+                dict set result scale [scale_of $fields $path $number]
+            }
+            port {
+                dict set result ports [lindex $fields 1] [lrange $fields 3 4]
+            }
+            node {
+                if {[llength $fields] < 6} {
+                    error "reduce: $path:$number: cannot read node '$line'"
+                }
+                dict set result nets [lindex $fields 1] [number [lindex $fields 3] $path $number capacitance]
+            }
+            substrate {
+                dict set result substrate [lindex $fields 1]
+                dict set result nets [lindex $fields 1] 0.0
+            }
+            cap {
+                if {[llength $fields] != 4} {
+                    error "reduce: $path:$number: cannot read cap '$line'"
+                }
+                dict lappend result couplings [list [lindex $fields 1] [lindex $fields 2] \
+                    [number [lindex $fields 3] $path $number capacitance]]
+            }
+            device {
+                dict lappend result devices [device_record $fields $path $number]
+            }
+        }
+    }
+    if {![dict exists $result scale]} {
+        error "reduce: $path: no scale line"
+    }
+    if {[dict get $result substrate] eq ""} {
+        error "reduce: $path: no substrate line"
+    }
+    return $result
+}
+
+proc reduce::parse_res {text path} {
+    variable resKeywords
+    set result [dict create path $path rnodes {} resistors {} devices {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [fields $line $path $number]
+        set keyword [lindex $fields 0]
+        if {$keyword ni $resKeywords} {
+            error "reduce: $path:$number: cannot read '$line'"
+        }
+        switch -- $keyword {
+            scale {
+                dict set result scale [scale_of $fields $path $number]
+            }
+            rnode {
+                if {[llength $fields] != 7} {
+                    error "reduce: $path:$number: cannot read rnode '$line'"
+                }
+                lassign $fields - name - capacitance x y
+                dict set result rnodes $name [list [number $capacitance $path $number capacitance] \
+                    [number $x $path $number x] [number $y $path $number y]]
+            }
+            resist {
+                if {[llength $fields] != 4} {
+                    error "reduce: $path:$number: cannot read resist '$line'"
+                }
+                lassign $fields - a b ohms
+                set ohms [number $ohms $path $number resistance]
+                if {$ohms < 0} {
+                    error "reduce: $path:$number: negative resistance $ohms"
+                }
+                dict lappend result resistors [list $a $b $ohms]
+            }
+            device {
+                dict lappend result devices [device_record $fields $path $number]
+            }
+        }
+    }
+    if {![dict exists $result scale]} {
+        error "reduce: $path: no scale line"
+    }
+    return $result
+}
+
+# The resistors as ext2spice writes them from the .res.ext, which adds half a milliohm to
+# each. They are read from its netlist so that the reduction keeps Magic's own values.
+proc reduce::parse_spice {text path} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "reduce: $path:$number: a continuation with no line before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    set resistors {}
+    set devices 0
+    set inside 0
+    foreach item $lines {
+        lassign $item number line
+        set fields [regexp -all -inline {\S+} $line]
+        set letter [string tolower [string index [lindex $fields 0] 0]]
+        if {!$inside} {
+            if {[string equal -nocase [lindex $fields 0] .subckt]} {
+                set inside 1
+            }
+            continue
+        }
+        switch -- $letter {
+            r {
+                if {[llength $fields] != 4} {
+                    error "reduce: $path:$number: cannot read resistor '$line'"
+                }
+                lassign $fields - a b text
+                if {![regexp -nocase {^([0-9.eE+-]+)(k|meg)?$} $text -> value suffix]
+                        || ![string is double -strict $value]} {
+                    error "reduce: $path:$number: resistor value '$text' is not a number"
+                }
+                set scale [dict get {"" 1.0 k 1e3 meg 1e6} [string tolower $suffix]]
+                lappend resistors [list $a $b [expr {$value * $scale}]]
+            }
+            c {}
+            x {
+                incr devices
+            }
+            . {
+                if {[string equal -nocase [lindex $fields 0] .ends]} {
+                    return [dict create resistors $resistors devices $devices]
+                }
+                error "reduce: $path:$number: cannot read '$line'"
+            }
+            default {
+                error "reduce: $path:$number: cannot read '$line'"
+            }
+        }
+    }
+    error "reduce: $path: no subcircuit with an .ends"
+}
+
+# The net of a node is the longest net name that equals it or prefixes it with a dot, the
+# way extresist names the pieces of a net.
+proc reduce::net_of {nets node} {
+    set best ""
+    foreach net $nets {
+        if {($node eq $net || [string first $net. $node] == 0) && [string length $net] > [string length $best]} {
+            set best $net
+        }
+    }
+    return $best
+}
+
+# Fingers with their sizes from the .ext and their nodes from the .res.ext, matched by
+# model and corner. Lengths are in um.
+proc reduce::fingers {ext res} {
+    set unit [expr {[lindex [dict get $ext scale] 2] * 0.01}]
+    set resPath [dict get $res path]
+    set sizes {}
+    foreach device [dict get $ext devices] {
+        set key [list [dict get $device model] [dict get $device x] [dict get $device y]]
+        foreach name {l w} {
+            if {![dict exists $device parameters $name]} {
+                error "reduce: [dict get $ext path]:[dict get $device line]: device [dict get $device model] has no $name"
+            }
+        }
+        dict set sizes $key [list [expr {[dict get $device parameters l] * $unit}] \
+            [expr {[dict get $device parameters w] * $unit}]]
+    }
+    if {[llength [dict get $res devices]] != [dict size $sizes]} {
+        error "reduce: $resPath has [llength [dict get $res devices]] devices, [dict get $ext path] has [dict size $sizes]"
+    }
+
+    set nets [dict keys [dict get $ext nets]]
+    set fingers {}
+    foreach device [dict get $res devices] {
+        set key [list [dict get $device model] [dict get $device x] [dict get $device y]]
+        if {![dict exists $sizes $key]} {
+            error "reduce: $resPath:[dict get $device line]: device [dict get $device model] at [lrange $key 1 2] is not in [dict get $ext path]"
+        }
+        lassign [dict get $sizes $key] length width
+        set finger [dict create model [dict get $device model] x [dict get $device x] y [dict get $device y] \
+            l $length w $width line [dict get $device line]]
+        foreach role {gate bulk} {
+            set node [dict get $device $role]
+            set net [net_of $nets $node]
+            if {$net eq ""} {
+                error "reduce: $resPath:[dict get $device line]: the $role node $node is on no net of [dict get $ext path]"
+            }
+            dict set finger $role [dict create node $node net $net]
+        }
+        set channel {}
+        foreach terminal [dict get $device terminals] {
+            set net [net_of $nets [dict get $terminal node]]
+            if {$net eq ""} {
+                error "reduce: $resPath:[dict get $device line]: the node [dict get $terminal node] is on no net of [dict get $ext path]"
+            }
+            dict set terminal net $net
+            dict set terminal area [expr {[dict get $terminal area] * $unit * $unit}]
+            dict set terminal perimeter [expr {[dict get $terminal perimeter] * $unit}]
+            lappend channel $terminal
+        }
+        dict set finger channel $channel
+        lappend fingers $finger
+    }
+    return $fingers
+}
+
+# The drain is the channel net that the gate is on, else the one that is not the bulk's,
+# else the second terminal as Magic writes it.
+proc reduce::orientation {gateNet bulkNet first second} {
+    if {$first eq $gateNet && $second ne $gateNet} {
+        return [list $first $second]
+    }
+    if {$second eq $gateNet && $first ne $gateNet} {
+        return [list $second $first]
+    }
+    if {$first eq $bulkNet && $second ne $bulkNet} {
+        return [list $second $first]
+    }
+    return [list $second $first]
+}
+
+# Fingers of one model, size, gate net, channel nets and bulk net form an array. A row is
+# the array's fingers at one y, split where the step in x exceeds one and a half pitches,
+# and each row is cut into ceil(n / k) groups of neighbours whose sizes differ by one at most.
+proc reduce::group {fingers k} {
+    if {![string is integer -strict $k] || $k < 1} {
+        error "reduce: fingers a group must be a whole number of at least 1, not '$k'"
+    }
+    set arrays {}
+    foreach finger $fingers {
+        set channel [lsort [lmap terminal [dict get $finger channel] {dict get $terminal net}]]
+        set key [list [dict get $finger model] [dict get $finger l] [dict get $finger w] \
+            [dict get $finger gate net] $channel [dict get $finger bulk net]]
+        dict lappend arrays $key $finger
+    }
+
+    set groups {}
+    set arrayIndex 0
+    foreach key [lsort [dict keys $arrays]] {
+        incr arrayIndex
+        set rows {}
+        foreach finger [dict get $arrays $key] {
+            dict lappend rows [dict get $finger y] $finger
+        }
+        set rowIndex 0
+        foreach y [lsort -integer [dict keys $rows]] {
+            set row [lsort -integer -index 0 [lmap finger [dict get $rows $y] {list [dict get $finger x] $finger}]]
+            set pitch Inf
+            for {set i 1} {$i < [llength $row]} {incr i} {
+                set step [expr {[lindex $row $i 0] - [lindex $row $i-1 0]}]
+                if {$step < $pitch} {
+                    set pitch $step
+                }
+            }
+            set runs {}
+            set run {}
+            set last ""
+            foreach item $row {
+                lassign $item x finger
+                if {$last ne "" && $x - $last > 1.5 * $pitch} {
+                    lappend runs $run
+                    set run {}
+                }
+                lappend run $finger
+                set last $x
+            }
+            lappend runs $run
+            foreach run $runs {
+                incr rowIndex
+                set count [llength $run]
+                set pieces [expr {($count + $k - 1) / $k}]
+                set start 0
+                for {set piece 0} {$piece < $pieces} {incr piece} {
+                    set end [expr {($piece + 1) * $count / $pieces}]
+                    lappend groups [dict create name a${arrayIndex}r${rowIndex}g[expr {$piece + 1}] \
+                        key $key fingers [lrange $run $start $end-1]]
+                    set start $end
+                }
+            }
+        }
+    }
+    return $groups
+}
+
+# Each terminal node belongs to the first group that touches it. A group's terminal for a
+# role is the merged node of the nodes that it owns in that role, or else the node of the
+# group that owns what it touches, as happens to the shared well tie of a row.
+proc reduce::terminals {groups ports} {
+    set owner {}
+    set merged {}
+    foreach group $groups {
+        set name [dict get $group name]
+        foreach finger [dict get $group fingers] {
+            set touched [list gate [dict get $finger gate] bulk [dict get $finger bulk]]
+            foreach terminal [dict get $finger channel] {
+                lappend touched channel $terminal
+            }
+            foreach {role terminal} $touched {
+                set node [dict get $terminal node]
+                set net [dict get $terminal net]
+                if {[dict exists $owner $node]} continue
+                if {$node in $ports} {
+                    set id $node
+                } else {
+                    set id ${net}_${name}_$role
+                }
+                dict set owner $node $id
+                dict lappend merged $id $node
+            }
+        }
+    }
+
+    set devices {}
+    foreach group $groups {
+        set name [dict get $group name]
+        set owned {}
+        set touched {}
+        foreach finger [dict get $group fingers] {
+            set items [list gate [dict get $finger gate] bulk [dict get $finger bulk]]
+            foreach terminal [dict get $finger channel] {
+                lappend items channel $terminal
+            }
+            foreach {role terminal} $items {
+                set net [dict get $terminal net]
+                set id [dict get $owner [dict get $terminal node]]
+                if {$id eq "${net}_${name}_$role"} {
+                    dict set owned $role $net $id
+                } elseif {![dict exists $touched $role $net]} {
+                    dict set touched $role $net $id
+                }
+            }
+        }
+        set nodes $touched
+        dict for {role byNet} $owned {
+            dict for {net id} $byNet {
+                dict set nodes $role $net $id
+            }
+        }
+        lassign [dict get $group key] model length width gateNet channel bulkNet
+        lassign [orientation $gateNet $bulkNet {*}[lmap terminal [dict get [lindex [dict get $group fingers] 0] channel] {dict get $terminal net}]] drainNet sourceNet
+        set sums {as 0.0 ps 0.0 ad 0.0 pd 0.0}
+        foreach finger [dict get $group fingers] {
+            set ends [dict get $finger channel]
+            set first [lindex $ends 0]
+            set second [lindex $ends 1]
+            if {[dict get $first net] eq $sourceNet && [dict get $second net] eq $drainNet} {
+                set source $first
+                set drain $second
+            } else {
+                set source $second
+                set drain $first
+            }
+            dict set sums as [expr {[dict get $sums as] + [dict get $source area]}]
+            dict set sums ps [expr {[dict get $sums ps] + [dict get $source perimeter]}]
+            dict set sums ad [expr {[dict get $sums ad] + [dict get $drain area]}]
+            dict set sums pd [expr {[dict get $sums pd] + [dict get $drain perimeter]}]
+        }
+        set count [llength [dict get $group fingers]]
+        lappend devices [dict create name X$name model $model l $length w [expr {$width * $count}] ng $count \
+            drain [dict get $nodes channel $drainNet] gate [dict get $nodes gate $gateNet] \
+            source [dict get $nodes channel $sourceNet] bulk [dict get $nodes bulk $bulkNet] {*}$sums]
+    }
+    return [dict create owner $owner merged $merged devices $devices]
+}
+
+proc reduce::find {aliasName id} {
+    upvar 1 $aliasName alias
+    while {[dict exists $alias $id]} {
+        set id [dict get $alias $id]
+    }
+    return $id
+}
+
+# Star-mesh elimination of every node that is neither a port nor a group terminal, fewest
+# neighbours first. An eliminated node hands its capacitance weight to its neighbours in
+# proportion to their conductances, so the weight stays near where the wiring lies.
+proc reduce::network {ext res plan degreeLimit} {
+    set nets [dict keys [dict get $ext nets]]
+    set owner [dict get $plan owner]
+    set merged [dict get $plan merged]
+
+    # node identities
+    set kept {}
+    set id {}
+    set netOf {}
+    dict for {node values} [dict get $res rnodes] {
+        set net [net_of $nets $node]
+        if {$net eq ""} {
+            error "reduce: [dict get $res path]: rnode $node is on no net of [dict get $ext path]"
+        }
+        if {[dict exists $owner $node]} {
+            set name [dict get $owner $node]
+        } else {
+            set name $node
+        }
+        dict set id $node $name
+        dict set netOf $name $net
+        if {$node eq $net} {
+            dict set kept $name {}
+        }
+    }
+    dict for {name nodes} $merged {
+        dict set kept $name {}
+        foreach node $nodes {
+            if {![dict exists $id $node]} {
+                dict set id $node $name
+                dict set netOf $name [net_of $nets $node]
+            }
+        }
+    }
+    foreach net $nets {
+        if {![dict exists $kept $net]} {
+            error "reduce: [dict get $res path]: net $net has no node at its port"
+        }
+    }
+
+    # zero resistors join their ends, a kept end naming the pair
+    set alias {}
+    foreach resistor [dict get $res resistors] {
+        lassign $resistor a b ohms
+        if {$ohms != 0} continue
+        foreach node [list $a $b] {
+            if {![dict exists $id $node]} {
+                error "reduce: [dict get $res path]: resistor end $node is no rnode"
+            }
+        }
+        set ra [find alias [dict get $id $a]]
+        set rb [find alias [dict get $id $b]]
+        if {$ra eq $rb} continue
+        if {[dict exists $kept $rb] && ![dict exists $kept $ra]} {
+            lassign [list $rb $ra] ra rb
+        }
+        dict set alias $rb $ra
+        if {[dict exists $kept $rb]} {
+            dict unset kept $rb
+        }
+    }
+
+    # conductance graph, capacitance weights and places
+    set weight {}
+    set place {}
+    dict for {node values} [dict get $res rnodes] {
+        lassign $values capacitance x y
+        set name [find alias [dict get $id $node]]
+        if {![info exists adjacent($name)]} {
+            set adjacent($name) {}
+        }
+        dict set weight $name [expr {([dict exists $weight $name] ? [dict get $weight $name] : 0.0) + $capacitance}]
+        if {[dict exists $place $name]} {
+            lassign [dict get $place $name] sx sy count
+            dict set place $name [list [expr {$sx + $x}] [expr {$sy + $y}] [expr {$count + 1}]]
+        } else {
+            dict set place $name [list $x $y 1]
+        }
+    }
+    foreach resistor [dict get $res resistors] {
+        lassign $resistor a b ohms
+        if {$ohms == 0} continue
+        foreach node [list $a $b] {
+            if {![dict exists $id $node]} {
+                error "reduce: [dict get $res path]: resistor end $node is no rnode"
+            }
+        }
+        set a [find alias [dict get $id $a]]
+        set b [find alias [dict get $id $b]]
+        if {$a eq $b} continue
+        if {[dict get $netOf $a] ne [dict get $netOf $b]} {
+            error "reduce: [dict get $res path]: a resistor joins nets [dict get $netOf $a] and [dict get $netOf $b]"
+        }
+        set g [expr {1.0 / $ohms}]
+        if {[dict exists $adjacent($a) $b]} {
+            set g [expr {$g + [dict get $adjacent($a) $b]}]
+        }
+        dict set adjacent($a) $b $g
+        dict set adjacent($b) $a $g
+    }
+
+    # degree buckets of the nodes to remove
+    set remaining 0
+    foreach node [array names adjacent] {
+        if {[dict exists $kept $node]} continue
+        set d [dict size $adjacent($node)]
+        set degree($node) $d
+        dict set bucket($d) $node {}
+        incr remaining
+    }
+    set low 0
+    while {$remaining > 0} {
+        while {![info exists bucket($low)] || [dict size $bucket($low)] == 0} {
+            incr low
+        }
+        if {$low > $degreeLimit} break
+        dict for {node -} $bucket($low) break
+        dict unset bucket($low) $node
+        unset degree($node)
+        incr remaining -1
+        set neighbours $adjacent($node)
+        unset adjacent($node)
+
+        set keys [dict keys $neighbours]
+        set values [dict values $neighbours]
+        set total 0.0
+        foreach g $values {
+            set total [expr {$total + $g}]
+        }
+        set share [dict get $weight $node]
+        dict unset weight $node
+        foreach n $keys g $values {
+            dict unset adjacent($n) $node
+            dict set weight $n [expr {[dict get $weight $n] + $share * $g / $total}]
+        }
+        set count [llength $keys]
+        for {set i 0} {$i < $count - 1} {incr i} {
+            set a [lindex $keys $i]
+            set part [expr {[lindex $values $i] / $total}]
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set b [lindex $keys $j]
+                set g [expr {$part * [lindex $values $j]}]
+                if {[dict exists $adjacent($a) $b]} {
+                    set g [expr {$g + [dict get $adjacent($a) $b]}]
+                }
+                dict set adjacent($a) $b $g
+                dict set adjacent($b) $a $g
+            }
+        }
+        foreach n $keys {
+            if {![info exists degree($n)]} continue
+            set d [dict size $adjacent($n)]
+            if {$d != $degree($n)} {
+                dict unset bucket($degree($n)) $n
+                dict set bucket($d) $n {}
+                set degree($n) $d
+            }
+        }
+        if {$low > 0} {
+            incr low -1
+        }
+    }
+
+    # Nodes of more neighbours than the limit stay, as the joints of the strap ladder, because
+    # removing them would join every terminal along a stripe to every other.
+    foreach node [array names degree] {
+        dict set kept $node {}
+    }
+
+    # every kept node reaches its port
+    set edges {}
+    set reached {}
+    foreach net $nets {
+        set front [list $net]
+        dict set reached $net {}
+        while {[llength $front]} {
+            set next {}
+            foreach node $front {
+                if {![info exists adjacent($node)]} continue
+                dict for {n g} $adjacent($node) {
+                    if {![dict exists $reached $n]} {
+                        dict set reached $n {}
+                        lappend next $n
+                    }
+                }
+            }
+            set front $next
+        }
+    }
+    dict for {node -} $kept {
+        if {![dict exists $reached $node]} {
+            error "reduce: [dict get $res path]: node $node of net [dict get $netOf $node] reaches no port through the wiring"
+        }
+        if {![info exists adjacent($node)]} continue
+        dict for {n g} $adjacent($node) {
+            if {[string compare $node $n] < 0} {
+                lappend edges [list $node $n $g]
+            }
+        }
+    }
+
+    set places {}
+    set weights {}
+    dict for {node -} $kept {
+        if {![dict exists $place $node]} {
+            error "reduce: [dict get $res path]: terminal node $node is no rnode"
+        }
+        lassign [dict get $place $node] sx sy count
+        dict set places $node [list [expr {$sx / $count}] [expr {$sy / $count}]]
+        dict set weights $node [dict get $weight $node]
+    }
+    return [dict create kept [dict keys $kept] edges $edges weight $weights \
+        places $places netOf $netOf alias $alias]
+}
+
+proc reduce::nearest {places nodes x y} {
+    set best ""
+    set distance Inf
+    foreach node $nodes {
+        lassign [dict get $places $node] nx ny
+        set d [expr {hypot($nx - $x, $ny - $y)}]
+        if {$d < $distance} {
+            set best $node
+            set distance $d
+        }
+    }
+    return $best
+}
+
+# Magic's capacitance, net to substrate and net to net, shared out over the kept nodes of
+# the first net by their weights and tied to the nearest kept node of the second.
+proc reduce::capacitors {ext network} {
+    set byNet {}
+    foreach node [dict get $network kept] {
+        dict lappend byNet [dict get $network netOf $node] $node
+    }
+    set places [dict get $network places]
+    set weight [dict get $network weight]
+    set substrate [dict get $ext substrate]
+    set pairs {}
+    dict for {net attoFarads} [dict get $ext nets] {
+        if {$net ne $substrate && $attoFarads > 0} {
+            lappend pairs [list $net $substrate $attoFarads]
+        }
+    }
+    lappend pairs {*}[dict get $ext couplings]
+
+    set capacitors {}
+    foreach pair $pairs {
+        lassign $pair a b attoFarads
+        foreach net [list $a $b] {
+            if {![dict exists $byNet $net]} {
+                error "reduce: [dict get $ext path]: capacitance on net $net, which has no node"
+            }
+        }
+        set nodes [dict get $byNet $a]
+        set total 0.0
+        foreach node $nodes {
+            set total [expr {$total + [dict get $weight $node]}]
+        }
+        foreach node $nodes {
+            set share [expr {$total > 0 ? [dict get $weight $node] / $total : 1.0 / [llength $nodes]}]
+            if {$share == 0} continue
+            lassign [dict get $places $node] x y
+            lappend capacitors [list $node [nearest $places [dict get $byNet $b] $x $y] \
+                [expr {$attoFarads * $share * 1e-18}]]
+        }
+    }
+    return $capacitors
+}
+
+proc reduce::schematic_ports {path} {
+    set text [slurp $path]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> cell ports]} {
+            return [list $cell [regexp -all -inline {\S+} $ports]]
+        }
+    }
+    error "reduce: $path: no .subckt line"
+}
+
+proc reduce::format_value {value unit} {
+    return [format %.6g [expr {$value}]]$unit
+}
+
+# the reduced netlist of one extraction, given as the path of its .ext without the suffix
+proc reduce::netlist {base schematic k {degreeLimit 1000000}} {
+    lassign [schematic_ports $schematic] cell ports
+    set ext [parse_ext [slurp $base.ext] $base.ext]
+    set res [parse_res [slurp $base.res.ext] $base.res.ext]
+    set spice [parse_spice [slurp $base.spice] $base.spice]
+    foreach {what ours theirs} [list resistors [llength [dict get $spice resistors]] [llength [dict get $res resistors]] \
+            devices [dict get $spice devices] [llength [dict get $res devices]]] {
+        if {$ours != $theirs} {
+            error "reduce: $base.spice has $ours $what, $base.res.ext has $theirs"
+        }
+    }
+    dict set res resistors [dict get $spice resistors]
+    if {[dict get $ext scale] ne [dict get $res scale]} {
+        error "reduce: $base.ext and $base.res.ext differ in scale"
+    }
+    set extPorts [lsort [dict keys [dict get $ext ports]]]
+    if {$extPorts ne [lsort $ports]} {
+        error "reduce: the layout has ports [join $extPorts {, }], the schematic $cell has [join [lsort $ports] {, }]"
+    }
+
+    set fingers [fingers $ext $res]
+    set groups [group $fingers $k]
+    set plan [terminals $groups $ports]
+    set network [network $ext $res $plan $degreeLimit]
+    set capacitors [capacitors $ext $network]
+    set alias [dict get $network alias]
+
+    set lines [list "* $cell, reduced by engine/reduce.tcl from Magic's R and C extraction, $k fingers a group" \
+        ".subckt $cell [join $ports]"]
+    foreach device [dict get $plan devices] {
+        set nodes [lmap role {drain gate source bulk} {find alias [dict get $device $role]}]
+        lappend lines [format "%s %s %s w=%su l=%su ng=%d as=%sp ad=%sp ps=%su pd=%su pre_layout=0" \
+            [dict get $device name] [join $nodes] [dict get $device model] \
+            [format %.6g [dict get $device w]] [format %.6g [dict get $device l]] [dict get $device ng] \
+            [format %.6g [dict get $device as]] [format %.6g [dict get $device ad]] \
+            [format %.6g [dict get $device ps]] [format %.6g [dict get $device pd]]]
+    }
+    set index 0
+    foreach edge [dict get $network edges] {
+        lassign $edge a b g
+        lappend lines [format "R%d %s %s %.10g" [incr index] [string map {. _} $a] [string map {. _} $b] [expr {1.0 / $g}]]
+    }
+    set index 0
+    foreach capacitor $capacitors {
+        lassign $capacitor a b farads
+        lappend lines [format "C%d %s %s %.10g" [incr index] [string map {. _} $a] [string map {. _} $b] $farads]
+    }
+    lappend lines ".ends $cell"
+    return [dict create text "[join $lines \n]\n" devices [llength [dict get $plan devices]] \
+        resistors [llength [dict get $network edges]] capacitors [llength $capacitors] \
+        fingers [llength $fingers]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set usage "usage: tclsh engine/reduce.tcl -fingers K -schematic CELL.spice EXTRACTION OUT.spice"
+    if {[llength $argv] != 6 || [lindex $argv 0] ne "-fingers" || [lindex $argv 2] ne "-schematic"} {
+        puts stderr $usage
+        exit 2
+    }
+    lassign $argv - k - schematic base out
+    if {[catch {reduce::netlist $base $schematic $k} result]} {
+        puts stderr $result
+        exit 1
+    }
+    file mkdir [file dirname $out]
+    set channel [open $out w]
+    puts -nonewline $channel [dict get $result text]
+    close $channel
+    puts "reduce: $out, [dict get $result fingers] fingers in [dict get $result devices] devices,\
+        [dict get $result resistors] resistors, [dict get $result capacitors] capacitors"
+}
