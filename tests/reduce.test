@@ -174,8 +174,8 @@ set flat [file join $root build extracted work $cell ${cell}_flat]
 set block [file join $root build extracted $cell.spice]
 
 proc build_block {} {
-    global root block
-    exec make -C $root --no-print-directory $block 2>@1
+    global root cell
+    exec make -C $root --no-print-directory build/extracted/$cell.spice 2>@1
 }
 
 test reduce-4.1 {each port to transistor resistance of the reduced bridge lies within 1 % of Magic's full netlist} -body {
