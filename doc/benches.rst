@@ -5,7 +5,7 @@ The rectifier is signed off with two ngspice decks, ``benches/steady.sp`` and
 ``benches/settle.sp``. Both include ``benches/steady_search.inc``, which holds the source, the
 load, the reservoir, the block and the search for the periodic steady state, and
 ``benches/cpu_time.inc``, which prints the CPU time of the run. signoff runs each deck at every
-corner on the extracted netlist and supplies the models, the temperature and the parameters of
+corner on the reduced extraction of ``doc/extraction.rst`` and supplies the models, the temperature and the parameters of
 the corner.
 
 Test circuit
@@ -70,8 +70,8 @@ last window is measured in either case, so a search that did not converge shows 
      - KLU
      - a fixed ``.options klu`` line, since an option takes no parameter
 
-On implant-6m78 the search took five windows at every corner in the CI run of commit 1521dc4
-described in ``doc/budget.rst``, the two fixed starts and three secant steps, so a steady run
+On implant-6m78 the search took five windows at every corner in the CI runs of commits 1521dc4
+and cb25ff9, the two fixed starts and three secant steps, so a steady run
 cost 40 carrier periods.
 
 The solver, reltol and the step were chosen against tight settings, reltol 1e-5 and a step of a
@@ -86,7 +86,9 @@ solver of each run from the ngspice log. The reference stays on Sparse because t
 KLU leaves every figure of the full extracted netlist unchanged in its printed digits and
 cuts the CPU time of a steady run by 43 % and of a settle run by 45 %. On the schematic
 of four devices it gains nothing, and the reduced netlist of sign-off lies between the
-two. A step of a 50th of the period lowers ripple_mv at ss_cold by 1.0 %, at the edge of
+two. On that netlist, at k = 25, the steady figures at ss_cold came out the same in every
+printed digit with and without KLU, in the runs of ``doc/extraction.rst`` at commit 1baf7cf
+and before it. A step of a 50th of the period lowers ripple_mv at ss_cold by 1.0 %, at the edge of
 the rule. ripple_mv is the spread of the simulated points, which a coarser step places
 further from the peaks. A 20th moves ripple_mv by up to 9 % and drift_mv by up to 0.24 mV,
 and the search takes up to its full count of windows, twice the periods, so the run saves

@@ -1,13 +1,14 @@
 Simulation budget
 =================
 
-The benches run on the netlist that signoff extracts from the layout with Magic, with wiring
-resistance and capacitance. Their cost grows with the number of fingers and the number of
-carrier periods simulated, so every bench prints both its periods and its CPU time. This page
-gives those figures for implant-6m78, the first tiled bridge, and the factor by which RC
-extraction slows the benches against the schematic.
+CI has 60 minutes on a machine of two cores. The benches run on the project's reduced
+extraction (``doc/extraction.rst``), and only the second simulation runs on Magic's full R and
+C netlist. Every bench prints its carrier periods and its CPU time, CI prints the time of each
+step and of each signoff run, and this page gives those figures for the configurations built so
+far, with an estimate for the three configurations from the measured cost per device and
+period.
 
-The figures come from two runs of commit 1521dc4.
+The figures come from one run of commit cb25ff9.
 
 .. list-table::
    :header-rows: 1
@@ -15,116 +16,151 @@ The figures come from two runs of commit 1521dc4.
    * - run
      - command
    * - CI run
-     - ``bash .ci/run`` in a fresh clone, with ``CI=true``, an empty HOME and
-       ``taskset -c 0,1``, so on two cores of the eight-core machine
-   * - schematic runs
-     - ``signoff sim signoff/implant-6m78.toml BENCH --schematic --corner CORNER`` for each
-       bench and corner, in the working tree of the same commit
+     - ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone, so on two
+       cores of the eight-core machine
 
-Extracted block
----------------
+CI run
+------
 
-The extracted bridge has 250 fingers (2 x 100 PMOS, 2 x 25 NMOS), 7228 wiring resistors and
-521.7 fF of wiring capacitance. The table gives each bench's CPU time in the CI run, as the
-deck printed it.
+.ci/run took 99 s in all, with every step bound to two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - ``make test``, 167 tests, which also builds the GDS and the reduced extraction of
+       implant-6m78
+     - 35
+   * - ``make check``
+     - 1
+   * - ``make gds netlists extracted``, already built by the tests
+     - 0
+   * - ``signoff run signoff/leaves.toml``, SIGNOFF PASS
+     - 18
+   * - ``signoff run signoff/implant-6m78.toml``, SIGNOFF OPEN with spec open
+     - 18
+   * - ``make path-resistance``, which extracts Magic's full netlist with ``signoff extract``
+     - 4
+   * - ``make reduction``, the second simulation
+     - 21
+
+The remaining few seconds went to the Debian packages.
+
+Benches
+-------
+
+signoff runs the benches of implant-6m78 on the reduced netlist of 10 devices, 210 resistors
+and 78 capacitors. The CPU times are those the decks printed in the CI run.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - corner
+     - netlist
      - carrier periods
-     - CPU time, extracted (s)
-     - CPU time, schematic (s)
-     - factor
+     - CPU time (s)
    * - steady
      - tt
+     - reduced
      - 40
-     - 47.7
-     - 0.41
-     - 116
+     - 0.98
    * - steady
      - ss_cold
+     - reduced
      - 40
-     - 43.0
-     - 0.43
-     - 100
+     - 0.98
    * - steady
      - ff_hot
+     - reduced
      - 40
-     - 50.0
-     - 0.47
-     - 106
+     - 1.00
    * - settle
      - tt
+     - reduced
      - 157.8
-     - 185.5
-     - 1.19
-     - 156
+     - 3.00
    * - settle
      - ss_cold
+     - reduced
      - 157.3
-     - 182.8
-     - 1.51
-     - 121
+     - 2.95
    * - settle
      - ff_hot
+     - reduced
      - 158.3
-     - 155.5
-     - 1.10
-     - 141
+     - 3.04
+   * - steady, second simulation
+     - ss_cold
+     - reduced
+     - 40
+     - 0.88
+   * - steady, second simulation
+     - ss_cold
+     - full, 250 fingers
+     - 40
+     - 20.04
 
-The settle bench's periods include the 40 of its own steady search. The six runs took 664.5 s
-of CPU for 594 carrier periods, 1.12 s a period or 4.5 ms for each finger and period. The
-schematic holds one kit device for each transistor, with m set to the finger count, so the
-factor of 100 to 156 measures the fingers and the wiring together. The schematic times are
-read to 10 ms and vary by some tens of percent from run to run on a loaded machine.
+The settle bench's periods include the 40 of its own steady search. On the reduced netlist a
+period costs about 2.5 ms for each device on the steady bench and 1.9 ms on the settle bench.
+On the full netlist it costs 2.0 ms for each finger. Before the reduction and KLU, signoff's
+own extraction of the same bridge took 664.5 s of CPU for the six runs, 4.5 ms for each finger
+and period, and ``signoff run signoff/implant-6m78.toml`` took 408 s on two cores (the CI run
+of commit 1521dc4).
 
-``signoff run signoff/implant-6m78.toml`` took 408 s in the CI run, of which 404 s were the
-spec check. The whole of .ci/run, with the leaves and the tests, took 462 s.
+Estimate for the three configurations
+-------------------------------------
 
-Extraction moved the figures only a little. At every corner the extracted output lies 4.9 mV
-under the schematic's and the efficiency 0.20 to 0.32 points under it, and t90 grows by
-0.07 us.
+The estimate counts carrier periods for each bench at three corners and prices them at 2.5 ms
+for each device and period on the reduced netlist and 2.0 ms for each finger and period on the
+full one. The limit bench is counted as a search of 40 periods at 5.0 V for each of two loads.
+The clamp bench and the mismatch samples are DC analyses and are not counted. tag-13m56 is taken
+at about 800 fingers, which k = 25 turns into about 36 devices. The settle run of tag-13m56 is
+counted at its longest, 705 periods to 52 us, and that of bench-1m at about 27 periods to the
+crossing at 1 MHz.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - vout_v, extracted
-     - 1.30813
-     - 1.23482
-     - 1.38304
-   * - vout_v, schematic
-     - 1.313
-     - 1.2397
-     - 1.388
-   * - pce_pct, extracted
-     - 67.403
-     - 63.630
-     - 71.199
-   * - pce_pct, schematic
-     - 67.683
-     - 63.953
-     - 71.403
-   * - t90_us, extracted
-     - 17.376
-     - 17.301
-     - 17.448
-   * - t90_us, schematic
-     - 17.303
-     - 17.228
-     - 17.374
+   * - configuration
+     - devices
+     - periods (steady, settle, limit)
+     - CPU (s)
+   * - implant-6m78
+     - 10
+     - 120 + 474 + 240
+     - 21
+   * - tag-13m56
+     - 36
+     - 120 + 2235 + 240
+     - 234
+   * - bench-1m
+     - 10
+     - 120 + 201 + 240
+     - 14
+   * - second simulation, implant-6m78 and tag-13m56, steady and limit on the full netlist
+     - 250 and 800 fingers
+     - 4 x 40
+     - 168
+   * - the planted PMOS fault, one more spec run of tag-13m56
+     - 36
+     - 2595
+     - 234
+
+That is about 670 s of simulation CPU. signoff runs the benches of a configuration on both
+cores, so with the tests, the leaves and the layout checks of each configuration at their
+present cost the whole of .ci/run comes to about 10 minutes on two cores, well within the 60
+minutes. The estimate assumes that the cost per device stays near 2.5 ms as the arrays grow,
+which held from 10 to 26 devices in ``doc/extraction.rst`` but is not yet measured on a larger
+bridge.
 
 Conduction path
 ---------------
 
-``make path-resistance`` in the CI run read the extracted netlist of the same signoff run. Each
-figure is the resistance between a pin and the shorted terminals of one transistor on that
-pin's net.
+``make path-resistance`` in the CI run read Magic's full netlist, as ``signoff extract -D
+reduced=`` writes it. Each figure is the resistance between a pin and the shorted terminals of
+one transistor on that pin's net.
 
 .. list-table::
    :header-rows: 1
@@ -162,14 +198,3 @@ high (MP2 and MN1), within the budget of 2 ohm. The VSS terminals are the larges
 the VSS pin sits at the middle of the ground bus and the NMOS source feeds lie some 20 um to
 each side of it. Magic extracts the wiring once, with the kit's typical sheet and via
 resistances, so the figures hold for the typical corner of the metal stack.
-
-Outlook
--------
-
-The cost scales by arithmetic from these figures. At 4.5 ms for each finger and period, a
-configuration of 800 fingers, as tag-13m56 is expected to need, takes about 3.6 s a period. At
-13.56 MHz a corner may need 40 periods of steady search, 40 more in the settle bench and up to
-705 periods to 52 us, about 47 core-minutes a corner and 141 for the three, before the limit
-and clamp benches are added. That is over the 60 minutes that CI has on two cores, which is
-why the benches must move to a reduced extraction of the project's own for the later
-configurations.

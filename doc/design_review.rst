@@ -1,8 +1,9 @@
 Design review
 =============
 
-This table holds the findings of the design review of the rectifier (R1 to R11) and the case
-from a second review of the architecture that held (S1). Each row gives the failing case, its
+This table holds the findings of the design review of the rectifier (R1 to R11), the case
+from a second review of the architecture that held (S1), and R14 of the second review round,
+on the reduced extraction. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. In this release
 the leaf cells and the bridge of implant-6m78 are built. Where a part is not built yet, the
 last column names its row on ``signoff/pending`` and the run that will close it. Figures in the
@@ -159,3 +160,23 @@ a figure or a fault check would be weakened without any row being judged wrongly
        nominal input peak must sit near 3.26 V or lower at ss_cold.
      - ``rectgen:limiter:rf``, whose row carries the rule, closed when that bench passes every
        sample at tt and ss_cold. ``rectgen:study:crossings`` for the ss crossing.
+   * - R14
+     - The reduction claimed exact merging of parallel fingers while keeping every strap
+       resistance. Magic's extresist gives each device terminal its own node, so nothing
+       merges, the netlist keeps one device for each finger, and CI stays at about 125
+       core-minutes a configuration, counted at about 2,000 periods with the settle bench's own
+       search and tag-13m56's 705 periods to 52 us. The planned comparison at tt also misses the
+       smallest margins.
+     - high
+     - The reduction is an approximation and is described as one. k neighbouring fingers of an
+       array form one device at one node for each terminal, the wiring between the groups is
+       kept with Magic's resistors and all of Magic's capacitance, and the port to group
+       resistance is that of the full netlist with the group's terminals tied. k = 25 was
+       chosen by cost against error on implant-6m78. The strap budget is read from the full
+       netlist.
+     - ``make reduction`` in CI, the steady bench at ss_cold on the reduced and the full
+       netlist: in the CI run of commit cb25ff9, 1.23501 against 1.23482 V, 63.6718 against
+       63.6301 %, and 3.450 against 3.453 mV of ripple, within 2 mV, 0.3 points and 10 %.
+       The same run took 99 s on two cores (``doc/budget.rst``). ``rectgen:limiter:rf`` for the
+       limit bench at 5.0 V within 10 mV of stress, and ``tag-13m56:spec`` for the comparison
+       on tag-13m56, once each exists.

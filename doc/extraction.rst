@@ -259,6 +259,10 @@ and the extraction of implant-6m78.
      - 0.927083 ohm from RFP to the four-finger array, a hand figure
    * - the same at k = 1
      - every port to array resistance of the full netlist
+   * - rows of PMOS fingers with a step of three pitches and of one and a half, in both orders
+     - a new row at the larger step only
+   * - two nodes of the other net, nearer and farther, in both orders
+     - the capacitor on the nearer
    * - a device line with a missing field, a missing netlist or extraction, k = 0, a netlist
        with one resistor fewer than the extraction
      - failure with a message naming the file

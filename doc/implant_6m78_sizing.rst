@@ -446,7 +446,7 @@ at each corner.
 Against the extracted block
 ---------------------------
 
-The CI run of commit 1521dc4 described in ``doc/budget.rst`` simulated the extracted layout of
+The CI run of commit 1521dc4 simulated signoff's own R and C extraction of the layout of
 these sizes at the three corners. The output and efficiency lie within 10 % of the prediction,
 and the prediction leans low, as said above. The settling estimate is 11 to 18 % long.
 

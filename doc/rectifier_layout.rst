@@ -89,8 +89,9 @@ via2 beside the tap contacts rather than on them.
 Conduction path
 ---------------
 
-The straps are sized by resistance. ``checks/path_resistance.tcl`` reads the netlist that
-signoff extracts with Magic (``build/signoff/CONFIG/netlists/CELL.spice``), groups the fingers
+The straps are sized by resistance. ``checks/path_resistance.tcl`` reads Magic's full R and
+C netlist of the layout, as ``signoff extract -D reduced=`` writes it to
+``build/full/CELL.spice``, groups the fingers
 into the four transistors by their nets, and solves the wiring network for the resistance
 between each pin and the shorted terminals of each transistor on that pin's net. The two
 conduction paths are the sums over the four terminals that carry current in each half period.

@@ -83,23 +83,30 @@ test reduce-1.4 {diffusion area and perimeter are summed by terminal} -body {
     lrange $line 9 end
 } -result {as=10.6p ad=7.6p ps=62.12u pd=41.52u pre_layout=0}
 
-test reduce-1.5 {a row of three is split as evenly as it can be} -body {
-    lmap group [reduce::group [lrepeat 3 {}] 2] {llength [dict get $group fingers]}
-} -setup {
-    rename reduce::group reduce::RealGroup
-    proc reduce::group {fingers k} {
-        set made {}
-        foreach x {0 100 200} {
-            lappend made [dict create model sg13_hv_pmos l 0.4 w 10.0 x $x y 0 \
-                gate {node g$x net VOUT} bulk {node b net VOUT} \
-                channel [list [dict create node a$x net RFP] [dict create node d$x net VOUT]]]
-        }
-        return [reduce::RealGroup $made $k]
+# PMOS fingers of one array at the given places in x, all at one y
+proc row_of {xs} {
+    lmap x $xs {
+        dict create model sg13_hv_pmos l 0.4 w 10.0 x $x y 0 \
+            gate [list node g$x net VOUT] bulk {node b net VOUT} \
+            channel [list [dict create node a$x net RFP] [dict create node d$x net VOUT]]
     }
-} -cleanup {
-    rename reduce::group {}
-    rename reduce::RealGroup reduce::group
+}
+
+proc group_sizes {xs k} {
+    lmap group [reduce::group [row_of $xs] $k] {llength [dict get $group fingers]}
+}
+
+test reduce-1.5 {a row of three is split as evenly as it can be} -body {
+    group_sizes {0 100 200} 2
 } -result {1 2}
+
+test reduce-1.6 {a step of three pitches starts a new row, in either order of the fingers} -body {
+    list [group_sizes {0 100 200 500 600} 10] [group_sizes {600 500 200 100 0} 10]
+} -result {{3 2} {3 2}}
+
+test reduce-1.7 {a step of one and a half pitches does not} -body {
+    group_sizes {0 100 200 350} 10
+} -result 4
 
 # wiring
 test reduce-2.1 {the resistance from RFP to the shorted terminals of the four-finger array matches the hand figure of 0.927083 ohm} -body {
@@ -139,6 +146,12 @@ test reduce-2.4 {all of Magic's capacitance is kept, 67 fF} -body {
     close $channel
     within $total 67e-15 1e-6
 } -result ok
+
+test reduce-2.5 {a capacitor goes to the nearer node of the other net, in either order} -body {
+    set places {a {0 0} b {10 0}}
+    list [reduce::nearest $places {a b} 2 0] [reduce::nearest $places {b a} 2 0] \
+        [reduce::nearest $places {a b} 8 0] [reduce::nearest $places {b a} 8 0]
+} -result {a a b b}
 
 # inputs that cannot be read
 test reduce-3.1 {a device line that cannot be read fails with its line} -body {

@@ -11,7 +11,7 @@ rectgen generates the power front end of an inductively powered implant receiver
 
 ## What is built
 
-The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78: its hand-calculated size table `sizes/implant-6m78.tcl` gives the finger counts, widths, lengths and strap widths, `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off after RC extraction at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The sizing engine, which will write the size table from the configuration, follows.
+The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78: its hand-calculated size table `sizes/implant-6m78.tcl` gives the finger counts, widths, lengths and strap widths, `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The benches run on the project's reduced extraction, which `layout/extract.tcl` and `engine/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The sizing engine, which will write the size table from the configuration, follows.
 
 ## Tools
 
@@ -28,21 +28,23 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 
 | command | action |
 |---|---|
-| `make` | builds the netlist and layout of implant-6m78 and the GDS of every test cell, then signs off implant-6m78 |
+| `make` | builds the netlist, layout and reduced extraction of implant-6m78 and the GDS of every test cell, then signs off implant-6m78 |
 | `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
 | `make check` | runs the guard-ring check on every test cell and rectifier |
 | `make gds` | builds the GDS of every test cell and rectifier only, with Magic's logs in build/log |
 | `make netlists` | writes the netlist of every configuration under build/CONFIG |
+| `make extracted` | extracts every rectifier with Magic and writes its reduced netlist to build/extracted |
 | `make signoff` | runs `signoff run signoff/$(CONFIG).toml`, CONFIG being implant-6m78 unless given |
 | `make signoff-leaves` | runs `signoff run signoff/leaves.toml` on the test cells |
-| `make path-resistance` | prints the conduction-path resistance of the netlist that the last signoff run of CONFIG extracted, and fails above 2 ohm |
+| `make path-resistance` | prints the conduction-path resistance of Magic's full netlist of CONFIG, written by `signoff extract` to build/full, and fails above 2 ohm |
+| `make reduction` | runs the steady bench at ss_cold on the reduced and the full netlist of CONFIG, prints both, and fails where they differ by more than 2 mV, 0.3 points of efficiency or 10 % of ripple |
 | `make clean` | removes build/ |
 
 The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR fails the build. The report of each run is kept in build/signoff/NAME/.
 
 The test suite runs each tests/*.test file in a process of its own. A test that is skipped counts as failed. A failing test named on signoff/pending by a row `rectgen:test:NAME` is reported as a known miss and does not fail the suite, and such a row whose test passes fails it until the row is removed.
 
-CI runs `bash .ci/run`, which installs the Debian packages that the project uses, runs the tests, builds every layout and netlist, runs signoff on the leaves and on implant-6m78, prints the conduction-path resistance of implant-6m78 and the time of each signoff run, and prints signoff/pending at the end.
+CI runs `bash .ci/run`, which installs the Debian packages that the project uses, runs the tests, builds every layout, netlist and reduced extraction, runs signoff on the leaves and on implant-6m78, prints the conduction-path resistance of implant-6m78 and the second simulation of its reduced netlist, and prints signoff/pending at the end. It prints the time of each step and of the whole run.
 
 ## Folders
 
@@ -50,11 +52,11 @@ CI runs `bash .ci/run`, which installs the Debian packages that the project uses
 |---|---|
 | layout/leaf | the hand-drawn Magic leaf cells |
 | layout/test | the test cells that hold each finger inside its guard ring, with their schematics |
-| layout | the tiler tile.tcl and the GDS writer of the test cells |
+| layout | the tiler tile.tcl, the extraction script extract.tcl and the GDS writer of the test cells |
 | sizes | the size table of each configuration, worked out in doc/ until the engine writes it |
 | benches | ngspice decks |
-| engine | the generator's Tcl code: the leaf and size table readers, the netlist writer, the ngspice and Magic runners |
-| checks | the project's own checks: the guard-ring check and the conduction-path resistance |
+| engine | the generator's Tcl code: the leaf and size table readers, the netlist writer, the extraction reducer, the ngspice and Magic runners |
+| checks | the project's own checks: the guard-ring check, the conduction-path resistance and the second simulation of the reduced extraction |
 | signoff | the signoff configurations, the locked limits and the pending list |
 | tests | tcltest files, with the inputs written for them under tests/cases and the planted faults under tests/faults |
-| doc | the leaf cells, the rectifier layout, the sizing of implant-6m78, the simulation budget and the design review |
+| doc | the leaf cells, the rectifier layout, the sizing of implant-6m78, the benches, the reduced extraction, the simulation budget and the design review |
