@@ -70,7 +70,7 @@ build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext: build/gds
 		tail -n 40 build/log/$(1).extract.log >&2; rm -f $$@; exit 1; }
 
 build/extracted/$(call cell,$(1)).spice: build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext \
-		build/$(1)/$(call cell,$(1)).spice engine/reduce.tcl
+		build/$(1)/$(call cell,$(1)).spice engine/reduce.tcl engine/star_mesh.tcl engine/spice_lines.tcl
 	tclsh engine/reduce.tcl -fingers $(REDUCE_FINGERS) -schematic build/$(1)/$(call cell,$(1)).spice \
 		build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat $$@
 

@@ -1,3 +1,6 @@
+source [file join [file dirname [file normalize [info script]]] .. engine star_mesh.tcl]
+source [file join [file dirname [file normalize [info script]]] .. engine spice_lines.tcl]
+
 namespace eval path_resistance {
     variable models {sg13_hv_nmos sg13_hv_pmos}
     variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
@@ -54,22 +57,7 @@ proc path_resistance::read {path} {
 proc path_resistance::parse {text path} {
     variable models
 
-    # logical lines, with continuations joined to the last element line
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "path resistance: $path:$number: a continuation with no line before it"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
+    set lines [spice_lines::logical $text "path resistance: $path"]
 
     # first subcircuit
     set start -1
@@ -344,8 +332,7 @@ proc path_resistance::terminal_resistance {netlist net transistor} {
     return $ohms
 }
 
-# Star-mesh elimination of the floating nodes, lowest degree first, until only the
-# source and the shorted sink remain. Conductances stay positive, so no pivoting is needed.
+# Star-mesh elimination of the floating nodes until only the source and the shorted sink remain.
 proc path_resistance::effective {edges source sinks} {
     set sink \x00sink
     foreach node $sinks {
@@ -370,65 +357,7 @@ proc path_resistance::effective {edges source sinks} {
         error "no resistor path from the port to the terminals"
     }
 
-    # degree buckets
-    set remaining 0
-    foreach node [array names adjacent] {
-        if {$node eq $source || $node eq $sink} continue
-        set d [dict size $adjacent($node)]
-        set degree($node) $d
-        dict set bucket($d) $node {}
-        incr remaining
-    }
-
-    # A neighbour loses one edge and gains the fill, so the least degree falls by at most one.
-    set low 0
-    while {$remaining > 0} {
-        while {![info exists bucket($low)] || [dict size $bucket($low)] == 0} {
-            incr low
-        }
-        dict for {node -} $bucket($low) break
-        dict unset bucket($low) $node
-        unset degree($node)
-        incr remaining -1
-        set neighbours $adjacent($node)
-        unset adjacent($node)
-
-        set keys [dict keys $neighbours]
-        set values [dict values $neighbours]
-        set total 0.0
-        foreach g $values {
-            set total [expr {$total + $g}]
-        }
-        foreach n $keys {
-            dict unset adjacent($n) $node
-        }
-        set count [llength $keys]
-        for {set i 0} {$i < $count - 1} {incr i} {
-            set a [lindex $keys $i]
-            set share [expr {[lindex $values $i] / $total}]
-            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                set b [lindex $keys $j]
-                set g [expr {$share * [lindex $values $j]}]
-                if {[dict exists $adjacent($a) $b]} {
-                    set g [expr {$g + [dict get $adjacent($a) $b]}]
-                }
-                dict set adjacent($a) $b $g
-                dict set adjacent($b) $a $g
-            }
-        }
-        foreach n $keys {
-            if {![info exists degree($n)]} continue
-            set d [dict size $adjacent($n)]
-            if {$d != $degree($n)} {
-                dict unset bucket($degree($n)) $n
-                dict set bucket($d) $n {}
-                set degree($n) $d
-            }
-        }
-        if {$low > 0} {
-            incr low -1
-        }
-    }
+    star_mesh::eliminate adjacent [dict create $source {} $sink {}]
 
     if {![dict exists $adjacent($source) $sink]} {
         error "no resistor path from the port to the terminals"

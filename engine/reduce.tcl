@@ -1,3 +1,6 @@
+source [file join [file dirname [file normalize [info script]]] star_mesh.tcl]
+source [file join [file dirname [file normalize [info script]]] spice_lines.tcl]
+
 namespace eval reduce {
     variable models {sg13_hv_nmos sg13_hv_pmos}
     variable extKeywords {timestamp version tech style scale resistclasses parameters port node substrate cap device}
@@ -16,12 +19,20 @@ proc reduce::slurp {path} {
     return $text
 }
 
-# the fields of one line, which Magic quotes as a Tcl list would
-proc reduce::fields {line path number} {
-    if {[catch {llength $line}]} {
-        error "reduce: $path:$number: cannot read '$line'"
+# Line numbers and fields of the lines that are not blank, which Magic quotes as a Tcl list
+# would. Each must begin with one of the keywords.
+proc reduce::records {text path keywords} {
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line}] || [lindex $line 0] ni $keywords} {
+            error "reduce: $path:$number: cannot read '$line'"
+        }
+        lappend records $number $line
     }
-    return $line
+    return $records
 }
 
 proc reduce::number {text path number what} {
@@ -63,7 +74,7 @@ proc reduce::device_record {fields path number} {
     if {[llength $rest] != 10} {
         error "reduce: $path:$number: device $model at [lrange $fields 3 4] has [llength $rest] terminal fields, a MOS needs 10"
     }
-    lassign $rest substrate gate - - first firstLength firstAttributes second secondLength secondAttributes
+    lassign $rest substrate gate - - first - firstAttributes second - secondAttributes
     set terminals {}
     foreach node [list $first $second] attributes [list $firstAttributes $secondAttributes] {
         if {![regexp {^([0-9.eE+-]+),([0-9.eE+-]+)$} $attributes -> area perimeter]} {
@@ -79,16 +90,8 @@ proc reduce::device_record {fields path number} {
 proc reduce::parse_ext {text path} {
     variable extKeywords
     set result [dict create path $path ports {} nets {} substrate "" couplings {} devices {}]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        set fields [fields $line $path $number]
-        set keyword [lindex $fields 0]
-        if {$keyword ni $extKeywords} {
-            error "reduce: $path:$number: cannot read '$line'"
-        }
-        switch -- $keyword {
+    foreach {number fields} [records $text $path $extKeywords] {
+        switch -- [lindex $fields 0] {
             scale {
                 dict set result scale [scale_of $fields $path $number]
             }
@@ -97,7 +100,7 @@ proc reduce::parse_ext {text path} {
             }
             node {
                 if {[llength $fields] < 6} {
-                    error "reduce: $path:$number: cannot read node '$line'"
+                    error "reduce: $path:$number: cannot read node '$fields'"
                 }
                 dict set result nets [lindex $fields 1] [number [lindex $fields 3] $path $number capacitance]
             }
@@ -107,7 +110,7 @@ proc reduce::parse_ext {text path} {
             }
             cap {
                 if {[llength $fields] != 4} {
-                    error "reduce: $path:$number: cannot read cap '$line'"
+                    error "reduce: $path:$number: cannot read cap '$fields'"
                 }
                 dict lappend result couplings [list [lindex $fields 1] [lindex $fields 2] \
                     [number [lindex $fields 3] $path $number capacitance]]
@@ -129,22 +132,14 @@ proc reduce::parse_ext {text path} {
 proc reduce::parse_res {text path} {
     variable resKeywords
     set result [dict create path $path rnodes {} resistors {} devices {}]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        set fields [fields $line $path $number]
-        set keyword [lindex $fields 0]
-        if {$keyword ni $resKeywords} {
-            error "reduce: $path:$number: cannot read '$line'"
-        }
-        switch -- $keyword {
+    foreach {number fields} [records $text $path $resKeywords] {
+        switch -- [lindex $fields 0] {
             scale {
                 dict set result scale [scale_of $fields $path $number]
             }
             rnode {
                 if {[llength $fields] != 7} {
-                    error "reduce: $path:$number: cannot read rnode '$line'"
+                    error "reduce: $path:$number: cannot read rnode '$fields'"
                 }
                 lassign $fields - name - capacitance x y
                 dict set result rnodes $name [list [number $capacitance $path $number capacitance] \
@@ -152,7 +147,7 @@ proc reduce::parse_res {text path} {
             }
             resist {
                 if {[llength $fields] != 4} {
-                    error "reduce: $path:$number: cannot read resist '$line'"
+                    error "reduce: $path:$number: cannot read resist '$fields'"
                 }
                 lassign $fields - a b ohms
                 set ohms [number $ohms $path $number resistance]
@@ -175,21 +170,7 @@ proc reduce::parse_res {text path} {
 # The resistors as ext2spice writes them from the .res.ext, which adds half a milliohm to
 # each. They are read from its netlist so that the reduction keeps Magic's own values.
 proc reduce::parse_spice {text path} {
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "reduce: $path:$number: a continuation with no line before it"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
+    set lines [spice_lines::logical $text "reduce: $path"]
     set resistors {}
     set devices 0
     set inside 0
@@ -379,6 +360,14 @@ proc reduce::group {fingers k} {
     return $groups
 }
 
+proc reduce::roles {finger} {
+    set roles [list gate [dict get $finger gate] bulk [dict get $finger bulk]]
+    foreach terminal [dict get $finger channel] {
+        lappend roles channel $terminal
+    }
+    return $roles
+}
+
 # Each terminal node belongs to the first group that touches it. A group's terminal for a
 # role is the merged node of the nodes that it owns in that role, or else the node of the
 # group that owns what it touches, as happens to the shared well tie of a row.
@@ -388,11 +377,7 @@ proc reduce::terminals {groups ports} {
     foreach group $groups {
         set name [dict get $group name]
         foreach finger [dict get $group fingers] {
-            set touched [list gate [dict get $finger gate] bulk [dict get $finger bulk]]
-            foreach terminal [dict get $finger channel] {
-                lappend touched channel $terminal
-            }
-            foreach {role terminal} $touched {
+            foreach {role terminal} [roles $finger] {
                 set node [dict get $terminal node]
                 set net [dict get $terminal net]
                 if {[dict exists $owner $node]} continue
@@ -413,11 +398,7 @@ proc reduce::terminals {groups ports} {
         set owned {}
         set touched {}
         foreach finger [dict get $group fingers] {
-            set items [list gate [dict get $finger gate] bulk [dict get $finger bulk]]
-            foreach terminal [dict get $finger channel] {
-                lappend items channel $terminal
-            }
-            foreach {role terminal} $items {
+            foreach {role terminal} [roles $finger] {
                 set net [dict get $terminal net]
                 set id [dict get $owner [dict get $terminal node]]
                 if {$id eq "${net}_${name}_$role"} {
@@ -468,10 +449,10 @@ proc reduce::find {aliasName id} {
     return $id
 }
 
-# Star-mesh elimination of every node that is neither a port nor a group terminal, fewest
-# neighbours first. An eliminated node hands its capacitance weight to its neighbours in
-# proportion to their conductances, so the weight stays near where the wiring lies.
-proc reduce::network {ext res plan degreeLimit} {
+# Star-mesh elimination of every node that is neither a port nor a group terminal. The
+# capacitance weight of an eliminated node passes to its neighbours, so it stays near where
+# the wiring lies.
+proc reduce::network {ext res plan} {
     set nets [dict keys [dict get $ext nets]]
     set owner [dict get $plan owner]
     set merged [dict get $plan merged]
@@ -511,18 +492,25 @@ proc reduce::network {ext res plan degreeLimit} {
         }
     }
 
-    # zero resistors join their ends, a kept end naming the pair
-    set alias {}
+    # resistors by node identity
+    set resistors {}
     foreach resistor [dict get $res resistors] {
         lassign $resistor a b ohms
-        if {$ohms != 0} continue
         foreach node [list $a $b] {
             if {![dict exists $id $node]} {
                 error "reduce: [dict get $res path]: resistor end $node is no rnode"
             }
         }
-        set ra [find alias [dict get $id $a]]
-        set rb [find alias [dict get $id $b]]
+        lappend resistors [list [dict get $id $a] [dict get $id $b] $ohms]
+    }
+
+    # zero resistors join their ends, a kept end naming the pair
+    set alias {}
+    foreach resistor $resistors {
+        lassign $resistor a b ohms
+        if {$ohms != 0} continue
+        set ra [find alias $a]
+        set rb [find alias $b]
         if {$ra eq $rb} continue
         if {[dict exists $kept $rb] && ![dict exists $kept $ra]} {
             lassign [list $rb $ra] ra rb
@@ -550,16 +538,11 @@ proc reduce::network {ext res plan degreeLimit} {
             dict set place $name [list $x $y 1]
         }
     }
-    foreach resistor [dict get $res resistors] {
+    foreach resistor $resistors {
         lassign $resistor a b ohms
         if {$ohms == 0} continue
-        foreach node [list $a $b] {
-            if {![dict exists $id $node]} {
-                error "reduce: [dict get $res path]: resistor end $node is no rnode"
-            }
-        }
-        set a [find alias [dict get $id $a]]
-        set b [find alias [dict get $id $b]]
+        set a [find alias $a]
+        set b [find alias $b]
         if {$a eq $b} continue
         if {[dict get $netOf $a] ne [dict get $netOf $b]} {
             error "reduce: [dict get $res path]: a resistor joins nets [dict get $netOf $a] and [dict get $netOf $b]"
@@ -572,73 +555,7 @@ proc reduce::network {ext res plan degreeLimit} {
         dict set adjacent($b) $a $g
     }
 
-    # degree buckets of the nodes to remove
-    set remaining 0
-    foreach node [array names adjacent] {
-        if {[dict exists $kept $node]} continue
-        set d [dict size $adjacent($node)]
-        set degree($node) $d
-        dict set bucket($d) $node {}
-        incr remaining
-    }
-    set low 0
-    while {$remaining > 0} {
-        while {![info exists bucket($low)] || [dict size $bucket($low)] == 0} {
-            incr low
-        }
-        if {$low > $degreeLimit} break
-        dict for {node -} $bucket($low) break
-        dict unset bucket($low) $node
-        unset degree($node)
-        incr remaining -1
-        set neighbours $adjacent($node)
-        unset adjacent($node)
-
-        set keys [dict keys $neighbours]
-        set values [dict values $neighbours]
-        set total 0.0
-        foreach g $values {
-            set total [expr {$total + $g}]
-        }
-        set share [dict get $weight $node]
-        dict unset weight $node
-        foreach n $keys g $values {
-            dict unset adjacent($n) $node
-            dict set weight $n [expr {[dict get $weight $n] + $share * $g / $total}]
-        }
-        set count [llength $keys]
-        for {set i 0} {$i < $count - 1} {incr i} {
-            set a [lindex $keys $i]
-            set part [expr {[lindex $values $i] / $total}]
-            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                set b [lindex $keys $j]
-                set g [expr {$part * [lindex $values $j]}]
-                if {[dict exists $adjacent($a) $b]} {
-                    set g [expr {$g + [dict get $adjacent($a) $b]}]
-                }
-                dict set adjacent($a) $b $g
-                dict set adjacent($b) $a $g
-            }
-        }
-        foreach n $keys {
-            if {![info exists degree($n)]} continue
-            set d [dict size $adjacent($n)]
-            if {$d != $degree($n)} {
-                dict unset bucket($degree($n)) $n
-                dict set bucket($d) $n {}
-                set degree($n) $d
-            }
-        }
-        if {$low > 0} {
-            incr low -1
-        }
-    }
-
-    # Nodes of more neighbours than the limit stay, as the joints of the strap ladder, because
-    # removing them would join every terminal along a stripe to every other.
-    foreach node [array names degree] {
-        dict set kept $node {}
-    }
+    star_mesh::eliminate adjacent $kept weight
 
     # every kept node reaches its port
     set edges {}
@@ -752,12 +669,8 @@ proc reduce::schematic_ports {path} {
     error "reduce: $path: no .subckt line"
 }
 
-proc reduce::format_value {value unit} {
-    return [format %.6g [expr {$value}]]$unit
-}
-
 # the reduced netlist of one extraction, given as the path of its .ext without the suffix
-proc reduce::netlist {base schematic k {degreeLimit 1000000}} {
+proc reduce::netlist {base schematic k} {
     lassign [schematic_ports $schematic] cell ports
     set ext [parse_ext [slurp $base.ext] $base.ext]
     set res [parse_res [slurp $base.res.ext] $base.res.ext]
@@ -780,7 +693,7 @@ proc reduce::netlist {base schematic k {degreeLimit 1000000}} {
     set fingers [fingers $ext $res]
     set groups [group $fingers $k]
     set plan [terminals $groups $ports]
-    set network [network $ext $res $plan $degreeLimit]
+    set network [network $ext $res $plan]
     set capacitors [capacitors $ext $network]
     set alias [dict get $network alias]
 
