@@ -70,10 +70,12 @@ elimination, fewest neighbours first. The elimination is exact for the wiring wi
 group's terminals tied, so the resistance from each port to each group is that of Magic's
 netlist with the same terminals tied. What remains is the ladder between the groups, with the
 couplings that the stripes make between every pair of groups along them. For implant-6m78 at
-k = 25 that is 210 resistors. Dropping the weak couplings was tried and raised the resistance
-from VOUT to MP1 by 3.6 % at a threshold of a thousandth, so none are dropped. Keeping the wiring
-nodes of more than eight neighbours instead of eliminating them made the netlist slower, not
-faster. At k = 10 the steady bench then took 16.0 s of CPU against 5.3 s, both without KLU.
+k = 25 that is 210 resistors. Two variants were tried in probes on implant-6m78 before commit
+1baf7cf and left out. Dropping each coupling below a thousandth of the smaller total
+conductance of its ends raised the resistance from VOUT to MP1 by 3.6 % at k = 10, so none are
+dropped. Keeping the wiring nodes of more than eight neighbours instead of eliminating them
+made the steady bench at ss_cold slower, 16.0 s of CPU against 5.3 s at k = 10, both without
+KLU.
 
 Tying a group's terminals bypasses the strap inside the group through the contacts. The port
 to group resistances of the group itself are unchanged, but arrays that lie beyond the group
@@ -236,9 +238,11 @@ little differently over the transistors, by up to 2 % on one terminal. The condu
 agree within 0.04 %, 1.4078, 1.4079 and 1.4081 ohm while RFP is high, and 1.4756, 1.4757 and
 1.4760 ohm while RFN is high.
 
-The reduction follows the layout, not the size table. In ``tests/reduce.test`` a copy of the
-GDS with the ground bus cut to half its width left of the VSS pin, on every metal of the bus,
-raises the resistance from VSS to MN1 in the reduced netlist from 0.4716 to 0.6746 ohm.
+The reduction follows the layout, not the size table. Test reduce-4.2 of ``tests/reduce.test``
+cuts the ground bus of a copy of the GDS to half its width left of the VSS pin, on every metal
+of the bus, and requires the resistance from VSS to MN1 in the reduced netlist to rise by more
+than a fifth. The same steps, run outside the test on the GDS of commit 1baf7cf, raised it from
+0.4716 to 0.6746 ohm.
 
 Tests
 -----
