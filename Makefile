@@ -19,10 +19,16 @@ RECTIFIER_GDS := $(foreach c,$(CONFIGS),build/gds/$(call cell,$(c)).gds)
 NETLISTS := $(foreach c,$(CONFIGS),build/$(c)/$(call cell,$(c)).spice)
 EXTRACTED := $(foreach c,$(CONFIGS),build/extracted/$(call cell,$(c)).spice)
 
-.PHONY: all gds netlists extracted test check signoff signoff-leaves path-resistance reduction clean
+LEAF_FIGURES := build/signoff/leaves/spec/values.csv
+
+.PHONY: all tables gds netlists extracted test check signoff signoff-leaves path-resistance reduction clean
 .DELETE_ON_ERROR:
 
-all: gds netlists extracted signoff
+all: tables gds netlists extracted signoff
+
+# device tables, swept again only where the kit's models or a sweep deck changed
+tables:
+	tclsh bin/rectgen tables
 
 # layouts
 gds: $(TEST_GDS) $(RECTIFIER_GDS)
@@ -87,6 +93,10 @@ signoff: gds netlists extracted
 signoff-leaves: $(TEST_GDS)
 	signoff run signoff/leaves.toml
 
+# the tests compare the tables with the figures of the leaf signoff run
+$(LEAF_FIGURES): $(TEST_GDS) signoff/leaves.toml signoff/leaves.limits.toml benches/finger.sp $(wildcard layout/test/*.spice)
+	signoff run signoff/leaves.toml
+
 # conduction path of Magic's full netlist
 path-resistance: build/full/$(call cell,$(CONFIG)).spice
 	tclsh checks/path_resistance.tcl -limit $(PATH_BUDGET_OHM) $<
@@ -96,7 +106,7 @@ reduction: build/extracted/$(call cell,$(CONFIG)).spice build/full/$(call cell,$
 	tclsh checks/reduction.tcl -config $(CONFIG) $^
 
 # tests
-test:
+test: tables $(LEAF_FIGURES)
 	tclsh tests/all.tcl
 
 # own checks; the tiler leaves each rectifier's Magic hierarchy under build/CONFIG/mag

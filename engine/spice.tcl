@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] corners.tcl]
+
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -10,13 +12,7 @@ namespace eval spice {
 }
 
 proc spice::kit {} {
-    global env
-    set pdkRoot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set kit [file join $pdkRoot ihp-sg13g2]
-    if {![file isdirectory $kit]} {
-        error "spice: no kit ihp-sg13g2 under $pdkRoot"
-    }
-    return $kit
+    return [corners::kit]
 }
 
 proc spice::corner {name} {
@@ -29,24 +25,10 @@ proc spice::corner {name} {
 
 # the .lib lines of a corner, each section looked up in the kit's file
 proc spice::libraries {name} {
-    set models [file join [kit] libs.tech ngspice models]
-    set lines {}
     set values [corner $name]
     dict with values {
-        foreach {file section} [list cornerMOShv.lib mos_$process cornerRES.lib res_$res cornerCAP.lib cap_$cap] {
-            set path [file join $models $file]
-            if {[catch {open $path} channel]} {
-                error "spice: cannot read the kit's $file: $channel"
-            }
-            set text [read $channel]
-            close $channel
-            if {![regexp -nocase -line "^\\.lib\\s+$section\\s*\$" $text]} {
-                error "spice: corner $name: the kit's $file has no section $section"
-            }
-            lappend lines ".lib $path $section"
-        }
+        return [list [corners::library process $process] [corners::library res $res] [corners::library cap $cap]]
     }
-    return $lines
 }
 
 # The deck without its title and .end, with the project's include files read in and the kit's
@@ -168,54 +150,38 @@ proc spice::read_log {text} {
     return [list $figures $failed $errors]
 }
 
-proc spice::run {deck netlist corner folder args} {
-    set options [dict merge {-params {} -require {}} $args]
-    foreach key [dict keys $options] {
-        if {$key ni {-params -require}} {
-            error "spice: unknown option $key, expected -params or -require"
-        }
-    }
-    if {![file isfile $deck]} {
-        error "spice: no deck $deck"
-    }
-    if {![file isfile $netlist]} {
-        error "spice: no netlist $netlist"
-    }
-    set text [deck $deck cells.spice $corner [dict get $options -params]]
-    set kit [kit]
-    set init [file join $kit libs.tech ngspice .spiceinit]
+# run folder: the deck, the kit's .spiceinit and the files that the deck reads
+proc spice::prepare {folder text {copies {}}} {
+    set init [file join [kit] libs.tech ngspice .spiceinit]
     if {![file isfile $init]} {
         error "spice: the kit has no $init"
     }
-
-    # run folder
     file mkdir $folder
-    foreach file {run.sp run.log cells.spice .spiceinit} {
+    foreach file [concat {run.sp run.log .spiceinit} [dict keys $copies]] {
         file delete [file join $folder $file]
     }
     file copy $init [file join $folder .spiceinit]
-    file copy $netlist [file join $folder cells.spice]
+    dict for {name source} $copies {
+        file copy $source [file join $folder $name]
+    }
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $text
     close $channel
+}
 
-    # one thread, output lines kept whole
+# Run a script with the kit and one thread in the environment, which a child process started
+# inside it inherits.
+proc spice::with_environment {script} {
     global env
+    set kit [kit]
     set saved {}
-    foreach {key value} [list PDK ihp-sg13g2 PDK_ROOT [file dirname $kit] OMP_NUM_THREADS 1] {
+    foreach {key value} [list PDK [file tail $kit] PDK_ROOT [file dirname $kit] OMP_NUM_THREADS 1] {
         if {[info exists env($key)]} {
             dict set saved $key $env($key)
         }
         set env($key) $value
     }
-    set command [list ngspice -b run.sp]
-    if {[auto_execok stdbuf] ne ""} {
-        set command [list stdbuf -oL {*}$command]
-    }
-    set here [pwd]
-    cd $folder
-    set status [catch {exec {*}$command >& run.log} message details]
-    cd $here
+    set status [catch {uplevel 1 $script} result options]
     foreach key {PDK PDK_ROOT OMP_NUM_THREADS} {
         if {[dict exists $saved $key]} {
             set env($key) [dict get $saved $key]
@@ -223,9 +189,21 @@ proc spice::run {deck netlist corner folder args} {
             unset env($key)
         }
     }
+    return -options $options $result
+}
 
+# ngspice on run.sp, with output lines kept whole
+proc spice::command {} {
+    set command [list ngspice -b run.sp]
+    if {[auto_execok stdbuf] ne ""} {
+        set command [list stdbuf -oL {*}$command]
+    }
+    return $command
+}
+
+# The figures of a finished run. status and details are what catch gave for the ngspice process.
+proc spice::verdict {folder where status details {require {}}} {
     set log [file join $folder run.log]
-    set where "[file tail $deck] at $corner"
     set output ""
     if {![catch {open $log} channel]} {
         set output [read $channel]
@@ -233,9 +211,12 @@ proc spice::run {deck netlist corner folder args} {
     }
     lassign [read_log $output] figures failed errors
     if {$status} {
+        set message [dict get $details -errorinfo]
         set code [dict get $details -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             set message "exit code [lindex $code 2]"
+        } else {
+            set message [lindex [split $message \n] 0]
         }
         set last [lindex [split [string trim $output] \n] end]
         if {[llength $errors]} {
@@ -258,10 +239,101 @@ proc spice::run {deck netlist corner folder args} {
             error "spice: $where: figure $name has no number but '$value'; see $log"
         }
     }
-    foreach name [dict get $options -require] {
+    foreach name $require {
         if {![dict exists $figures [string tolower $name]]} {
             error "spice: $where printed no figure $name; see $log"
         }
     }
     return $figures
+}
+
+# Run prepared folders, at most jobs at a time, printing done of total as each ends. A run is
+# {folder where require}, and the figures of each come back in order. A failed run fails the
+# batch once every started run has ended.
+proc spice::batch {runs jobs label} {
+    variable ended
+    variable output
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "spice: $label: the number of jobs must be a positive integer, got '$jobs'"
+    }
+    set total [llength $runs]
+    set queue $runs
+    set active {}
+    set done 0
+    set results {}
+    set failures {}
+    set ended {}
+    while {[llength $queue] || [dict size $active]} {
+        while {[dict size $active] < $jobs && [llength $queue]} {
+            set queue [lassign $queue run]
+            set folder [lindex $run 0]
+            set here [pwd]
+            cd $folder
+            set status [catch {with_environment {open |[list {*}[command] 2>@1] r}} channel]
+            cd $here
+            if {$status} {
+                error "spice: $label: cannot start ngspice in $folder: $channel"
+            }
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list ::spice::Collect $channel]
+            dict set active $channel $run
+            set output($channel) ""
+        }
+
+        vwait ::spice::ended
+        foreach {channel status details} $ended {
+            lassign [dict get $active $channel] folder where require
+            set log [open [file join $folder run.log] w]
+            puts -nonewline $log $output($channel)
+            close $log
+            unset output($channel)
+            dict unset active $channel
+            incr done
+            puts "$label: $done of $total done ($where)"
+            if {[catch {verdict $folder $where $status $details $require} figures]} {
+                lappend failures $figures
+            } else {
+                dict set results $folder $figures
+            }
+        }
+        set ended {}
+    }
+
+    if {[llength $failures]} {
+        error "spice: $label: [llength $failures] of $total runs failed, first [lindex $failures 0]"
+    }
+    return [lmap run $runs {dict get $results [lindex $run 0]}]
+}
+
+proc spice::Collect {channel} {
+    variable ended
+    variable output
+    append output($channel) [read $channel]
+    if {![eof $channel]} return
+    fileevent $channel readable {}
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message details]
+    lappend ended $channel $status $details
+}
+
+proc spice::run {deck netlist corner folder args} {
+    set options [dict merge {-params {} -require {}} $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-params -require}} {
+            error "spice: unknown option $key, expected -params or -require"
+        }
+    }
+    if {![file isfile $deck]} {
+        error "spice: no deck $deck"
+    }
+    if {![file isfile $netlist]} {
+        error "spice: no netlist $netlist"
+    }
+    prepare $folder [deck $deck cells.spice $corner [dict get $options -params]] [list cells.spice $netlist]
+
+    set here [pwd]
+    cd $folder
+    set status [catch {with_environment {exec {*}[command] >& run.log}} message details]
+    cd $here
+    return [verdict $folder "[file tail $deck] at $corner" $status $details [dict get $options -require]]
 }

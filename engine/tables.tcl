@@ -1,0 +1,431 @@
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] leaf_table.tcl]
+
+namespace eval tables {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable folder [file join $root build tables]
+    variable temperatures {-40 27 85}
+
+    # device: sweep deck, leaf cell, axes from outer to inner
+    variable devices {
+        nmos_switch {deck benches/devices/nmos_switch.sp leaf nmos_finger axes {vgs vds}}
+        pmos_diode  {deck benches/devices/pmos_diode.sp  leaf pmos_finger axes {vsd}}
+        pmos_stack  {deck benches/devices/pmos_stack.sp  leaf pmos_finger axes {vsd}}
+    }
+    variable capacitances {cgg_f cjd_0v_f cjd_3v_f}
+    variable modelHashes {}
+    variable loaded {}
+}
+
+proc tables::device {name} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        error "tables: unknown device '$name', expected one of [join [dict keys $devices] {, }]"
+    }
+    return [dict get $devices $name]
+}
+
+proc tables::temperature {value} {
+    variable temperatures
+    if {[string is double -strict $value]} {
+        foreach swept $temperatures {
+            if {$value == $swept} {
+                return $swept
+            }
+        }
+    }
+    error "tables: no table at $value C, the tables are swept at [join $temperatures {, }] C"
+}
+
+proc tables::process {name} {
+    if {$name ni [corners::names process]} {
+        error "tables: unknown process corner '$name', expected one of [join [corners::names process] {, }]"
+    }
+    corners::section process $name
+    return $name
+}
+
+proc tables::path {name process temp} {
+    variable folder
+    return [file join $folder [Stem $name $process $temp].table]
+}
+
+proc tables::Stem {name process temp} {
+    return $name-$process-[string map {- m} $temp]
+}
+
+# the sweep deck of one device at one process corner and temperature
+proc tables::deck {name process temp} {
+    variable root
+    set definition [device $name]
+    set leaf [dict get [leaf_table::load [file join $root layout leaf leaves.tcl]] [dict get $definition leaf]]
+    set size ".param w=[dict get $leaf width]u l=[dict get $leaf length]u"
+    set lines [list "* $name at $process, $temp C" [corners::library process $process] ".temp $temp" $size]
+    lappend lines {*}[spice::body [file join $root [dict get $definition deck]]] $size ".end"
+    return "[join $lines \n]\n"
+}
+
+proc tables::Hash {text} {
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+# The key of a table: the deck and every model file that its process corner reads.
+proc tables::key {name process temp} {
+    variable modelHashes
+    if {![dict exists $modelHashes $process]} {
+        set files [corners::model_files $process]
+        set sums {}
+        foreach line [split [string trim [exec sha256sum {*}$files]] \n] {
+            lassign $line sum file
+            lappend sums "$sum [file tail $file]"
+        }
+        dict set modelHashes $process [join $sums \n]
+    }
+    return [Hash "[deck $name $process $temp]\n[dict get $modelHashes $process]"]
+}
+
+proc tables::Axis {figures prefix} {
+    foreach part {start stop step} {
+        set $part [dict get $figures ${prefix}_$part]
+    }
+    if {$step <= 0 || $stop <= $start} {
+        error "tables: the sweep from $start to $stop in steps of $step is empty"
+    }
+    set count [expr {int(round(($stop - $start) / $step)) + 1}]
+    return [list $start $step $count]
+}
+
+# the table of a finished sweep, from the figures and the data file that ngspice wrote
+proc tables::Collect {name process temp folder figures key} {
+    variable capacitances
+    set where "$name at $process, $temp C"
+    set definition [device $name]
+    set axes {}
+    set inner [Axis $figures inner]
+    if {[llength [dict get $definition axes]] == 2} {
+        dict set axes [lindex [dict get $definition axes] 0] [Axis $figures outer]
+    }
+    dict set axes [lindex [dict get $definition axes] end] $inner
+    set expected 1
+    dict for {axis values} $axes {
+        set expected [expr {$expected * [lindex $values 2]}]
+    }
+
+    set data [file join $folder sweep.dat]
+    if {[catch {open $data} channel]} {
+        error "tables: $where: ngspice wrote no sweep.dat in $folder"
+    }
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0 1] ne "id_a"} {
+        error "tables: $where: $data does not begin with the header of id_a"
+    }
+    set values {}
+    lassign $inner start step count
+    set index 0
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
+            error "tables: $where: $data: cannot read the line '$line'"
+        }
+        set scale [expr {$start + ($index % $count) * $step}]
+        if {abs([lindex $line 0] - $scale) > 1e-6} {
+            error "tables: $where: $data: point [expr {$index + 1}] is at [lindex $line 0] V, expected $scale V"
+        }
+        lappend values [lindex $line 1]
+        incr index
+    }
+    if {$index != $expected} {
+        error "tables: $where: $data holds $index points, expected $expected"
+    }
+
+    set table [list device $name process $process temp $temp key $key axes $axes]
+    foreach figure $capacitances {
+        if {![dict exists $figures $figure] || [dict get $figures $figure] <= 0} {
+            error "tables: $where: ngspice printed no positive $figure"
+        }
+        dict set table $figure [dict get $figures $figure]
+    }
+    dict set table values $values
+    return $table
+}
+
+proc tables::Write {table path} {
+    variable capacitances
+    set lines [list "rectgen device table"]
+    foreach field {device process temp key} {
+        lappend lines "$field [dict get $table $field]"
+    }
+    dict for {axis values} [dict get $table axes] {
+        lappend lines "axis $axis $values"
+    }
+    foreach figure $capacitances {
+        lappend lines "$figure [dict get $table $figure]"
+    }
+    set values [dict get $table values]
+    lappend lines "values [llength $values]"
+    for {set i 0} {$i < [llength $values]} {incr i 8} {
+        lappend lines [join [lrange $values $i [expr {$i + 7}]]]
+    }
+    set text "[join $lines \n]\n"
+    append text "end [Hash $text]\n"
+
+    # written beside and renamed, so that an interrupted write leaves no table behind
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
+
+# A table file, read whole and refused unless every line is in place and the checksum holds.
+proc tables::read_file {path} {
+    variable capacitances
+    if {[catch {open $path} channel]} {
+        error "tables: no table [file tail $path]"
+    }
+    set text [read $channel]
+    close $channel
+    set name [file tail $path]
+    if {![regexp {^(.*\n)end ([0-9a-f]{64})\n$} $text -> body sum]} {
+        error "tables: $name is truncated, it does not end with its checksum"
+    }
+    if {[Hash $body] ne $sum} {
+        error "tables: $name is garbled, its checksum does not hold"
+    }
+
+    set lines [split [string trimright $body \n] \n]
+    if {[lindex $lines 0] ne "rectgen device table"} {
+        error "tables: $name is not a device table"
+    }
+    set table {}
+    set index 1
+    foreach field {device process temp key} {
+        set line [lindex $lines $index]
+        if {[lindex $line 0] ne $field || [llength $line] != 2} {
+            error "tables: $name: line [expr {$index + 1}] is not the field $field"
+        }
+        dict set table $field [lindex $line 1]
+        incr index
+    }
+    set definition [device [dict get $table device]]
+    set expected 1
+    foreach axis [dict get $definition axes] {
+        set line [lindex $lines $index]
+        lassign $line word label start step count
+        if {$word ne "axis" || $label ne $axis || [llength $line] != 5 || ![string is double -strict $start]
+                || ![string is double -strict $step] || $step <= 0 || ![string is integer -strict $count] || $count < 4} {
+            error "tables: $name: line [expr {$index + 1}] is not the axis $axis"
+        }
+        dict set table axes $axis [list $start $step $count]
+        set expected [expr {$expected * $count}]
+        incr index
+    }
+    foreach figure $capacitances {
+        set line [lindex $lines $index]
+        if {[lindex $line 0] ne $figure || [llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "tables: $name: line [expr {$index + 1}] is not the figure $figure"
+        }
+        dict set table $figure [lindex $line 1]
+        incr index
+    }
+    set line [lindex $lines $index]
+    if {[lindex $line 0] ne "values" || [lindex $line 1] != $expected} {
+        error "tables: $name: line [expr {$index + 1}] does not announce $expected values"
+    }
+    set values [concat {*}[lrange $lines $index+1 end]]
+    if {[llength $values] != $expected} {
+        error "tables: $name holds [llength $values] values, expected $expected"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "tables: $name: '$value' is not a number"
+        }
+    }
+    dict set table values $values
+    return $table
+}
+
+# Sweep every table whose file is missing, unreadable or made from other models or another deck.
+proc tables::build {args} {
+    variable capacitances
+    variable devices
+    variable temperatures
+    variable folder
+    set options [dict merge [list -jobs [Cores]] $args]
+    set runs {}
+    set pending {}
+    foreach name [dict keys $devices] {
+        foreach process [corners::names process] {
+            foreach temp $temperatures {
+                set path [path $name $process $temp]
+                set key [key $name $process $temp]
+                if {[file exists $path]} {
+                    if {[catch {read_file $path} table]} {
+                        puts "tables: sweeping anew, $table"
+                    } elseif {[dict get $table key] eq $key} {
+                        continue
+                    } else {
+                        puts "tables: sweeping anew, [file tail $path] was made from other models or another deck"
+                    }
+                }
+                set run [file join $folder runs [Stem $name $process $temp]]
+                file delete -force $run
+                spice::prepare $run [deck $name $process $temp]
+                set require [concat {inner_start inner_stop inner_step} $capacitances]
+                if {[llength [dict get $devices $name axes]] == 2} {
+                    lappend require outer_start outer_stop outer_step
+                }
+                lappend runs [list $run "$name $process $temp C" $require]
+                lappend pending [list $name $process $temp $key]
+            }
+        }
+    }
+    if {![llength $runs]} {
+        puts "tables: all [expr {[dict size $devices] * [llength [corners::names process]] * [llength $temperatures]}] tables are up to date in $folder"
+        return 0
+    }
+
+    set results [spice::batch $runs [dict get $options -jobs] tables]
+    foreach run $runs entry $pending figures $results {
+        lassign $entry name process temp key
+        Write [Collect $name $process $temp [lindex $run 0] $figures $key] [path $name $process $temp]
+        file delete [file join [lindex $run 0] sweep.dat]
+    }
+    return [llength $runs]
+}
+
+proc tables::Cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# a table for lookups, refused when it is stale
+proc tables::load {name process temp} {
+    variable loaded
+    device $name
+    process $process
+    set temp [temperature $temp]
+    set path [path $name $process $temp]
+    if {[dict exists $loaded $path]} {
+        return [dict get $loaded $path]
+    }
+    if {![file exists $path]} {
+        error "tables: no table for $name at $process, $temp C; run bin/rectgen tables"
+    }
+    set table [read_file $path]
+    foreach field {device process temp} value [list $name $process $temp] {
+        if {[dict get $table $field] ne $value} {
+            error "tables: [file tail $path] holds $field [dict get $table $field], expected $value"
+        }
+    }
+    if {[dict get $table key] ne [key $name $process $temp]} {
+        error "tables: [file tail $path] was made from other models or another deck; run bin/rectgen tables"
+    }
+    dict set loaded $path $table
+    return $table
+}
+
+# The four sweep points around a value and their cubic weights.
+proc tables::Weights {axis value start step count} {
+    set position [expr {($value - $start) / $step}]
+    if {$position < -1e-9 || $position > $count - 1 + 1e-9} {
+        set stop [expr {$start + ($count - 1) * $step}]
+        error "tables: $axis $value V is outside the table, which runs from $start to [format %g $stop] V"
+    }
+    set first [expr {min(max(int(floor($position)) - 1, 0), $count - 4)}]
+    set t [expr {$position - $first}]
+    return [list $first [list \
+        [expr {-($t - 1) * ($t - 2) * ($t - 3) / 6.0}] \
+        [expr {$t * ($t - 2) * ($t - 3) / 2.0}] \
+        [expr {-$t * ($t - 1) * ($t - 3) / 2.0}] \
+        [expr {$t * ($t - 1) * ($t - 2) / 6.0}]]]
+}
+
+# The current of one finger at a point given as {axis value ...}, interpolated with a cubic
+# through the four nearest sweep points along each axis.
+proc tables::current {name process temp point} {
+    set table [load $name $process $temp]
+    set axes [dict get $table axes]
+    foreach axis [dict keys $point] {
+        if {![dict exists $axes $axis]} {
+            error "tables: $name has no axis $axis, its axes are [join [dict keys $axes] {, }]"
+        }
+    }
+    set places {}
+    set strides {}
+    set stride 1
+    foreach axis [lreverse [dict keys $axes]] {
+        if {![dict exists $point $axis]} {
+            error "tables: $name needs a value of $axis"
+        }
+        set value [dict get $point $axis]
+        if {![string is double -strict $value]} {
+            error "tables: $name: $axis '$value' is not a number"
+        }
+        lassign [dict get $axes $axis] start step count
+        set places [linsert $places 0 [Weights $axis $value $start $step $count]]
+        set strides [linsert $strides 0 $stride]
+        set stride [expr {$stride * $count}]
+    }
+
+    set values [dict get $table values]
+    if {[llength $places] == 1} {
+        lassign [lindex $places 0] first weights
+        set sum 0.0
+        foreach weight $weights offset {0 1 2 3} {
+            set sum [expr {$sum + $weight * [lindex $values [expr {$first + $offset}]]}]
+        }
+        return $sum
+    }
+    lassign [lindex $places 0] outerFirst outerWeights
+    lassign [lindex $places 1] innerFirst innerWeights
+    set outerStride [lindex $strides 0]
+    set sum 0.0
+    foreach outerWeight $outerWeights i {0 1 2 3} {
+        set base [expr {($outerFirst + $i) * $outerStride + $innerFirst}]
+        foreach innerWeight $innerWeights j {0 1 2 3} {
+            set sum [expr {$sum + $outerWeight * $innerWeight * [lindex $values [expr {$base + $j}]]}]
+        }
+    }
+    return $sum
+}
+
+proc tables::figure {name process temp figure} {
+    variable capacitances
+    if {$figure ni $capacitances} {
+        error "tables: unknown figure '$figure', expected one of [join $capacitances {, }]"
+    }
+    return [dict get [load $name $process $temp] $figure]
+}
+
+# The source-to-drain voltage at which a PMOS finger carries a forward current, found by
+# bisection on the table from 0 V to the top of the sweep, where the current rises with the voltage.
+proc tables::drop {name process temp current} {
+    if {$name ni {pmos_diode pmos_stack}} {
+        error "tables: a drop is found for pmos_diode and pmos_stack only, not for '$name'"
+    }
+    if {![string is double -strict $current] || $current <= 0} {
+        error "tables: $name: the forward current must be a positive number, got '$current'"
+    }
+    lassign [dict get [load $name $process $temp] axes vsd] start step count
+    set low 0.0
+    set high [expr {$start + ($count - 1) * $step}]
+    set top [current $name $process $temp [list vsd $high]]
+    if {$current > $top} {
+        error "tables: $name carries at most [format %.4g $top] A at $high V, less than $current A"
+    }
+    if {$current < [current $name $process $temp {vsd 0.0}]} {
+        error "tables: $name carries more than $current A at 0 V"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {[current $name $process $temp [list vsd $middle]] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}

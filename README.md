@@ -11,7 +11,7 @@ rectgen generates the power front end of an inductively powered implant receiver
 
 ## What is built
 
-The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78: its hand-calculated size table `sizes/implant-6m78.tcl` gives the finger counts, widths, lengths and strap widths, `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The benches run on the project's reduced extraction, which `layout/extract.tcl` and `engine/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The sizing engine, which will write the size table from the configuration, follows.
+The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78: its hand-calculated size table `sizes/implant-6m78.tcl` gives the finger counts, widths, lengths and strap widths, `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The benches run on the project's reduced extraction, which `layout/extract.tcl` and `engine/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The sizing engine starts from the configurations in `configs/` and from device tables that it sweeps itself in ngspice, one hv finger of each kind connected as the block connects it, at every process corner of the kit and at -40, 27 and 85 C (doc/device_tables.rst). The sizing relations, which will write the size table from the configuration, follow.
 
 ## Tools
 
@@ -28,8 +28,9 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 
 | command | action |
 |---|---|
-| `make` | builds the netlist, layout and reduced extraction of implant-6m78 and the GDS of every test cell, then signs off implant-6m78 |
-| `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
+| `make` | builds the device tables, the netlist, layout and reduced extraction of implant-6m78 and the GDS of every test cell, then signs off implant-6m78 |
+| `make tables` | sweeps the device tables that are missing or out of date into build/tables |
+| `make test` | builds the device tables and the leaf signoff run that the tests read, then runs the tcltest suite, which closes with the line `N passed, N failed` |
 | `make check` | runs the guard-ring check on every test cell and rectifier |
 | `make gds` | builds the GDS of every test cell and rectifier only, with Magic's logs in build/log |
 | `make netlists` | writes the netlist of every configuration under build/CONFIG |
@@ -40,11 +41,21 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 | `make reduction` | runs the steady bench at ss_cold on the reduced and the full netlist of CONFIG, prints both, and fails where they differ by more than 2 mV, 0.3 points of efficiency or 10 % of ripple |
 | `make clean` | removes build/ |
 
+The generator's command is `bin/rectgen`.
+
+| command | action |
+|---|---|
+| `bin/rectgen tables [--jobs N]` | sweeps the device tables, N runs at a time, the number of cores unless given |
+| `bin/rectgen lookup --device nmos_switch --corner C --temp T --vgs V --vds V` | prints `id_a = VALUE`, the drain current of one NMOS finger |
+| `bin/rectgen lookup --device pmos_diode --corner C --temp T --vsd V` | prints `id_a = VALUE`, the source current of one PMOS finger, and likewise for pmos_stack |
+| `bin/rectgen lookup --device pmos_diode --corner C --temp T --id A` | prints `vsd_v = VALUE`, the forward drop of one PMOS finger at that current |
+| `bin/rectgen config FILE` | reads a configuration and prints its fields in SI units |
+
 The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR fails the build. The report of each run is kept in build/signoff/NAME/.
 
 The test suite runs each tests/*.test file in a process of its own. A test that is skipped counts as failed. A failing test named on signoff/pending by a row `rectgen:test:NAME` is reported as a known miss and does not fail the suite, and such a row whose test passes fails it until the row is removed.
 
-CI runs `bash .ci/run`, which installs the Debian packages that the project uses, runs the tests, builds every layout, netlist and reduced extraction, runs signoff on the leaves and on implant-6m78, prints the conduction-path resistance of implant-6m78 and the second simulation of its reduced netlist, and prints signoff/pending at the end. It prints the time of each step and of the whole run.
+CI runs `bash .ci/run`, which installs the Debian packages that the project uses, builds every layout, netlist, reduced extraction and device table, runs signoff on the leaves, runs the tests, runs signoff on implant-6m78, prints the conduction-path resistance of implant-6m78 and the second simulation of its reduced netlist, and prints signoff/pending at the end. It prints the time of each step and of the whole run.
 
 ## Folders
 
@@ -53,10 +64,12 @@ CI runs `bash .ci/run`, which installs the Debian packages that the project uses
 | layout/leaf | the hand-drawn Magic leaf cells |
 | layout/test | the test cells that hold each finger inside its guard ring, with their schematics |
 | layout | the tiler tile.tcl, the extraction script extract.tcl and the GDS writer of the test cells |
+| configs | one file for each configuration, with carrier, load, amplitude, source resistance, reservoir and target output in engineering units |
+| bin | the command rectgen |
 | sizes | the size table of each configuration, worked out in doc/ until the engine writes it |
-| benches | ngspice decks |
-| engine | the generator's Tcl code: the leaf and size table readers, the netlist writer, the extraction reducer, the ngspice and Magic runners |
+| benches | ngspice decks, with the sweep decks of the device tables under benches/devices |
+| engine | the generator's Tcl code: the configuration, corner, leaf and size table readers, the device tables, the netlist writer, the extraction reducer, the ngspice and Magic runners |
 | checks | the project's own checks: the guard-ring check, the conduction-path resistance and the second simulation of the reduced extraction |
 | signoff | the signoff configurations, the locked limits and the pending list |
 | tests | tcltest files, with the inputs written for them under tests/cases and the planted faults under tests/faults |
-| doc | the leaf cells, the rectifier layout, the sizing of implant-6m78, the benches, the reduced extraction, the simulation budget and the design review |
+| doc | the leaf cells, the rectifier layout, the sizing of implant-6m78, the benches, the reduced extraction, the device tables, the simulation budget and the design review |
