@@ -8,7 +8,8 @@ step and of each signoff run, and this page gives those figures for the configur
 far, with an estimate for the three configurations from the measured cost per device and
 period.
 
-The figures come from one run of commit cb25ff9.
+The step times come from one CI run of commit c06ae8b. The bench figures and the conduction
+path come from one CI run of commit cb25ff9, whose benches and netlists c06ae8b left unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -22,26 +23,25 @@ The figures come from one run of commit cb25ff9.
 CI run
 ------
 
-.ci/run took 99 s in all, with every step bound to two cores.
+.ci/run took 133 s in all at commit c06ae8b, with every step bound to two cores.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - time (s)
-   * - ``make test``, 167 tests, which also builds the GDS and the reduced extraction of
-       implant-6m78
-     - 35
-   * - ``make check``
-     - 1
-   * - ``make gds netlists extracted``, already built by the tests
-     - 0
+   * - ``make gds netlists extracted tables``, with all 45 device tables swept
+     - 20
    * - ``signoff run signoff/leaves.toml``, SIGNOFF PASS
-     - 18
+     - 17
+   * - ``make test``, 274 tests
+     - 45
+   * - ``make check``
+     - 2
    * - ``signoff run signoff/implant-6m78.toml``, SIGNOFF OPEN with spec open
-     - 18
+     - 19
    * - ``make path-resistance``, which extracts Magic's full netlist with ``signoff extract``
-     - 4
+     - 6
    * - ``make reduction``, the second simulation
      - 21
 
@@ -51,7 +51,7 @@ Benches
 -------
 
 signoff runs the benches of implant-6m78 on the reduced netlist of 10 devices, 210 resistors
-and 78 capacitors. The CPU times are those the decks printed in the CI run.
+and 78 capacitors. The CPU times are those the decks printed in the CI run of cb25ff9.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ bridge.
 Conduction path
 ---------------
 
-``make path-resistance`` in the CI run read Magic's full netlist, as ``signoff extract -D
+``make path-resistance`` in the CI run of cb25ff9 read Magic's full netlist, as ``signoff extract -D
 reduced=`` writes it. Each figure is the resistance between a pin and the shorted terminals of
 one transistor on that pin's net.
 
