@@ -235,6 +235,26 @@ test tables-5.7 {a sweep with a point missing fails} -body {
     string match "*holds 4 points, expected 5" $message
 } -result 1
 
+test tables-5.8 {a batch with one failed run fails once both have ended} -body {
+    set good [file join $work batch good]
+    set bad [file join $work batch bad]
+    spice::prepare $good "* good\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nlet va = v(a)\necho \"va_v = \$&va\"\n.endc\n.end\n"
+    spice::prepare $bad "* bad\nR1 a 0 1k\n.control\nop\necho \"vb_v = \$&missing\"\n.endc\n.end\n"
+    set status [catch {spice::batch [list [list $good good va_v] [list $bad bad vb_v]] 2 batch} message]
+    list $status [regexp {^spice: batch: 1 of 2 runs failed, first spice: bad} $message] \
+        [file exists [file join $good run.log]] [file exists [file join $bad run.log]]
+} -result {1 1 1 1}
+
+test tables-5.9 {a batch returns the figures of each run in order} -body {
+    set first [file join $work order first]
+    set second [file join $work order second]
+    spice::prepare $first "* first\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nlet va = v(a)\necho \"va_v = \$&va\"\n.endc\n.end\n"
+    spice::prepare $second "* second\nR1 a 0 2k\nI1 0 a 1m\n.control\nop\nlet va = v(a)\necho \"va_v = \$&va\"\n.endc\n.end\n"
+    lmap figures [spice::batch [list [list $second second va_v] [list $first first va_v]] 2 batch] {
+        format %.3f [dict get $figures va_v]
+    }
+} -result {2.000 1.000}
+
 # command line
 test tables-6.1 {rectgen lookup prints the current of one finger} -body {
     rectgen lookup --device nmos_switch --corner ss --temp -40 --vgs 3.0 --vds 0.1
