@@ -71,6 +71,10 @@ proc tables::Hash {text} {
 
 # The key of a table: the deck and every model file that its process corner reads.
 proc tables::key {name process temp} {
+    return [Key [deck $name $process $temp] $process]
+}
+
+proc tables::Key {deck process} {
     variable modelHashes
     if {![dict exists $modelHashes $process]} {
         set files [corners::model_files $process]
@@ -81,7 +85,7 @@ proc tables::key {name process temp} {
         }
         dict set modelHashes $process [join $sums \n]
     }
-    return [Hash "[deck $name $process $temp]\n[dict get $modelHashes $process]"]
+    return [Hash "$deck\n[dict get $modelHashes $process]"]
 }
 
 proc tables::Axis {figures prefix} {
@@ -258,10 +262,11 @@ proc tables::build {args} {
         foreach process [corners::names process] {
             foreach temp $temperatures {
                 set path [path $name $process $temp]
-                set key [key $name $process $temp]
+                set deck [deck $name $process $temp]
+                set key [Key $deck $process]
                 if {[file exists $path]} {
                     if {[catch {read_file $path} table]} {
-                        puts "tables: sweeping anew, $table"
+                        puts "tables: sweeping anew, [string range $table [string length "tables: "] end]"
                     } elseif {[dict get $table key] eq $key} {
                         continue
                     } else {
@@ -270,7 +275,7 @@ proc tables::build {args} {
                 }
                 set run [file join $folder runs [Stem $name $process $temp]]
                 file delete -force $run
-                spice::prepare $run [deck $name $process $temp]
+                spice::prepare $run $deck
                 set require [concat {inner_start inner_stop inner_step} $capacitances]
                 if {[llength [dict get $devices $name axes]] == 2} {
                     lappend require outer_start outer_stop outer_step
