@@ -67,17 +67,17 @@ build/gds/$(call cell,$(1)).gds: build/$(1)/sizes.tcl $(TILER) | build/gds build
 		echo "the tiler failed to write $$@, end of build/log/$(1).tile.log:" >&2; \
 		tail -n 40 build/log/$(1).tile.log >&2; rm -f $$@; exit 1; }
 
-build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext: build/gds/$(call cell,$(1)).gds layout/extract.tcl | build/log
+build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext: build/gds/$(call cell,$(1)).gds extract/extract.tcl | build/log
 	@echo "magic: extract $(1) with resistance"
 	@rm -f $$@
-	@CELL=$(call cell,$(1)) GDS=$$< WORK=$$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	@CELL=$(call cell,$(1)) GDS=$$< WORK=$$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) extract/extract.tcl \
 		</dev/null >build/log/$(1).extract.log 2>&1 && test -s $$@ || { \
 		echo "magic failed to extract $(1), end of build/log/$(1).extract.log:" >&2; \
 		tail -n 40 build/log/$(1).extract.log >&2; rm -f $$@; exit 1; }
 
 build/extracted/$(call cell,$(1)).spice: build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext \
-		build/$(1)/$(call cell,$(1)).spice engine/reduce.tcl engine/star_mesh.tcl engine/spice_lines.tcl
-	tclsh engine/reduce.tcl -fingers $(REDUCE_FINGERS) -schematic build/$(1)/$(call cell,$(1)).spice \
+		build/$(1)/$(call cell,$(1)).spice extract/reduce.tcl extract/star_mesh.tcl extract/spice_lines.tcl
+	tclsh extract/reduce.tcl -fingers $(REDUCE_FINGERS) -schematic build/$(1)/$(call cell,$(1)).spice \
 		build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat $$@
 
 # Magic's full R and C netlist, as signoff's own extraction writes it

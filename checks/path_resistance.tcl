@@ -1,5 +1,5 @@
-source [file join [file dirname [file normalize [info script]]] .. engine star_mesh.tcl]
-source [file join [file dirname [file normalize [info script]]] .. engine spice_lines.tcl]
+source [file join [file dirname [file normalize [info script]]] .. extract star_mesh.tcl]
+source [file join [file dirname [file normalize [info script]]] .. extract spice_lines.tcl]
 
 namespace eval path_resistance {
     variable models {sg13_hv_nmos sg13_hv_pmos}

@@ -24,10 +24,10 @@ Flow
      - command
      - result
    * - extraction
-     - ``layout/extract.tcl`` in Magic
+     - ``extract/extract.tcl`` in Magic
      - ``build/extracted/work/CELL/CELL_flat.ext``, ``.res.ext`` and ``.spice``
    * - reduction
-     - ``tclsh engine/reduce.tcl -fingers K -schematic SCHEMATIC EXTRACTION OUT``
+     - ``tclsh extract/reduce.tcl -fingers K -schematic SCHEMATIC EXTRACTION OUT``
      - ``build/extracted/CELL.spice``
 
 The Magic script flattens the top cell, extracts it with resistance, runs ``extresist`` with

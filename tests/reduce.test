@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root engine reduce.tcl]
+source [file join $root extract reduce.tcl]
 source [file join $root checks path_resistance.tcl]
 set cases [file join $root tests cases reduce]
 set work [file join $root build reduce tests]
@@ -224,7 +224,7 @@ test reduce-4.2 {the reduction reads the layout: half a ground bus raises the pa
     set env(GDS) $env(OUT)
     set env(WORK) [file join $folder work]
     if {!$status} {
-        set status [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root layout extract.tcl] </dev/null >& extract.log}]
+        set status [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root extract extract.tcl] </dev/null >& extract.log}]
     }
     cd $here
     if {$status} {

@@ -697,7 +697,7 @@ proc reduce::netlist {base schematic k} {
     set capacitors [capacitors $ext $network]
     set alias [dict get $network alias]
 
-    set lines [list "* $cell, reduced by engine/reduce.tcl from Magic's R and C extraction, $k fingers a group" \
+    set lines [list "* $cell, reduced by extract/reduce.tcl from Magic's R and C extraction, $k fingers a group" \
         ".subckt $cell [join $ports]"]
     foreach device [dict get $plan devices] {
         set nodes [lmap role {drain gate source bulk} {find alias [dict get $device $role]}]
@@ -724,7 +724,7 @@ proc reduce::netlist {base schematic k} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh engine/reduce.tcl -fingers K -schematic CELL.spice EXTRACTION OUT.spice"
+    set usage "usage: tclsh extract/reduce.tcl -fingers K -schematic CELL.spice EXTRACTION OUT.spice"
     if {[llength $argv] != 6 || [lindex $argv 0] ne "-fingers" || [lindex $argv 2] ne "-schematic"} {
         puts stderr $usage
         exit 2

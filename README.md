@@ -11,7 +11,7 @@ rectgen generates the power front end of an inductively powered implant receiver
 
 ## What is built
 
-The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78: its hand-calculated size table `sizes/implant-6m78.tcl` gives the finger counts, widths, lengths and strap widths, `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The benches run on the project's reduced extraction, which `layout/extract.tcl` and `engine/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The sizing engine starts from the configurations in `configs/` and from device tables that it sweeps itself in ngspice, one hv finger of each kind connected as the block connects it, at every process corner of the kit and at -40, 27 and 85 C (doc/device_tables.rst). The sizing relations, which will write the size table from the configuration, follow.
+The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78: its hand-calculated size table `sizes/implant-6m78.tcl` gives the finger counts, widths, lengths and strap widths, `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The benches run on the project's reduced extraction, which `extract/extract.tcl` and `extract/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The sizing engine starts from the configurations in `configs/` and from device tables that it sweeps itself in ngspice, one hv finger of each kind connected as the block connects it, at every process corner of the kit and at -40, 27 and 85 C (doc/device_tables.rst). The sizing relations, which will write the size table from the configuration, follow.
 
 ## Tools
 
