@@ -31,11 +31,32 @@ if {[lindex $argv 0] eq "-child"} {
         return $result
     }
 
+    # An exit inside the file is reported first, since the parent takes a file without
+    # its end marker as cut short whatever the exit code.
+    rename ::exit ::RealExit
+    proc ::exit {{code 0}} {
+        puts [list @exit $code]
+        ::RealExit $code
+    }
+
     if {[catch {uplevel #0 [list source $file]} message]} {
         puts "error while sourcing [file tail $file]: $message"
-        exit 1
+        ::RealExit 1
     }
-    exit 0
+    puts @end
+    ::RealExit 0
+}
+
+# names of the tests that a file spells out, leaving those built by substitution
+proc defined_tests {file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {-> name} [regexp -all -inline -line {^\s*test\s+([^\s$\[\\]+)\s} $text] {
+        lappend names $name
+    }
+    return [lsort -unique $names]
 }
 
 # options
@@ -80,26 +101,59 @@ foreach file [lsort [glob -nocomplain -directory $folder *.test]] {
         if {[lindex $errorCode 0] eq "CHILDSTATUS"} {
             set message "its process exited with [lindex $errorCode 2]"
         }
-        lappend broken [file tail $file] $message
+        dict set broken [file tail $file] $message
     }
+    set ran {}
+    set ended 0
+    set exited ""
+    set summary ""
     foreach line [split [string trimright $output \n] \n] {
         if {[string match "@result *" $line]} {
             lassign $line -> status name
+            lappend ran $name
             if {$status eq "Passed"} {
                 lappend passed $name
             } else {
                 lappend failed $name
                 dict set statusOf $name [string tolower $status]
             }
+        } elseif {$line eq "@end"} {
+            set ended 1
+        } elseif {[string match "@exit *" $line]} {
+            set exited [lindex $line 1]
         } else {
+            regexp {\sTotal\s+(\d+)\s} $line -> summary
             puts $line
+        }
+    }
+
+    # a file that did not run to its end
+    set name [file tail $file]
+    if {[dict exists $broken $name]} continue
+    if {$exited ne ""} {
+        dict set broken $name "it called exit $exited before its end"
+    } elseif {!$ended} {
+        dict set broken $name "it did not run to its end"
+    } elseif {$summary eq ""} {
+        dict set broken $name "it printed no tcltest summary, cleanupTests was not reached"
+    } elseif {$summary != [llength $ran]} {
+        dict set broken $name "its summary counts $summary tests where [llength $ran] reported a result"
+    } else {
+        set missing {}
+        foreach test [defined_tests $file] {
+            if {$test ni $ran} {
+                lappend missing $test
+            }
+        }
+        if {[llength $missing]} {
+            dict set broken $name "it defines [join $missing {, }] but did not run [expr {[llength $missing] > 1 ? "them" : "it"}]"
         }
     }
 }
 
 # verdict
 puts ""
-foreach {file message} $broken {
+dict for {file message} $broken {
     puts "FAILED file $file: $message"
     set exitCode 1
 }
@@ -125,5 +179,5 @@ if {[llength $passed] + [llength $failed] == 0} {
     puts "no tests found in $folder"
     set exitCode 1
 }
-puts "[llength $passed] passed, [expr {[llength $failed] + [llength $broken] / 2}] failed"
+puts "[llength $passed] passed, [expr {[llength $failed] + [dict size $broken]}] failed"
 exit $exitCode

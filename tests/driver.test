@@ -69,4 +69,24 @@ test driver-1.11 {a missing pending list fails} {
     lrange [runDriver pass pending_missing] 0 1
 } {1 {2 passed, 0 failed}}
 
+test driver-1.12 {a file that exits with 0 before its last test fails} {
+    lassign [runDriver early_exit pending_empty] code last output
+    list $code $last [regexp {FAILED file early_exit.test: it called exit 0 before its end} $output]
+} {1 {1 passed, 1 failed} 1}
+
+test driver-1.13 {a file that exits with 0 before any test fails} {
+    lassign [runDriver first_exit pending_empty] code last output
+    list $code $last [regexp {FAILED file first_exit.test: it called exit 0 before its end} $output]
+} {1 {0 passed, 1 failed} 1}
+
+test driver-1.14 {a file that never reaches cleanupTests fails} {
+    lassign [runDriver no_cleanup pending_empty] code last output
+    list $code $last [regexp {FAILED file no_cleanup.test: it printed no tcltest summary} $output]
+} {1 {1 passed, 1 failed} 1}
+
+test driver-1.15 {a file that defines a test it never runs fails} {
+    lassign [runDriver not_run pending_empty] code last output
+    list $code $last [regexp {FAILED file not_run.test: it defines fixture-run-2 but did not run it} $output]
+} {1 {1 passed, 1 failed} 1}
+
 cleanupTests
