@@ -7,7 +7,8 @@ on the reduced extraction. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. In this release
 the leaf cells and the bridge of implant-6m78 are built. Where a part is not built yet, the
 last column names its row on ``signoff/pending`` and the run that will close it. Figures in the
-failing cases come from the review's own schematic runs, or from arithmetic where this is said.
+failing cases come from schematic runs of the design review that are not kept in the
+repository, or from arithmetic where this is said.
 
 Severity is high where a row of the specification would pass or fail wrongly. It is medium where
 a figure or a fault check would be weakened without any row being judged wrongly.
@@ -58,7 +59,8 @@ a figure or a fault check would be weakened without any row being judged wrongly
        crossing, and CI times every bench and every signoff run.
      - The benches print their periods and CPU time, and ``doc/budget.rst`` gives both for each
        bench and corner on the extracted implant-6m78 with the RC factor against the schematic.
-       ``rectgen:budget:ci_time`` for the time of .ci/run on 2 cores.
+       The time of .ci/run on two cores is measured by the CI run that ``doc/budget.rst``
+       names.
    * - R4
      - The settle bench took its final value from the last point of its own run. bench-1m with
        70 nF truly settles in 55.8 us and fails, yet runs of 50 to 80 us reported 36 to 48 us and
@@ -95,7 +97,9 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - ``rectgen:limiter:rf`` and ``implant-6m78:spec``, closed by the limit bench at 5.0 V at
        three corners, no load and full load, printing vstress_max_v at or below 3.3 V.
        ``tag-13m56:spec`` adds the RF limiter current at the normal input peak at ff_hot, under
-       1 % of the load. ``rectgen:engine:device_tables`` covers the sweep to 4.5 V.
+       1 % of the load. The device tables sweep every device to 4.5 V
+       (``doc/device_tables.rst``), and tables-3.2 of ``tests/tables.test`` refuses a point
+       just outside each axis.
    * - R7
      - The PMOS leaf held no n+, so a cut n-well to n+ spacing had nothing to break, and in a
        tiled array the neighbouring wells would cover a cut edge.
@@ -121,16 +125,17 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - high
      - Each device is swept as it is connected in the block, and the stack PMOS has a sweep of
        its own with its well at its source.
-     - ``rectgen:engine:device_tables``, closed when table lookups match an operating point of
-       the connected device within 10 mV at tt, ss_cold and ff_hot.
+     - tables-1.1 to tables-1.3 of ``tests/tables.test``: lookups within 1 % of an operating
+       point of the connected devices at tt, ss_cold and ff_hot, and tables-2.1 and tables-8.2,
+       which hold the well at the drain apart from the well at the source in both directions.
    * - R10
      - With no pull-down at the sense gate the sense NMOS stays on (1 mA at 1.02 V at tt and
        efficiency near 41 % in the review's runs). With every stack well at VOUT, a stack of
        three held 4.41 V at ss_cold, against 3.42 V with a well of its own for each device.
      - high
      - A poly resistor pulls the sense gate down to the limiter's low terminal, and each stack
-       PMOS sits in its own n-well tied to its source. Both are carried in the sizes, the
-       netlist, the limiter cell and the threshold relation.
+       PMOS sits in its own n-well tied to its source. Neither is built yet. The limiter cell,
+       its sizes, its netlist and the threshold relation are to carry both.
      - ``rectgen:limiter:dc`` and ``rectgen:limiter:rf``, closed by the clamp bench at every
        corner, drawing at most 5 uA at 2.19 V at ff_hot and holding at most 3.4 V with iclamp
        at ss_cold.

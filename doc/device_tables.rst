@@ -79,9 +79,10 @@ the compiled models that it loads). A rebuild sweeps only the tables whose file 
 whose key differs or whose file cannot be read. A table file ends with the checksum of its
 contents, so a truncated or garbled file is swept anew by a build and refused by a lookup.
 
-A full build on two cores took 19.4 s of wall time and 30 s of CPU time, and wrote 23 MB of
-tables (``taskset -c 0,1 bin/rectgen tables`` after removing ``build/tables``, on the kit
-installed here). A build that finds every table current takes under 2 s.
+A full build on two cores took 20.1 s of wall time and 27.6 s of CPU time, and wrote 23 MB of
+tables. That was ``/usr/bin/time taskset -c 6,7 tclsh bin/rectgen tables`` in a clone of commit
+1ef089e after its CI run, with ``build/tables`` removed first. The same command, run again on
+the current tables, took 1.7 s.
 
 Lookup
 ------
@@ -104,18 +105,17 @@ point outside the table ends the command with a message and exit code 1.
 
 The tests in ``tests/tables.test`` hold six lookups, on and between sweep points, within 1 % of
 an operating point of the connected devices run by a deck of their own
-(``tests/cases/tables/operating_point.sp``) at tt, ss_cold and ff_hot. In a probe run once at
-ss and -40 C on the midpoints of every sweep interval, the NMOS lookup stayed within 0.2 % wherever
-the current exceeds 1 uA and within 3.3 % down to 10 nA, and the PMOS diode lookup within 0.06 %
-above 1 uA.
+(``tests/cases/tables/operating_point.sp``) at tt, ss_cold and ff_hot. The error of the
+interpolation between those points is not measured by any kept run.
 
 Figures
 -------
 
-The figures below come from the full build above, read with ``bin/rectgen lookup``. The
-on-resistance is that of one finger at Vgs 3.0 V and Vds 0.1 V. The leaf column is
+The figures below were read with ``bin/rectgen lookup`` from the tables of the full build
+above. The on-resistance is that of one finger at Vgs 3.0 V and Vds 0.1 V. The leaf column is
 ``finger.nmos_ron_ohm_um`` of ``signoff run signoff/leaves.toml`` on the extracted test cell
-``test_nmos_finger``, run on the same day, and ``tests/tables.test`` holds the two within 5 %.
+``test_nmos_finger``, from ``CI=true bash .ci/run`` in the same clone of commit 1ef089e, and
+``tests/tables.test`` holds the two within 5 %.
 The drops are per finger.
 
 .. list-table::
@@ -158,7 +158,7 @@ At 1 V of reverse voltage the stack PMOS conducts through its drain junction, mo
 times the leakage of the rectifier PMOS, and the tests hold both orders so that a swapped well
 is caught.
 
-At tt the gate capacitance of a finger is 17.3 fF (NMOS) and 16.5 fF (PMOS), and the drain
+In the same tables at tt the gate capacitance of a finger is 17.3 fF (NMOS) and 16.5 fF (PMOS), and the drain
 junction is 3.37 fF (NMOS) and 3.59 fF (PMOS) at 0 V and 2.21 fF and 2.10 fF at 3.0 V. The tests
 hold the gate figure within 25 % of Cox W L and the junction at 0 V within 5 % of the kit's
 area and perimeter coefficients.

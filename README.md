@@ -1,6 +1,6 @@
 # rectgen
 
-rectgen generates the power front end of an inductively powered implant receiver on IHP SG13G2, built from sg13_hv devices only. The block is a full-wave rectifier in which two NMOS switches, gate cross-coupled, connect each coil terminal to ground, and two diode-connected PMOS transistors carry each terminal to the output. RF limiters on both inputs keep every device at or below the 3.3 V drain-source rating of the hv devices, and a DC limiter across the output clamps VOUT. A Tcl sizing engine chooses the finger counts from device tables swept in ngspice and writes the netlist and a Magic script that tiles hand-drawn leaf cells into the layout. The reservoir capacitor is off chip.
+rectgen generates the power front end of an inductively powered implant receiver on IHP SG13G2, built from sg13_hv devices only. The block is a full-wave rectifier in which two NMOS switches, gate cross-coupled, connect each coil terminal to ground, and two diode-connected PMOS transistors carry each terminal to the output. The reservoir capacitor is off chip. The bridge of implant-6m78 is built: its netlist, its layout tiled in Magic from hand-drawn leaf cells, its reduced extraction and its sign-off at three corners. The RF limiters on both inputs, which are to hold every device at or below the 3.3 V drain-source rating of the hv devices, the DC limiter across VOUT, the sizing engine that is to choose the finger counts, and the configurations tag-13m56 and bench-1m are not built yet. signoff/pending lists them with every other figure, view and fault that is still open.
 
 | port | direction | description |
 |---|---|---|
@@ -11,7 +11,13 @@ rectgen generates the power front end of an inductively powered implant receiver
 
 ## What is built
 
-The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78: its hand-calculated size table `sizes/implant-6m78.tcl` gives the finger counts, widths, lengths and strap widths, `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The benches run on the project's reduced extraction, which `extract/extract.tcl` and `extract/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The sizing engine starts from the configurations in `configs/` and from device tables that it sweeps itself in ngspice, one hv finger of each kind connected as the block connects it, at every process corner of the kit and at -40, 27 and 85 C (doc/device_tables.rst). The sizing relations, which will write the size table from the configuration, follow.
+The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78. Its size table `sizes/implant-6m78.tcl`, worked out in doc/implant_6m78_sizing.rst, gives the finger counts, widths, lengths and strap widths. `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The benches run on the project's reduced extraction, which `extract/extract.tcl` and `extract/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The project's own checks hold the guard rings, the conduction-path resistance and the reduced extraction to the layout and the schematic.
+
+The configurations in `configs/` are read in engineering units, and the device tables are swept in ngspice from one hv finger of each kind, connected as the block connects it, at every process corner of the kit and at -40, 27 and 85 C (doc/device_tables.rst). The sizing relations that are to write the size table from a configuration do not exist yet.
+
+## Results
+
+Each signoff run writes its report to build/signoff/NAME/. The figures of every row at every corner are in build/signoff/NAME/spec/values.csv, one value a line, and build/signoff/NAME/spec/table.md gives each row with its limit, its worst value and corner, its least and greatest values and its status. `make signoff` and each signoff run in CI print that table.
 
 ## Tools
 
@@ -20,6 +26,7 @@ The following must be on PATH:
 - magic, klayout, ngspice and netgen
 - tclsh with tcltest
 - GNU make
+- patch, with which signoff plants the faults of tests/faults
 - signoff, the sign-off command
 
 The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
@@ -31,14 +38,14 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 | `make` | builds the device tables, the netlist, layout and reduced extraction of implant-6m78 and the GDS of every test cell, then signs off implant-6m78 |
 | `make tables` | sweeps the device tables that are missing or out of date into build/tables |
 | `make test` | builds the device tables and the leaf signoff run that the tests read, then runs the tcltest suite, which closes with the line `N passed, N failed` |
-| `make check` | runs the guard-ring check on every test cell and rectifier |
+| `make check` | runs the guard-ring check on every test cell and rectifier, with Magic's flattened copies in build/check |
 | `make gds` | builds the GDS of every test cell and rectifier only, with Magic's logs in build/log |
-| `make netlists` | writes the netlist of every configuration under build/CONFIG |
+| `make netlists` | writes the netlist of every configuration that has a size table under build/CONFIG, which is implant-6m78 alone so far |
 | `make extracted` | extracts every rectifier with Magic and writes its reduced netlist to build/extracted |
-| `make signoff` | runs `signoff run signoff/$(CONFIG).toml`, CONFIG being implant-6m78 unless given |
+| `make signoff` | runs `signoff run signoff/$(CONFIG).toml`, CONFIG being implant-6m78 unless given, and prints its corner table |
 | `make signoff-leaves` | runs `signoff run signoff/leaves.toml` on the test cells |
 | `make path-resistance` | prints the conduction-path resistance of Magic's full netlist of CONFIG, written by `signoff extract` to build/full, and fails above 2 ohm |
-| `make reduction` | runs the steady bench at ss_cold on the reduced and the full netlist of CONFIG, prints both, and fails where they differ by more than 2 mV, 0.3 points of efficiency or 10 % of ripple |
+| `make reduction` | runs the steady bench at ss_cold on the reduced and the full netlist of CONFIG in build/reduction, prints both, and fails where they differ by more than 2 mV, 0.3 points of efficiency or 10 % of ripple |
 | `make clean` | removes build/ |
 
 The generator's command is `bin/rectgen`.
@@ -55,7 +62,7 @@ The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. 
 
 The test suite runs each tests/*.test file in a process of its own. A test that is skipped counts as failed. A failing test named on signoff/pending by a row `rectgen:test:NAME` is reported as a known miss and does not fail the suite, and such a row whose test passes fails it until the row is removed.
 
-CI runs `bash .ci/run`, which installs the Debian packages that the project uses, builds every layout, netlist, reduced extraction and device table, runs signoff on the leaves, runs the tests, runs signoff on implant-6m78, prints the conduction-path resistance of implant-6m78 and the second simulation of its reduced netlist, and prints signoff/pending at the end. It prints the time of each step and of the whole run.
+CI runs `bash .ci/run`, which installs the Debian packages that the project uses, builds every layout, netlist, reduced extraction and device table, runs signoff on the leaves, runs the tests, runs `make check`, runs signoff on implant-6m78, prints the conduction-path resistance of implant-6m78 and the second simulation of its reduced netlist, and prints signoff/pending at the end. After each signoff run it prints the corner table of that run. It prints the time of each step and of the whole run.
 
 ## Folders
 
@@ -63,13 +70,29 @@ CI runs `bash .ci/run`, which installs the Debian packages that the project uses
 |---|---|
 | layout/leaf | the hand-drawn Magic leaf cells |
 | layout/test | the test cells that hold each finger inside its guard ring, with their schematics |
-| layout | the tiler tile.tcl, the extraction script extract.tcl and the GDS writer of the test cells |
+| layout | the tiler tile.tcl and the GDS writer of the test cells |
+| extract | Magic's R and C extraction script extract.tcl, the reducer reduce.tcl, and the star-mesh eliminator and SPICE line joiner that the reducer shares with the checks |
 | configs | one file for each configuration, with carrier, load, amplitude, source resistance, reservoir and target output in engineering units |
 | bin | the command rectgen |
 | sizes | the size table of each configuration, worked out in doc/ until the engine writes it |
 | benches | ngspice decks, with the sweep decks of the device tables under benches/devices |
-| engine | the generator's Tcl code: the configuration, corner, leaf and size table readers, the device tables, the netlist writer, the extraction reducer, the ngspice and Magic runners |
+| engine | the generator's Tcl code: the configuration, corner, leaf, size table and netlist readers, the device tables, the netlist writer, the ngspice and Magic runners |
 | checks | the project's own checks: the guard-ring check, the conduction-path resistance and the second simulation of the reduced extraction |
 | signoff | the signoff configurations, the locked limits and the pending list |
 | tests | tcltest files, with the inputs written for them under tests/cases and the planted faults under tests/faults |
 | doc | the leaf cells, the rectifier layout, the sizing of implant-6m78, the benches, the reduced extraction, the device tables, the simulation budget and the design review |
+
+Everything that is built goes under build/, which `make clean` removes.
+
+| folder | contents |
+|---|---|
+| build/CONFIG | the size table, the schematic netlist and the tiler's Magic hierarchy (mag/) of each configuration |
+| build/gds | the GDS of every test cell and rectifier |
+| build/log | Magic's log of each GDS, tiling and extraction, and of each signoff run in CI |
+| build/extracted | the reduced netlist of each rectifier, with Magic's extraction of it under work/ |
+| build/full | Magic's full R and C netlist of each rectifier, written by `signoff extract` |
+| build/check | the flattened layouts that the guard-ring check reads |
+| build/reduction | the ngspice runs of the second simulation |
+| build/tables | the device tables |
+| build/signoff/NAME | the report of each signoff run, with the corner table under spec/ |
+| build/tests, build/benches | the run folders of the test suite |
