@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. engine structure.tcl]
+
 namespace eval guard_ring {
     # Magic's long names first, then the short ones that hand-written files may use
     variable taps {
@@ -5,8 +7,20 @@ namespace eval guard_ring {
         n {hvnsubdiff hvnsubdiffcont hvntapdiff hvntapdiffcont hvnsd hvnsc hvntap hvntapc}
     }
     variable devices {
-        p {hvnmos hvndiff hvndiffc hvndc}
-        n {hvpmos hvpdiff hvpdiffc hvpdc}
+        p {hvnmos hvntransistor hvnfet hvndiff hvndiffc hvndc}
+        n {hvpmos hvptransistor hvpfet hvpdiff hvpdiffc hvpdc}
+    }
+
+    # the gate layers of each kind of transistor, with the kit's model of its fingers
+    variable gates {
+        NMOS {tap p model sg13_hv_nmos layers {hvnmos hvntransistor hvnfet}}
+        PMOS {tap n model sg13_hv_pmos layers {hvpmos hvptransistor hvpfet}}
+    }
+
+    # transistor layers that the check does not judge; a layout that holds one is refused
+    variable unjudged {
+        nmos ntransistor nfet pmos ptransistor pfet
+        hvnmosesd hvntransistoresd hvnfetesd hvpmosesd hvptransistoresd hvpfetesd
     }
 }
 
@@ -120,14 +134,12 @@ proc guard_ring::open_targets {walls targets} {
     return $open
 }
 
-# Every transistor diffusion must lie inside a closed ring of its own tap type:
-# p+ around NMOS, n+ around PMOS. Returns the number of transistor rectangles checked.
-proc guard_ring::check {path} {
+# The rectangles of the device layers of each tap type, and those that the flood from
+# outside reaches: {p {targets open} n {targets open}}.
+proc guard_ring::flood {layers} {
     variable taps
     variable devices
-    set layers [layers $path]
-    set checked 0
-    set failures {}
+    set result {}
     foreach type {p n} {
         set walls {}
         foreach layer [dict get $taps $type] {
@@ -141,37 +153,204 @@ proc guard_ring::check {path} {
                 lappend targets {*}[dict get $layers $layer]
             }
         }
-        incr checked [llength $targets]
-        if {[llength $targets] == 0} continue
-        foreach rect [open_targets $walls $targets] {
+        set open {}
+        if {[llength $targets]} {
+            set open [open_targets $walls $targets]
+        }
+        dict set result $type [list $targets $open]
+    }
+    return $result
+}
+
+# the message of each open device rectangle
+proc guard_ring::open_messages {flooded} {
+    set failures {}
+    dict for {type pair} $flooded {
+        foreach rect [lindex $pair 1] {
             lappend failures "[expr {$type eq "p" ? "NMOS" : "PMOS"}] diffusion at {$rect} has no closed $type+ ring"
         }
     }
-    if {$checked == 0} {
-        error "guard ring: $path holds no hv transistor"
-    }
-    if {[llength $failures]} {
-        error "guard ring: $path:\n[join $failures \n]"
-    }
-    return $checked
+    return $failures
 }
 
-# command: each layout is flattened by Magic under build/check, then checked
+# Connected regions of rectangles, each a list of its rectangles. Rectangles that overlap
+# or share a stretch of edge are one region; rectangles that meet only at a corner are not,
+# as Magic joins no tiles there.
+proc guard_ring::regions {rects} {
+    set count [llength $rects]
+    set keyed {}
+    set i 0
+    foreach rect $rects {
+        lappend keyed [list [lindex $rect 0] $i]
+        incr i
+    }
+    set order [lmap item [lsort -integer -index 0 $keyed] {lindex $item 1}]
+    for {set i 0} {$i < $count} {incr i} {
+        set parent($i) $i
+    }
+    for {set a 0} {$a < $count} {incr a} {
+        set i [lindex $order $a]
+        lassign [lindex $rects $i] x1 y1 x2 y2
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            set j [lindex $order $b]
+            lassign [lindex $rects $j] u1 v1 u2 v2
+            if {$u1 > $x2} break
+            set dx [expr {min($x2, $u2) - max($x1, $u1)}]
+            set dy [expr {min($y2, $v2) - max($y1, $v1)}]
+            if {$dx < 0 || $dy < 0 || ($dx == 0 && $dy == 0)} continue
+            set ri [find parent $i]
+            set rj [find parent $j]
+            if {$ri != $rj} {
+                set parent($ri) $rj
+            }
+        }
+    }
+    set groups {}
+    for {set i 0} {$i < $count} {incr i} {
+        dict lappend groups [find parent $i] [lindex $rects $i]
+    }
+    return [dict values $groups]
+}
+
+proc guard_ring::find {arrayName node} {
+    upvar 1 $arrayName parent
+    set root $node
+    while {$parent($root) != $root} {
+        set root $parent($root)
+    }
+    while {$parent($node) != $root} {
+        set next $parent($node)
+        set parent($node) $root
+        set node $next
+    }
+    return $root
+}
+
+# fingers of each kind in a schematic: {NMOS n PMOS n}
+proc guard_ring::fingers {schematic} {
+    variable gates
+    set netlist [structure::read $schematic "guard ring"]
+    set fingers {}
+    dict for {kind gate} $gates {
+        dict set fingers $kind 0
+    }
+    foreach device [dict get $netlist devices] {
+        dict for {kind gate} $gates {
+            if {[dict get $device model] eq [dict get $gate model]} {
+                dict incr fingers $kind [dict get $device fingers]
+            }
+        }
+    }
+    return $fingers
+}
+
+# Every transistor must lie inside a closed ring of its own tap type, p+ around NMOS and
+# n+ around PMOS, and the transistors of each kind, counted as connected gate regions, must
+# number the fingers of the schematic. Returns {NMOS n PMOS n}.
+proc guard_ring::verify {path schematic {layout ""}} {
+    variable gates
+    variable unjudged
+    if {$layout eq ""} {
+        set layout $path
+    }
+    set fingers [fingers $schematic]
+    set layers [layers $path]
+
+    set failures {}
+    foreach layer $unjudged {
+        if {[dict exists $layers $layer]} {
+            lappend failures "[llength [dict get $layers $layer]] rectangles of $layer, a transistor that the check does not judge"
+        }
+    }
+
+    set flooded [flood $layers]
+    set inside {}
+    set counts {}
+    dict for {kind gate} $gates {
+        set rects {}
+        foreach layer [dict get $gate layers] {
+            if {[dict exists $layers $layer]} {
+                lappend rects {*}[dict get $layers $layer]
+            }
+        }
+        set open {}
+        foreach rect [lindex [dict get $flooded [dict get $gate tap]] 1] {
+            dict set open $rect 1
+        }
+        set found 0
+        set closed 0
+        foreach region [regions $rects] {
+            incr found
+            set reached 0
+            foreach rect $region {
+                if {[dict exists $open $rect]} {
+                    set reached 1
+                    break
+                }
+            }
+            if {!$reached} {
+                incr closed
+            }
+        }
+        dict set counts $kind $found
+        dict set inside $kind $closed
+        set expected [dict get $fingers $kind]
+        if {$found != $expected} {
+            lappend failures "$layout holds $found $kind transistors (connected [lindex [dict get $gate layers] 0] regions), $schematic has $expected [dict get $gate model] fingers"
+        }
+    }
+    if {[dict get $counts NMOS] + [dict get $counts PMOS] == 0} {
+        error "guard ring: $layout holds no hv transistor"
+    }
+    lappend failures {*}[open_messages $flooded]
+    if {[llength $failures]} {
+        error "guard ring: $layout:\n[join $failures \n]"
+    }
+    return $inside
+}
+
+# command: each layout, with its schematic after it, is flattened by Magic under
+# build/check and checked, and the time of each part is printed
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] == 0} {
-        puts stderr "usage: tclsh checks/guard_ring.tcl LAYOUT.mag ..."
+    set usage "usage: tclsh checks/guard_ring.tcl LAYOUT.mag SCHEMATIC.spice ?LAYOUT.mag SCHEMATIC.spice ...?"
+    if {[llength $argv] == 0 || [llength $argv] % 2} {
+        puts stderr $usage
         exit 2
+    }
+    foreach {layout schematic} $argv {
+        if {[file extension $layout] ne ".mag" || [file extension $schematic] eq ".mag"} {
+            puts stderr "guard ring: '$layout $schematic' is not a layout and its schematic\n$usage"
+            exit 2
+        }
     }
     set root [file dirname [file dirname [file normalize [info script]]]]
     source [file join $root engine magic.tcl]
     set status 0
-    foreach path $argv {
-        set folder [file join $root build check [file rootname [file tail $path]]]
-        if {[catch {guard_ring::check [magic::flatten $path $folder]} result]} {
+    foreach {layout schematic} $argv {
+        set folder [file join $root build check [file rootname [file tail $layout]]]
+        set start [clock milliseconds]
+        set flattened ""
+        if {[catch {
+            # the schematic is read before Magic runs, so that a missing one fails at once
+            guard_ring::fingers $schematic
+            set flat [magic::flatten $layout $folder]
+            set flattened [clock milliseconds]
+            set inside [guard_ring::verify $flat $schematic $layout]
+        } result]} {
             puts stderr $result
             set status 1
+            set inside ""
+        }
+        set end [clock milliseconds]
+        if {$flattened eq ""} {
+            set flattened $end
+        }
+        set times [format "Magic %.2f s, check %.2f s" \
+            [expr {($flattened - $start) / 1000.0}] [expr {($end - $flattened) / 1000.0}]]
+        if {$inside ne ""} {
+            puts "guard ring: $layout: [dict get $inside PMOS] PMOS and [dict get $inside NMOS] NMOS transistors inside closed rings, as $schematic has ($times)"
         } else {
-            puts "guard ring: $path: $result transistor rectangles inside closed rings"
+            puts stderr "guard ring: $layout: failed ($times)"
         }
     }
     exit $status

@@ -71,20 +71,21 @@ foreach {name expected} {nmos_finger LU.b pmos_finger {}} {
 }
 
 # rings from the segments
-foreach {cell count} {test_nmos_finger 11 test_pmos_finger 11} {
+foreach {cell count} {test_nmos_finger {NMOS 1 PMOS 0} test_pmos_finger {NMOS 0 PMOS 1}} {
     test leaf_cells-ring-$cell {the ring built from the segments is closed around the finger} -body {
-        guard_ring::check [magic::flatten [file join $root layout test $cell.mag] [file join $work $cell]]
+        guard_ring::verify [magic::flatten [file join $root layout test $cell.mag] [file join $work $cell]] \
+            [file join $root layout test $cell.spice]
     } -result $count
 }
 
 test leaf_cells-ring-gap {a ring short of one straight piece is open} -body {
     set flat [magic::flatten [file join $root tests cases guard_ring ring_gap.mag] [file join $work gap]]
-    guard_ring::check $flat
+    guard_ring::verify $flat [file join $root layout test test_nmos_finger.spice]
 } -returnCodes error -match glob -result {*NMOS diffusion at*has no closed p+ ring*}
 
 test leaf_cells-ring-type {an NMOS inside an n+ ring has no ring of its own type} -body {
     set flat [magic::flatten [file join $root tests cases guard_ring nmos_in_ntap_ring.mag] [file join $work type]]
-    guard_ring::check $flat
+    guard_ring::verify $flat [file join $root layout test test_nmos_finger.spice]
 } -returnCodes error -match glob -result {*has no closed p+ ring*}
 
 # bench width
