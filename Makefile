@@ -46,6 +46,7 @@ build/gds/%.gds: layout/test/%.mag $(LEAF_CELLS) layout/write_gds.tcl | build/gd
 		</dev/null >build/log/$*.gds.log 2>&1 && test -s $@ || { \
 		echo "magic failed to write $@, end of build/log/$*.gds.log:" >&2; \
 		tail -n 40 build/log/$*.gds.log >&2; rm -f $@; exit 1; }
+	@tclsh engine/magic.tcl -log build/log/$*.gds.log || { rm -f $@; exit 1; }
 
 build/gds build/log:
 	mkdir -p $@
@@ -66,6 +67,7 @@ build/gds/$(call cell,$(1)).gds: build/$(1)/sizes.tcl $(TILER) | build/gds build
 		</dev/null >build/log/$(1).tile.log 2>&1 && test -s $$@ || { \
 		echo "the tiler failed to write $$@, end of build/log/$(1).tile.log:" >&2; \
 		tail -n 40 build/log/$(1).tile.log >&2; rm -f $$@; exit 1; }
+	@tclsh engine/magic.tcl -log build/log/$(1).tile.log || { rm -f $$@; exit 1; }
 
 build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext: build/gds/$(call cell,$(1)).gds extract/extract.tcl | build/log
 	@echo "magic: extract $(1) with resistance"
@@ -74,6 +76,7 @@ build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext: build/gds
 		</dev/null >build/log/$(1).extract.log 2>&1 && test -s $$@ || { \
 		echo "magic failed to extract $(1), end of build/log/$(1).extract.log:" >&2; \
 		tail -n 40 build/log/$(1).extract.log >&2; rm -f $$@; exit 1; }
+	@tclsh engine/magic.tcl -log build/log/$(1).extract.log || { rm -f $$@; exit 1; }
 
 build/extracted/$(call cell,$(1)).spice: build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext \
 		build/$(1)/$(call cell,$(1)).spice extract/reduce.tcl extract/star_mesh.tcl extract/spice_lines.tcl
@@ -89,6 +92,9 @@ $(foreach c,$(CONFIGS),$(eval $(call configuration,$(c))))
 # sign-off
 signoff: gds netlists extracted
 	signoff run signoff/$(CONFIG).toml
+	@test -s build/signoff/$(CONFIG)/spec/table.md || { \
+		echo "signoff wrote no corner table build/signoff/$(CONFIG)/spec/table.md" >&2; exit 1; }
+	@echo; echo "build/signoff/$(CONFIG)/spec/table.md"; cat build/signoff/$(CONFIG)/spec/table.md
 
 signoff-leaves: $(TEST_GDS)
 	signoff run signoff/leaves.toml
@@ -102,17 +108,19 @@ path-resistance: build/full/$(call cell,$(CONFIG)).spice
 	tclsh checks/path_resistance.tcl -limit $(PATH_BUDGET_OHM) $<
 
 # second simulation of the reduced netlist against the full one
-reduction: build/extracted/$(call cell,$(CONFIG)).spice build/full/$(call cell,$(CONFIG)).spice
+reduction: build/$(CONFIG)/$(call cell,$(CONFIG)).spice build/extracted/$(call cell,$(CONFIG)).spice \
+		build/full/$(call cell,$(CONFIG)).spice
 	tclsh checks/reduction.tcl -config $(CONFIG) $^
 
 # tests
 test: tables $(LEAF_FIGURES)
 	tclsh tests/all.tcl
 
-# own checks; the tiler leaves each rectifier's Magic hierarchy under build/CONFIG/mag
-check: $(RECTIFIER_GDS)
-	tclsh checks/guard_ring.tcl $(wildcard layout/test/*.mag) \
-		$(foreach c,$(CONFIGS),build/$(c)/mag/$(call cell,$(c)).mag)
+# own checks; the tiler leaves each rectifier's Magic hierarchy under build/CONFIG/mag, and
+# each layout is held to its schematic: layout/test/NAME.spice, build/CONFIG/CELL.spice
+check: $(RECTIFIER_GDS) netlists
+	tclsh checks/guard_ring.tcl $(foreach t,$(TEST_CELLS),layout/test/$(t).mag layout/test/$(t).spice) \
+		$(foreach c,$(CONFIGS),build/$(c)/mag/$(call cell,$(c)).mag build/$(c)/$(call cell,$(c)).spice)
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. engine spice.tcl]
+source [file join [file dirname [file normalize [info script]]] .. engine structure.tcl]
 
 namespace eval reduction {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -9,84 +10,255 @@ namespace eval reduction {
         pce_pct   absolute 0.3
         ripple_mv relative 0.10
     }
+
+    # the row of the limits file that bounds the drift of each run
+    variable drift_row steady_state
+    variable drift_figure steady.drift_mv
+
+    # figures that each run must print
+    variable required {vout_v ripple_mv pce_pct drift_mv steady_periods steady_cpu_s}
 }
 
-proc reduction::figure {figures name which} {
+# One figure of a run, which must be a finite number. netlist, when given, is named in the message.
+proc reduction::figure {figures name which {netlist ""}} {
+    set source "the $which netlist"
+    if {$netlist ne ""} {
+        append source " $netlist"
+    }
     if {![dict exists $figures $name]} {
-        error "reduction: the $which netlist gave no figure $name"
+        error "reduction: $source gave no figure $name"
     }
     set value [dict get $figures $name]
-    if {![string is double -strict $value]} {
-        error "reduction: the $which netlist gave $name '$value', not a number"
+    if {![number::finite $value]} {
+        error "reduction: $source gave $name '$value', not a finite number"
     }
     return $value
 }
 
-# Each figure of the reduced netlist against the full one. Returns the table and the verdict.
-proc reduction::compare {reduced full} {
+# The bounds of the drift row of a limits file, as {file PATH row NAME bounds {max VALUE ...}}.
+proc reduction::drift_limit {path} {
+    variable drift_row
+    variable drift_figure
+    if {[catch {open $path} channel]} {
+        error "reduction: cannot read the limits file $path"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # spec tables, each key with its value and line
+    set rows {}
+    set table ""
+    set number 0
+    foreach line [concat $lines {{[end]}}] {
+        incr number
+        if {[regexp {^\s*\[} $line]} {
+            if {$table ne ""} {
+                lappend rows $table
+            }
+            set table [expr {[regexp {^\s*\[\[spec\]\]\s*(#.*)?$} $line] ? [dict create line $number] : ""}]
+            continue
+        }
+        if {$table eq "" || ![regexp {^\s*([A-Za-z_][\w-]*)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            continue
+        }
+        if {[dict exists $table keys $key]} {
+            error "reduction: $path:$number: $key is given twice in one spec row"
+        }
+        dict set table keys $key [list $value $number]
+    }
+
+    set found {}
+    foreach table $rows {
+        if {![dict exists $table keys name]} continue
+        if {[lindex [dict get $table keys name] 0] ne "\"$drift_row\""} continue
+        if {[llength $found]} {
+            error "reduction: $path:[dict get $table line]: row $drift_row is named twice"
+        }
+        set found $table
+    }
+    if {![llength $found]} {
+        error "reduction: $path: no row $drift_row"
+    }
+    set keys [dict get $found keys]
+    set at "reduction: $path:[dict get $found line]: row $drift_row"
+
+    if {![dict exists $keys figure]} {
+        error "$at names no figure"
+    }
+    lassign [dict get $keys figure] text number
+    if {$text ne "\"$drift_figure\""} {
+        error "reduction: $path:$number: row $drift_row holds figure $text, not $drift_figure"
+    }
+    if {[dict exists $keys unit]} {
+        lassign [dict get $keys unit] text number
+        if {$text ne "\"mV\""} {
+            error "reduction: $path:$number: row $drift_row gives unit $text, not mV"
+        }
+    }
+
+    # bounds
+    set bounds {}
+    foreach sense {max min} {
+        if {![dict exists $keys $sense]} continue
+        lassign [dict get $keys $sense] text number
+        regsub {\s+#.*$} $text {} text
+        if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $text] || ![number::finite $text]} {
+            error "reduction: $path:$number: row $drift_row: cannot read the bound '$sense = $text'"
+        }
+        dict set bounds $sense [expr {double($text)}]
+    }
+    if {![dict size $bounds]} {
+        error "$at has no bound, neither max nor min"
+    }
+    return [dict create file $path row $drift_row bounds $bounds]
+}
+
+# Each figure of the reduced netlist against the full one, and the drift of each against the
+# limit. Returns the table, the failures and the verdict.
+proc reduction::compare {reduced full drift {netlists {}}} {
     variable tolerances
+    set names [dict merge {reduced "" full ""} $netlists]
     set lines [list [format "%-12s %12s %12s %12s %12s  %s" figure reduced full difference limit verdict]]
-    set verdict PASS
+    set failures {}
     foreach {name kind size} $tolerances {
-        set ours [figure $reduced $name reduced]
-        set theirs [figure $full $name full]
+        set ours [figure $reduced $name reduced [dict get $names reduced]]
+        set theirs [figure $full $name full [dict get $names full]]
         if {$kind eq "absolute"} {
             set difference [expr {$ours - $theirs}]
-            set limit $size
         } else {
             if {$theirs == 0} {
                 error "reduction: the full netlist gave $name 0, so no relative difference exists"
             }
             set difference [expr {($ours - $theirs) / abs($theirs)}]
-            set limit $size
         }
-        set pass [expr {abs($difference) <= $limit}]
+        set pass [expr {abs($difference) <= $size}]
         if {!$pass} {
-            set verdict FAIL
+            lappend failures "reduction: $name differs by [format %.4g $difference] between the reduced and the full netlist, more than [format %g $size]"
         }
         if {$kind eq "absolute"} {
-            lappend lines [format "%-12s %12.6g %12.6g %12.4g %12.4g  %s" $name $ours $theirs $difference $limit [expr {$pass ? "pass" : "FAIL"}]]
+            lappend lines [format "%-12s %12.6g %12.6g %12.4g %12.4g  %s" $name $ours $theirs $difference $size [expr {$pass ? "pass" : "FAIL"}]]
         } else {
             lappend lines [format "%-12s %12.6g %12.6g %11.3f%% %11.3g%%  %s" $name $ours $theirs \
-                [expr {100 * $difference}] [expr {100 * $limit}] [expr {$pass ? "pass" : "FAIL"}]]
+                [expr {100 * $difference}] [expr {100 * $size}] [expr {$pass ? "pass" : "FAIL"}]]
         }
     }
-    return [dict create lines $lines verdict $verdict]
+
+    # drift of each run
+    set values {}
+    set pass 1
+    foreach which {reduced full} figures [list $reduced $full] {
+        set value [figure $figures drift_mv $which [dict get $names $which]]
+        lappend values $value
+        dict for {sense bound} [dict get $drift bounds] {
+            if {$sense eq "max" ? $value <= $bound : $value >= $bound} continue
+            set pass 0
+            lappend failures [format "reduction: drift_mv of the %s run is %g mV, %s the limit %s = %g mV of row %s in %s" \
+                $which $value [expr {$sense eq "max" ? "over" : "under"}] $sense $bound [dict get $drift row] [dict get $drift file]]
+        }
+    }
+    set limit [join [lmap {sense bound} [dict get $drift bounds] {format "%s %g" $sense $bound}] ", "]
+    lappend lines [format "%-12s %12.6g %12.6g %12s %12s  %s" drift_mv {*}$values "" $limit [expr {$pass ? "pass" : "FAIL"}]]
+
+    return [dict create lines $lines failures $failures verdict [expr {[llength $failures] ? "FAIL" : "PASS"}]]
 }
 
-proc reduction::run {config reduced full corner folder} {
+# Differences in structure between the schematic and the two netlists, as messages. Each file is
+# read and grouped alone first, so that a fault in one does not hide the differences of the others.
+proc reduction::differences {schematic reduced full} {
+    set netlists {}
+    set differences {}
+    foreach which {schematic reduced full} path [list $schematic $reduced $full] {
+        if {[catch {
+            set netlist [structure::read $path reduction]
+            structure::arrays $netlist
+        } message]} {
+            lappend differences $message
+        } else {
+            dict set netlists $which $netlist
+        }
+    }
+    foreach {expected actual} {full reduced schematic full schematic reduced} {
+        if {![dict exists $netlists $expected] || ![dict exists $netlists $actual]} continue
+        foreach difference [structure::compare [dict get $netlists $expected] [dict get $netlists $actual]] {
+            lappend differences "reduction: $difference"
+        }
+    }
+    return $differences
+}
+
+proc reduction::run {config schematic reduced full corner folder} {
     variable root
-    set params [spice::corner_params [file join $root signoff $config.limits.toml] $corner]
+    variable required
+    set limits [file join $root signoff $config.limits.toml]
+    set params [spice::corner_params $limits $corner]
+    set drift [drift_limit $limits]
+
+    # structure, before any run
+    set differences [differences $schematic $reduced $full]
+    if {[llength $differences]} {
+        set count [llength $differences]
+        lappend differences "reduction: $count [expr {$count == 1 ? "difference" : "differences"}] in structure, nothing simulated"
+        error [join $differences \n]
+    }
+
     set deck [file join $root benches steady.sp]
-    set required {vout_v ripple_mv pce_pct steady_periods steady_cpu_s}
     set results {}
     foreach which {reduced full} netlist [list $reduced $full] {
-        dict set results $which [spice::run $deck $netlist $corner [file join $folder $which] \
-            -params $params -require $required]
+        if {[catch {spice::run $deck $netlist $corner [file join $folder $which] \
+                -params $params -require $required} figures]} {
+            error "reduction: the $which netlist $netlist: $figures"
+        }
+        foreach name $required {
+            figure $figures $name $which $netlist
+        }
+        dict set results $which $figures
     }
-    set table [compare [dict get $results reduced] [dict get $results full]]
+
+    set table [compare [dict get $results reduced] [dict get $results full] $drift \
+        [dict create reduced $reduced full $full]]
     set lines [list "reduction: steady at $corner, [file tail $reduced] reduced against full"]
     lappend lines {*}[dict get $table lines]
     foreach which {reduced full} {
         lappend lines [format "%s netlist: %s periods, %s s of CPU" $which \
             [dict get $results $which steady_periods] [dict get $results $which steady_cpu_s]]
     }
+    lappend lines {*}[dict get $table failures]
     lappend lines "reduction: [dict get $table verdict]"
     return [dict create text [join $lines \n] verdict [dict get $table verdict]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4 || [lindex $argv 0] ne "-config"} {
-        puts stderr "usage: tclsh checks/reduction.tcl -config CONFIG REDUCED.spice FULL.spice"
-        exit 2
+# the command, returning its exit status
+proc reduction::main {arguments} {
+    variable root
+    set options {-config "" -work ""}
+    set positional {}
+    for {set i 0} {$i < [llength $arguments]} {incr i} {
+        set word [lindex $arguments $i]
+        if {[dict exists $options $word] && $i + 1 < [llength $arguments]} {
+            dict set options $word [lindex $arguments [incr i]]
+        } else {
+            lappend positional $word
+        }
     }
-    lassign $argv - config reduced full
-    set folder [file join $reduction::root build reduction $config]
-    if {[catch {reduction::run $config $reduced $full ss_cold $folder} result]} {
+    set config [dict get $options -config]
+    if {$config eq "" || [llength $positional] != 3} {
+        puts stderr "usage: tclsh checks/reduction.tcl -config CONFIG ?-work FOLDER? SCHEMATIC REDUCED FULL"
+        return 2
+    }
+    lassign $positional schematic reduced full
+    set folder [dict get $options -work]
+    if {$folder eq ""} {
+        set folder [file join $root build reduction $config]
+    }
+    if {[catch {run $config $schematic $reduced $full ss_cold $folder} result]} {
         puts stderr $result
         puts stderr "reduction: FAIL"
-        exit 1
+        return 1
     }
     puts [dict get $result text]
-    exit [expr {[dict get $result verdict] eq "PASS" ? 0 : 1}]
+    return [expr {[dict get $result verdict] eq "PASS" ? 0 : 1}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [reduction::main $argv]
 }

@@ -1,0 +1,7 @@
+kind = "analog"
+
+[[spec]]
+name = "steady_state"
+figure = "steady.drift_mv"
+max = 1.0.0
+unit = "mV"
