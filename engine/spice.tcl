@@ -1,7 +1,15 @@
 source [file join [file dirname [info script]] corners.tcl]
+source [file join [file dirname [info script]] number.tcl]
 
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # A run still going after this many seconds is taken as hung and killed. The longest run,
+    # the steady bench on the full netlist, takes about 20 s of CPU and a whole two-core CI run
+    # about two minutes, so a slow machine stays far inside 900 s.
+    variable guard_s 900
+    variable ended {}
+    variable running
 
     # corner: process, temperature, resistor and capacitor sections, amplitude
     variable corners {
@@ -238,6 +246,9 @@ proc spice::verdict {folder where status details {require {}}} {
         if {![string is double -strict $value]} {
             error "spice: $where: figure $name has no number but '$value'; see $log"
         }
+        if {![number::finite $value]} {
+            error "spice: $where: figure $name is '$value', not a finite number; see $log"
+        }
     }
     foreach name $require {
         if {![dict exists $figures [string tolower $name]]} {
@@ -251,68 +262,138 @@ proc spice::verdict {folder where status details {require {}}} {
 # {folder where require}, and the figures of each come back in order. A failed run fails the
 # batch once every started run has ended.
 proc spice::batch {runs jobs label} {
-    variable ended
-    variable output
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "spice: $label: the number of jobs must be a positive integer, got '$jobs'"
+    }
+    set outcomes [Drive $runs $jobs $label]
+    set failures {}
+    foreach outcome $outcomes {
+        lassign $outcome failed value
+        if {$failed} {
+            lappend failures $value
+        }
+    }
+    if {[llength $failures]} {
+        error "spice: $label: [llength $failures] of [llength $runs] runs failed, first [lindex $failures 0]"
+    }
+    return [lmap outcome $outcomes {lindex $outcome 1}]
+}
+
+# The outcome of each run in order, as 0 and its figures or 1 and its failure. Progress is
+# printed only under a label.
+proc spice::Drive {runs jobs label} {
+    variable ended
+    variable guard_s
+    if {![number::finite $guard_s] || $guard_s <= 0} {
+        error "spice: the guard spice::guard_s must be a positive number of seconds, got '$guard_s'"
     }
     set total [llength $runs]
     set queue $runs
     set active {}
     set done 0
     set results {}
-    set failures {}
     set ended {}
     while {[llength $queue] || [dict size $active]} {
+        set finished {}
         while {[dict size $active] < $jobs && [llength $queue]} {
             set queue [lassign $queue run]
-            set folder [lindex $run 0]
-            set here [pwd]
-            cd $folder
-            set status [catch {with_environment {open |[list {*}[command] 2>@1] r}} channel]
-            cd $here
-            if {$status} {
-                error "spice: $label: cannot start ngspice in $folder: $channel"
+            if {[catch {Start [lindex $run 0]} channel details]} {
+                lappend finished $run 1 $details
+            } else {
+                dict set active $channel $run
             }
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list ::spice::Collect $channel]
-            dict set active $channel $run
-            set output($channel) ""
         }
 
-        vwait ::spice::ended
+        if {![llength $finished]} {
+            vwait ::spice::ended
+        }
         foreach {channel status details} $ended {
-            lassign [dict get $active $channel] folder where require
-            set log [open [file join $folder run.log] w]
-            puts -nonewline $log $output($channel)
-            close $log
-            unset output($channel)
+            lappend finished [dict get $active $channel] $status $details
             dict unset active $channel
-            incr done
-            puts "$label: $done of $total done ($where)"
-            if {[catch {verdict $folder $where $status $details $require} figures]} {
-                lappend failures $figures
-            } else {
-                dict set results $folder $figures
-            }
         }
         set ended {}
-    }
 
-    if {[llength $failures]} {
-        error "spice: $label: [llength $failures] of $total runs failed, first [lindex $failures 0]"
+        foreach {run status details} $finished {
+            incr done
+            if {$label ne ""} {
+                puts "$label: $done of $total done ([lindex $run 1])"
+            }
+            dict set results [lindex $run 0] [Outcome $run $status $details]
+        }
     }
     return [lmap run $runs {dict get $results [lindex $run 0]}]
 }
 
+proc spice::Outcome {run status details} {
+    lassign $run folder where require
+    set log [file join $folder run.log]
+    if {$status eq "stopped"} {
+        set ending "was stopped"
+        if {[dict get $details -kill] ne ""} {
+            set ending "could not be stopped, [dict get $details -kill]"
+        }
+        return [list 1 "spice: $where: ngspice ran past the guard of [dict get $details -guard] s and $ending; see $log"]
+    }
+    set failed [catch {verdict $folder $where $status $details $require} value]
+    return [list $failed $value]
+}
+
+# ngspice in a prepared folder, its output copied to run.log as it comes, under the guard
+proc spice::Start {folder} {
+    variable guard_s
+    variable running
+    set log [open [file join $folder run.log] w]
+    fconfigure $log -translation binary
+    set here [pwd]
+    cd $folder
+    set status [catch {with_environment {open |[list {*}[command] 2>@1] r}} channel details]
+    cd $here
+    if {$status} {
+        close $log
+        return -options $details $channel
+    }
+    fconfigure $channel -blocking 0 -translation binary
+    set timer [after [expr {int(ceil($guard_s * 1000))}] [list ::spice::Stop $channel]]
+    set running($channel) [dict create log $log timer $timer guard $guard_s]
+    fileevent $channel readable [list ::spice::Collect $channel]
+    return $channel
+}
+
 proc spice::Collect {channel} {
-    variable ended
-    variable output
-    append output($channel) [read $channel]
+    variable running
+    set log [dict get $running($channel) log]
+    puts -nonewline $log [read $channel]
+    flush $log
     if {![eof $channel]} return
+    after cancel [dict get $running($channel) timer]
     fileevent $channel readable {}
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message details]
+    Ended $channel $status $details
+}
+
+# The process is killed with KILL rather than TERM, since the close that follows waits for it
+# to end. Its pid cannot have been reused, as it is not reaped before that close.
+proc spice::Stop {channel} {
+    variable running
+    set log [dict get $running($channel) log]
+    fileevent $channel readable {}
+    catch {puts -nonewline $log [read $channel]}
+    if {[catch {exec kill -KILL {*}[pid $channel]} problem]} {
+        set problem [lindex [split $problem \n] 0]
+    } else {
+        set problem ""
+        fconfigure $channel -blocking 1
+    }
+    catch {close $channel}
+    Ended $channel stopped [dict create -guard [dict get $running($channel) guard] -kill $problem]
+}
+
+proc spice::Ended {channel status details} {
+    variable running
+    variable ended
+    close [dict get $running($channel) log]
+    unset running($channel)
     lappend ended $channel $status $details
 }
 
@@ -331,9 +412,10 @@ proc spice::run {deck netlist corner folder args} {
     }
     prepare $folder [deck $deck cells.spice $corner [dict get $options -params]] [list cells.spice $netlist]
 
-    set here [pwd]
-    cd $folder
-    set status [catch {with_environment {exec {*}[command] >& run.log}} message details]
-    cd $here
-    return [verdict $folder "[file tail $deck] at $corner" $status $details [dict get $options -require]]
+    set run [list $folder "[file tail $deck] at $corner" [dict get $options -require]]
+    lassign [lindex [Drive [list $run] 1 ""] 0] failed value
+    if {$failed} {
+        error $value
+    }
+    return $value
 }

@@ -27,7 +27,7 @@ proc tables::device {name} {
 
 proc tables::temperature {value} {
     variable temperatures
-    if {[string is double -strict $value]} {
+    if {[number::finite $value]} {
         foreach swept $temperatures {
             if {$value == $swept} {
                 return $swept
@@ -54,7 +54,7 @@ proc tables::Stem {name process temp} {
     return $name-$process-[string map {- m} $temp]
 }
 
-# the sweep deck of one device at one process corner and temperature
+# sweep deck
 proc tables::deck {name process temp} {
     variable root
     set definition [device $name]
@@ -69,7 +69,7 @@ proc tables::Hash {text} {
     return [lindex [exec sha256sum << $text] 0]
 }
 
-# The key of a table: the deck and every model file that its process corner reads.
+# key over the deck and the corner's model files
 proc tables::key {name process temp} {
     return [Key [deck $name $process $temp] $process]
 }
@@ -99,7 +99,7 @@ proc tables::Axis {figures prefix} {
     return [list $start $step $count]
 }
 
-# the table of a finished sweep, from the figures and the data file that ngspice wrote
+# table of a finished sweep
 proc tables::Collect {name process temp folder figures key} {
     variable capacitances
     set where "$name at $process, $temp C"
@@ -128,8 +128,8 @@ proc tables::Collect {name process temp folder figures key} {
     lassign $inner start step count
     set index 0
     foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
-            error "tables: $where: $data: cannot read the line '$line'"
+        if {[llength $line] != 2 || ![number::finite [lindex $line 0]] || ![number::finite [lindex $line 1]]} {
+            error "tables: $where: $data: cannot read line [expr {$index + 2}], '$line'"
         }
         set scale [expr {$start + ($index % $count) * $step}]
         if {abs([lindex $line 0] - $scale) > 1e-6} {
@@ -144,7 +144,7 @@ proc tables::Collect {name process temp folder figures key} {
 
     set table [list device $name process $process temp $temp key $key axes $axes]
     foreach figure $capacitances {
-        if {![dict exists $figures $figure] || [dict get $figures $figure] <= 0} {
+        if {![dict exists $figures $figure] || ![number::finite [dict get $figures $figure]] || [dict get $figures $figure] <= 0} {
             error "tables: $where: ngspice printed no positive $figure"
         }
         dict set table $figure [dict get $figures $figure]
@@ -173,7 +173,7 @@ proc tables::Write {table path} {
     set text "[join $lines \n]\n"
     append text "end [Hash $text]\n"
 
-    # written beside and renamed, so that an interrupted write leaves no table behind
+    # Written beside and renamed, so that an interrupted write leaves no table behind.
     file mkdir [file dirname $path]
     set channel [open $path.part w]
     puts -nonewline $channel $text
@@ -181,7 +181,8 @@ proc tables::Write {table path} {
     file rename -force $path.part $path
 }
 
-# A table file, read whole and refused unless every line is in place and the checksum holds.
+# The checksum only shows that the file is as written, so every number is still checked to be
+# finite where it is read.
 proc tables::read_file {path} {
     variable capacitances
     if {[catch {open $path} channel]} {
@@ -198,6 +199,11 @@ proc tables::read_file {path} {
     }
 
     set lines [split [string trimright $body \n] \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {![string is list [lindex $lines $i]]} {
+            error "tables: $name: line [expr {$i + 1}] cannot be read"
+        }
+    }
     if {[lindex $lines 0] ne "rectgen device table"} {
         error "tables: $name is not a device table"
     }
@@ -211,45 +217,69 @@ proc tables::read_file {path} {
         dict set table $field [lindex $line 1]
         incr index
     }
+
+    # axes
     set definition [device [dict get $table device]]
     set expected 1
     foreach axis [dict get $definition axes] {
         set line [lindex $lines $index]
         lassign $line word label start step count
         if {$word ne "axis" || $label ne $axis || [llength $line] != 5 || ![string is double -strict $start]
-                || ![string is double -strict $step] || $step <= 0 || ![string is integer -strict $count] || $count < 4} {
+                || ![string is double -strict $step] || ![string is integer -strict $count] || $count < 4} {
+            error "tables: $name: line [expr {$index + 1}] is not the axis $axis"
+        }
+        Finite $name $index $start $step
+        if {$step <= 0} {
             error "tables: $name: line [expr {$index + 1}] is not the axis $axis"
         }
         dict set table axes $axis [list $start $step $count]
         set expected [expr {$expected * $count}]
         incr index
     }
+
+    # capacitances
     foreach figure $capacitances {
         set line [lindex $lines $index]
         if {[lindex $line 0] ne $figure || [llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
             error "tables: $name: line [expr {$index + 1}] is not the figure $figure"
         }
+        Finite $name $index [lindex $line 1]
         dict set table $figure [lindex $line 1]
         incr index
     }
+
+    # currents
     set line [lindex $lines $index]
-    if {[lindex $line 0] ne "values" || [lindex $line 1] != $expected} {
+    if {[lindex $line 0] ne "values" || ![string is integer -strict [lindex $line 1]] || [lindex $line 1] != $expected} {
         error "tables: $name: line [expr {$index + 1}] does not announce $expected values"
     }
-    set values [concat {*}[lrange $lines $index+1 end]]
+    set values {}
+    foreach line [lrange $lines $index+1 end] {
+        incr index
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "tables: $name: line [expr {$index + 1}]: '$value' is not a number"
+            }
+        }
+        Finite $name $index {*}$line
+        lappend values {*}$line
+    }
     if {[llength $values] != $expected} {
         error "tables: $name holds [llength $values] values, expected $expected"
-    }
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "tables: $name: '$value' is not a number"
-        }
     }
     dict set table values $values
     return $table
 }
 
-# Sweep every table whose file is missing, unreadable or made from other models or another deck.
+proc tables::Finite {name index args} {
+    foreach value $args {
+        if {![number::finite $value]} {
+            error "tables: $name: line [expr {$index + 1}] holds '$value', not a finite number"
+        }
+    }
+}
+
+# sweep of missing and stale tables
 proc tables::build {args} {
     variable capacitances
     variable devices
@@ -306,7 +336,7 @@ proc tables::Cores {} {
     return $count
 }
 
-# a table for lookups, refused when it is stale
+# table for lookups
 proc tables::load {name process temp} {
     variable loaded
     device $name
@@ -332,7 +362,7 @@ proc tables::load {name process temp} {
     return $table
 }
 
-# The four sweep points around a value and their cubic weights.
+# cubic weights of the four points around a value
 proc tables::Weights {axis value start step count} {
     set position [expr {($value - $start) / $step}]
     if {$position < -1e-9 || $position > $count - 1 + 1e-9} {
@@ -348,8 +378,7 @@ proc tables::Weights {axis value start step count} {
         [expr {$t * ($t - 1) * ($t - 2) / 6.0}]]]
 }
 
-# The current of one finger at a point given as {axis value ...}, interpolated with a cubic
-# through the four nearest sweep points along each axis.
+# current of one finger at {axis value ...}
 proc tables::current {name process temp point} {
     set table [load $name $process $temp]
     set axes [dict get $table axes]
@@ -366,7 +395,7 @@ proc tables::current {name process temp point} {
             error "tables: $name needs a value of $axis"
         }
         set value [dict get $point $axis]
-        if {![string is double -strict $value]} {
+        if {![number::finite $value]} {
             error "tables: $name: $axis '$value' is not a number"
         }
         lassign [dict get $axes $axis] start step count
@@ -405,24 +434,37 @@ proc tables::figure {name process temp figure} {
     return [dict get [load $name $process $temp] $figure]
 }
 
-# The source-to-drain voltage at which a PMOS finger carries a forward current, found by
-# bisection on the table from 0 V to the top of the sweep, where the current rises with the voltage.
+# Between 0 V and the first sweep point above it the current is leakage of either sign, so the
+# forward range starts at that point. The bisection needs the current to rise over the range.
 proc tables::drop {name process temp current} {
     if {$name ni {pmos_diode pmos_stack}} {
         error "tables: a drop is found for pmos_diode and pmos_stack only, not for '$name'"
     }
-    if {![string is double -strict $current] || $current <= 0} {
+    if {![number::finite $current] || $current <= 0} {
         error "tables: $name: the forward current must be a positive number, got '$current'"
     }
-    lassign [dict get [load $name $process $temp] axes vsd] start step count
-    set low 0.0
-    set high [expr {$start + ($count - 1) * $step}]
-    set top [current $name $process $temp [list vsd $high]]
-    if {$current > $top} {
-        error "tables: $name carries at most [format %.4g $top] A at $high V, less than $current A"
+    set table [load $name $process $temp]
+    set file [file tail [path $name $process $temp]]
+    lassign [dict get $table axes vsd] start step count
+    set first [expr {max(0, int(floor(-$start / $step + 1e-6)) + 1)}]
+    set forward [lrange [dict get $table values] $first end]
+    if {[llength $forward] < 2} {
+        error "tables: $name: $file holds less than two points above 0 V"
     }
-    if {$current < [current $name $process $temp {vsd 0.0}]} {
-        error "tables: $name carries more than $current A at 0 V"
+    for {set i 1} {$i < [llength $forward]} {incr i} {
+        if {[lindex $forward $i] <= [lindex $forward $i-1]} {
+            set vsd [expr {$start + ($first + $i) * $step}]
+            error [format "tables: %s: the forward current of %s falls to %s A at %g V" $name $file [lindex $forward $i] $vsd]
+        }
+    }
+
+    set low [expr {$start + $first * $step}]
+    set high [expr {$start + ($count - 1) * $step}]
+    set least [lindex $forward 0]
+    set most [lindex $forward end]
+    if {$current < $least || $current > $most} {
+        error [format "tables: %s: %s A is outside the table %s, which holds %.4g A at %g V to %.4g A at %g V" \
+            $name $current $file $least $low $most $high]
     }
     for {set i 0} {$i < 60} {incr i} {
         set middle [expr {($low + $high) / 2}]

@@ -223,4 +223,99 @@ test benches-5.13 {the deck holds the corner's sections and temperature, and the
         [expr {$first < [lsearch $lines {.include cells.spice}]}] [expr {[lindex $lines [expr {$last + 1}]] eq ".end"}]
 } -match glob -result {{{.lib */cornerMOShv.lib mos_ss} {.lib */cornerRES.lib res_wcs} {.lib */cornerCAP.lib cap_wcs} {.temp -40}} 1 1}
 
+# non-finite figures
+test benches-5.14 {a figure that ngspice prints as nan fails naming the figure, deck, corner and log} -body {
+    catch {spice::run [file join $cases not_a_number.sp] $netlist tt [file join $work not_a_number]} message
+    string tolower $message
+} -match glob -result "spice: not_a_number.sp at tt: figure beta is '*nan', not a finite number; see [string tolower $work]/not_a_number/run.log"
+
+test benches-5.15 {a figure that ngspice prints as inf fails naming the figure, deck, corner and log} -body {
+    catch {spice::run [file join $cases infinite.sp] $netlist tt [file join $work infinite]} message
+    string tolower $message
+} -match glob -result "spice: infinite.sp at tt: figure beta is 'inf', not a finite number; see [string tolower $work]/infinite/run.log"
+
+test benches-5.16 {a figure of 1e400 in a stand-in log fails naming the figure} -body {
+    set folder [file join $work overflow]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder run.log] w]
+    puts $channel "alpha = 1.5\ngamma = 1e400"
+    close $channel
+    spice::verdict $folder "stand-in at tt" 0 {} alpha
+} -returnCodes error -result "spice: stand-in at tt: figure gamma is '1e400', not a finite number; see [file join $work overflow run.log]"
+
+# hang guard
+# ngspice is replaced by a script that sleeps, first on PATH and found through stdbuf as well.
+proc with_hung_ngspice {script} {
+    global env cases work
+    set bin [file join $work hung_bin]
+    file delete -force $bin
+    file mkdir $bin
+    file copy [file join $cases ngspice_hung] [file join $bin ngspice]
+    file attributes [file join $bin ngspice] -permissions 0755
+    set path $env(PATH)
+    set guard $spice::guard_s
+    set env(PATH) "$bin:$path"
+    set spice::guard_s 2
+    set status [catch {uplevel 1 $script} result options]
+    set env(PATH) $path
+    set spice::guard_s $guard
+    return -options $options $result
+}
+
+# whether the stand-in that left its pid in a folder still sleeps
+proc still_sleeping {folder} {
+    set channel [open [file join $folder hung.pid]]
+    set pid [string trim [read $channel]]
+    close $channel
+    if {[catch {open /proc/$pid/cmdline} channel]} {
+        return 0
+    }
+    set command [read $channel]
+    close $channel
+    return [string match *sleep* $command]
+}
+
+test benches-6.1 {a hung ngspice under spice::run is stopped at the guard and no process is left} -body {
+    set folder [file join $work hung_run]
+    set status [with_hung_ngspice {catch {spice::run [file join $cases figures.sp] $netlist tt $folder} message}]
+    list $status $message [still_sleeping $folder] [file exists [file join $folder run.log]]
+} -result [list 1 "spice: figures.sp at tt: ngspice ran past the guard of 2 s and was stopped; see [file join $work hung_run run.log]" 0 1]
+
+test benches-6.2 {two hung runs in a batch are each stopped at the guard and no process is left} -body {
+    set folders [lmap name {hung_first hung_second} {file join $work $name}]
+    foreach folder $folders {
+        spice::prepare $folder "* hung\n.end\n"
+    }
+    set status [with_hung_ngspice {
+        catch {spice::batch [list [list [lindex $folders 0] first x] [list [lindex $folders 1] second x]] 2 hung} message
+    }]
+    list $status $message {*}[lmap folder $folders {still_sleeping $folder}]
+} -result [list 1 "spice: hung: 2 of 2 runs failed, first spice: first: ngspice ran past the guard of 2 s and was stopped; see [file join $work hung_first run.log]" 0 0]
+
+test benches-6.3 {a run that ends within a guard of 30 s returns its figures} -body {
+    set guard $spice::guard_s
+    set spice::guard_s 30
+    set status [catch {spice::run [file join $cases figures.sp] $netlist tt [file join $work guarded]} result]
+    set spice::guard_s $guard
+    list $status $result
+} -result {0 {alpha 1.5 beta 2}}
+
+test benches-6.4 {a guard that is not a positive finite number is refused} -body {
+    set guard $spice::guard_s
+    set messages {}
+    foreach value {0 -5 nan inf 2s} {
+        set spice::guard_s $value
+        catch {spice::run [file join $cases figures.sp] $netlist tt [file join $work bad_guard]} message
+        lappend messages $message
+    }
+    set spice::guard_s $guard
+    set messages
+} -result [lmap value {0 -5 nan inf 2s} {set _ "spice: the guard spice::guard_s must be a positive number of seconds, got '$value'"}]
+
+test benches-6.5 {the default guard is 900 s} -body {
+    set spice::guard_s
+} -result 900
+
+
 cleanupTests

@@ -318,7 +318,7 @@ test tables-8.3 {a current beyond the table, a current that is not forward and a
         catch {tables::drop $device tt 27 $current} message
         set message
     }
-} -match regexp -result {^\{tables: pmos_diode carries at most 0.002\d+ A at 1.5 V, less than 1.0 A\} \{tables: pmos_stack: the forward current must be a positive number, got '0'\} \{tables: pmos_diode: the forward current must be a positive number, got '-1e-6'\} \{tables: a drop is found for pmos_diode and pmos_stack only, not for 'nmos_switch'\}$}
+} -match regexp -result {^\{tables: pmos_diode: 1.0 A is outside the table pmos_diode-tt-27\.table, which holds \S+ A at 0\.005 V to 0\.002\d+ A at 1\.5 V\} \{tables: pmos_stack: the forward current must be a positive number, got '0'\} \{tables: pmos_diode: the forward current must be a positive number, got '-1e-6'\} \{tables: a drop is found for pmos_diode and pmos_stack only, not for 'nmos_switch'\}$}
 
 test tables-8.4 {rectgen lookup refuses a current written with a prefix} -body {
     rectgen lookup --device pmos_stack --corner tt --temp 27 --id 10u
@@ -327,6 +327,140 @@ test tables-8.4 {rectgen lookup refuses a current written with a prefix} -body {
 test tables-8.5 {rectgen lookup prints the drop at a current in amperes} -body {
     rectgen lookup --device pmos_stack --corner tt --temp 27 --id 1e-5
 } -match regexp -result {^0 \{vsd_v = 0\.7\d+\}$}
+
+# forward range of a drop
+# the first and last forward currents that a table holds, at 0.005 V and at the top of the sweep
+proc forward_range {device process temp} {
+    set table [tables::load $device $process $temp]
+    lassign [dict get $table axes vsd] start step count
+    set values [dict get $table values]
+    return [list [lindex $values [expr {int(round(-$start / $step)) + 1}]] [lindex $values end]]
+}
+
+test tables-8.6 {a current of 1e-30 A, below the table, is refused naming the current, the range and the table} -body {
+    catch {tables::drop pmos_diode tt 27 1e-30} message
+    set message
+} -match regexp -result {^tables: pmos_diode: 1e-30 A is outside the table pmos_diode-tt-27\.table, which holds [0-9.e-]+ A at 0\.005 V to 0\.002\d+ A at 1\.5 V$}
+
+test tables-8.7 {currents just past each end of the forward range are refused} -body {
+    set refused {}
+    foreach {device process temp} {pmos_diode tt 27 pmos_stack ss -40} {
+        lassign [forward_range $device $process $temp] least most
+        foreach current [list [expr {0.999 * $least}] [expr {1.001 * $most}]] {
+            lappend refused [expr {[catch {tables::drop $device $process $temp $current} message]
+                && [string match "*$current A is outside the table*" $message]}]
+        }
+    }
+    set refused
+} -result {1 1 1 1}
+
+test tables-8.8 {currents just inside each end give drops just inside the sweep} -body {
+    set drops {}
+    foreach {device process temp} {pmos_diode tt 27 pmos_stack ss -40} {
+        lassign [forward_range $device $process $temp] least most
+        set low [tables::drop $device $process $temp [expr {1.001 * $least}]]
+        set high [tables::drop $device $process $temp [expr {0.999 * $most}]]
+        lappend drops [expr {$low > 0.005 && $low < 0.006}] [expr {$high > 1.49 && $high < 1.5}]
+    }
+    set drops
+} -result {1 1 1 1}
+
+test tables-8.9 {rectgen lookup refuses a current of 1e-30 A} -body {
+    rectgen lookup --device pmos_diode --corner tt --temp 27 --id 1e-30
+} -match regexp -result {^1 \{rectgen: tables: pmos_diode: 1e-30 A is outside the table pmos_diode-tt-27\.table, which holds \S+ A at 0\.005 V to \S+ A at 1\.5 V\}$}
+
+# planted tables under a valid checksum
+# A copy of one built table in a folder of its own, with its line NUMBER (from 1) rewritten and
+# the checksum made anew. The lookups then read that folder.
+proc plant {folder device process temp number from to} {
+    global work
+    set folder [file join $work planted $folder]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [tables::path $device $process $temp]]
+    set text [read $channel]
+    close $channel
+    regexp {^(.*\n)end [0-9a-f]{64}\n$} $text -> body
+    set lines [split $body \n]
+    set index [expr {$number - 1}]
+    set line [lindex $lines $index]
+    if {[string first $from $line] < 0} {
+        error "line $number of the table holds no '$from'"
+    }
+    lset lines $index [string map [list $from $to] $line]
+    set body [join $lines \n]
+    set path [file join $folder [file tail [tables::path $device $process $temp]]]
+    set channel [open $path w]
+    puts -nonewline $channel "${body}end [tables::Hash $body]\n"
+    close $channel
+    return $folder
+}
+
+proc planted_lookup {folder script} {
+    set saved $tables::folder
+    set tables::folder $folder
+    set tables::loaded {}
+    set status [catch {uplevel 1 $script} result]
+    set tables::folder $saved
+    set tables::loaded {}
+    return [list $status $result]
+}
+
+test tables-10.1 {a current of nan under a valid checksum is refused naming the file and line} -body {
+    set channel [open [tables::path pmos_diode tt 27]]
+    set line [lindex [split [read $channel] \n] 19]
+    close $channel
+    set folder [plant nan_current pmos_diode tt 27 20 [lindex $line 2] nan]
+    planted_lookup $folder {tables::drop pmos_diode tt 27 1e-5}
+} -result {1 {tables: pmos_diode-tt-27.table: line 20 holds 'nan', not a finite number}}
+
+test tables-10.2 {an axis step of inf under a valid checksum is refused naming the file and line} -body {
+    set folder [plant inf_step nmos_switch tt 27 7 " 0.01 " " inf "]
+    planted_lookup $folder {tables::current nmos_switch tt 27 {vgs 3.0 vds 0.1}}
+} -result {1 {tables: nmos_switch-tt-27.table: line 7 holds 'inf', not a finite number}}
+
+test tables-10.3 {an axis start of -inf under a valid checksum is refused naming the file and line} -body {
+    set folder [plant inf_start pmos_stack ff 85 6 " -4.5 " " -inf "]
+    planted_lookup $folder {tables::current pmos_stack ff 85 {vsd 0.6}}
+} -result {1 {tables: pmos_stack-ff-85.table: line 6 holds '-inf', not a finite number}}
+
+test tables-10.4 {a capacitance of 1e400 under a valid checksum is refused naming the file and line} -body {
+    set channel [open [tables::path pmos_diode ss -40]]
+    set line [lindex [split [read $channel] \n] 7]
+    close $channel
+    set folder [plant huge_capacitance pmos_diode ss -40 8 [lindex $line 1] 1e400]
+    planted_lookup $folder {tables::figure pmos_diode ss -40 cjd_0v_f}
+} -result {1 {tables: pmos_diode-ss-m40.table: line 8 holds '1e400', not a finite number}}
+
+test tables-10.5 {a value that is no number under a valid checksum is refused naming the file and line} -body {
+    set channel [open [tables::path pmos_diode tt 27]]
+    set line [lindex [split [read $channel] \n] 30]
+    close $channel
+    set folder [plant word_current pmos_diode tt 27 31 [lindex $line 0] 1.0e-6x]
+    planted_lookup $folder {tables::current pmos_diode tt 27 {vsd 0.6}}
+} -result {1 {tables: pmos_diode-tt-27.table: line 31: '1.0e-6x' is not a number}}
+
+test tables-10.6 {a forward current that falls under a valid checksum is refused by a drop} -body {
+    set channel [open [tables::path pmos_diode tt 27]]
+    set line [lindex [split [read $channel] \n] 135]
+    close $channel
+    set folder [plant falling pmos_diode tt 27 136 [lindex $line 3] [lindex $line 1]]
+    planted_lookup $folder {tables::drop pmos_diode tt 27 1e-5}
+} -match regexp -result {^1 \{tables: pmos_diode: the forward current of pmos_diode-tt-27\.table falls to \S+ A at 0\.515 V\}$}
+
+test tables-10.7 {a sweep that wrote a current of nan fails naming the data file and line} -body {
+    set folder [file join $work collect_nan]
+    file mkdir $folder
+    set channel [open [file join $folder sweep.dat] w]
+    puts $channel " v-sweep id_a"
+    foreach v {0 0.5 1.0 1.5 2.0} current {1e-6 2e-6 nan 4e-6 5e-6} {
+        puts $channel "$v $current"
+    }
+    close $channel
+    set figures {inner_start 0 inner_stop 2.0 inner_step 0.5 cgg_f 1e-14 cjd_0v_f 3e-15 cjd_3v_f 2e-15}
+    catch {tables::Collect pmos_diode tt 27 $folder $figures key} message
+    set message
+} -result "tables: pmos_diode at tt, 27 C: [file join $work collect_nan sweep.dat]: cannot read line 4, '1.0 nan'"
 
 # Hand figures at tt from the kit's parameters: the oxide is 7.43 nm (NMOS) and 6.95 nm (PMOS),
 # so Cox W L of the drawn gate is 20.9 fF and 19.9 fF. One finger has AD = W z1 = 3.4 um2 and
