@@ -311,5 +311,12 @@ Runner
 ``engine/spice.tcl`` runs a deck on a netlist at a named corner, in a folder of its own with a
 copy of the kit's ``.spiceinit``, one thread and the corner's ``.lib`` sections, in the order
 that signoff uses. It returns every figure printed as ``name = number`` and fails on an ngspice
-error line, a failed measure, a non-zero exit, an unreadable figure or a required figure that
-is missing. The project's tests run the benches on the schematic through it.
+error line, a failed measure, a non-zero exit, a figure that is not a finite number (nan and
+inf among them) or a required figure that is missing. The project's tests run the benches on
+the schematic through it.
+
+An ngspice run that has not ended after ``spice::guard_s`` seconds, 900 by default, is killed
+and fails with "ngspice ran past the guard of N s and was stopped", naming its deck and log. The
+guard is far above the longest run that ``doc/budget.rst`` measures, so it only catches a
+process that never ends. The length of every bench is still set by its count of carrier
+periods.

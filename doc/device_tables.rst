@@ -89,7 +89,10 @@ Lookup
 
 ``tables::current`` interpolates with a cubic through the four nearest sweep points along each
 axis and refuses a point outside the table. ``tables::drop`` finds the forward voltage of a
-PMOS at a given current by bisection. The same lookups are on the command line.
+PMOS at a given current by bisection. It refuses a current below the one at the first sweep
+point above 0 V, where the current is leakage of either sign, or above the one at the top of
+the sweep. A table that holds a number that is not finite is refused with its file and line,
+even where its checksum holds. The same lookups are on the command line.
 
 .. code-block:: text
 

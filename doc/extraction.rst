@@ -169,10 +169,16 @@ cost hardly falls while the efficiency error doubles. k = 25 is used.
 Second simulation
 -----------------
 
-``make reduction`` runs the steady bench at ss_cold on the reduced netlist and on Magic's full
-netlist of the same layout, and prints both sets of figures side by side. It fails where the
-reduced vout_v lies more than 2 mV from the full one, pce_pct more than 0.3 points, or
-ripple_mv more than 10 %. CI runs it on every configuration that is laid out. The limit bench
+``make reduction`` first compares the structure of the reduced netlist, Magic's full netlist
+and the schematic ``build/CONFIG/CELL.spice``. Each netlist is read whole, every transistor
+terminal must reach a port through the wiring, and the transistors are grouped by model,
+length, channel ports, gate port and bulk port. The groups, their finger counts, their summed
+widths and the ports must agree in all three, and any difference fails the check before
+anything is simulated. The check then runs the steady bench at ss_cold on the reduced and the
+full netlist and prints both sets of figures side by side. It fails where the reduced vout_v
+lies more than 2 mV from the full one, pce_pct more than 0.3 points, or ripple_mv more than
+10 %, where the drift_mv of either run misses the steady_state row of
+``signoff/CONFIG.limits.toml``, or where a figure is missing or not a finite number. CI runs it on every configuration that is laid out. The limit bench
 at 5.0 V and no load joins it, within 10 mV of vstress_max_v, once that bench exists.
 
 Conduction path

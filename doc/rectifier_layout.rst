@@ -98,6 +98,21 @@ conduction paths are the sums over the four terminals that carry current in each
 ``make path-resistance`` prints them and fails where the worse path exceeds the budget in the
 Makefile, 2 ohm.
 
+Guard rings
+-----------
+
+``make check`` runs ``checks/guard_ring.tcl`` on every test cell and rectifier with its
+schematic. Magic flattens the layout into ``build/check``, and a log line in which Magic reports
+a cell that it could not read fails the check. The check floods the space outside each tap ring
+on a grid compressed to the rectangles' edges, and every hv transistor must lie inside a closed
+ring of its own tap type, p+ around NMOS and n+ around PMOS. It counts the transistors of each
+kind as connected regions of gate rectangles and holds each count to the fingers of that model
+in the schematic, 200 PMOS and 50 NMOS for implant-6m78. The check prints the time of the
+flattening and of the check for every layout. On implant-6m78 they were 0.25 to 0.26 s and 0.19
+to 0.22 s in three runs of ``tclsh checks/guard_ring.tcl
+build/implant-6m78/mag/rectifier_implant_6m78.mag build/implant-6m78/rectifier_implant_6m78.spice``
+at commit 9a97014 with the tree built.
+
 Notes
 -----
 
