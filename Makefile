@@ -104,8 +104,8 @@ $(LEAF_FIGURES): $(TEST_GDS) signoff/leaves.toml signoff/leaves.limits.toml benc
 	signoff run signoff/leaves.toml
 
 # conduction path of Magic's full netlist
-path-resistance: build/full/$(call cell,$(CONFIG)).spice
-	tclsh checks/path_resistance.tcl -limit $(PATH_BUDGET_OHM) $<
+path-resistance: build/full/$(call cell,$(CONFIG)).spice build/$(CONFIG)/$(call cell,$(CONFIG)).spice
+	tclsh checks/path_resistance.tcl -limit $(PATH_BUDGET_OHM) -schematic $(word 2,$^) $<
 
 # second simulation of the reduced netlist against the full one
 reduction: build/$(CONFIG)/$(call cell,$(CONFIG)).spice build/extracted/$(call cell,$(CONFIG)).spice \

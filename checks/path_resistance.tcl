@@ -1,235 +1,33 @@
 source [file join [file dirname [file normalize [info script]]] .. extract star_mesh.tcl]
-source [file join [file dirname [file normalize [info script]]] .. extract spice_lines.tcl]
+source [file join [file dirname [file normalize [info script]]] .. engine structure.tcl]
 
 namespace eval path_resistance {
-    variable models {sg13_hv_nmos sg13_hv_pmos}
-    variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    variable prefix "path resistance"
+    variable terminals {drain gate source bulk}
 
-    # bridge transistors by model, gate net and channel nets
+    # The bridge transistors by the schematic's device names, each with the port of every
+    # terminal. The schematic must hold exactly these four devices, connected so.
     variable rectifier_transistors {
-        MP1 {sg13_hv_pmos VOUT RFP VOUT}
-        MP2 {sg13_hv_pmos VOUT RFN VOUT}
-        MN1 {sg13_hv_nmos RFN RFP VSS}
-        MN2 {sg13_hv_nmos RFP RFN VSS}
+        MP1 {model sg13_hv_pmos drain VOUT gate VOUT source RFP bulk VOUT}
+        MP2 {model sg13_hv_pmos drain VOUT gate VOUT source RFN bulk VOUT}
+        MN1 {model sg13_hv_nmos drain RFP gate RFN source VSS bulk VSS}
+        MN2 {model sg13_hv_nmos drain RFN gate RFP source VSS bulk VSS}
     }
+
+    # conduction path of each half period
     variable rectifier_paths {
         "RFP high" {MP1 RFP MP1 VOUT MN2 VSS MN2 RFN}
         "RFN high" {MP2 RFN MP2 VOUT MN1 VSS MN1 RFP}
     }
 }
 
-# a SPICE number with an optional scale suffix
-proc path_resistance::value {text} {
-    variable suffixes
-    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)([a-z]*)$} $text -> number suffix]} {
-        error "'$text' is not a number"
-    }
-
-    # scan reads 010 as ten where expr would read it as octal
-    scan $number %g number
-    set suffix [string tolower $suffix]
-    if {$suffix eq ""} {
-        return $number
-    }
-    if {![dict exists $suffixes $suffix]} {
-        error "'$text' has an unknown suffix '$suffix'"
-    }
-    return [expr {$number * [dict get $suffixes $suffix]}]
-}
-
 proc path_resistance::read {path} {
-    if {![file exists $path]} {
-        error "path resistance: $path: no such file"
-    }
-    if {![file isfile $path] || [catch {open $path r} channel]} {
-        error "path resistance: cannot read $path"
-    }
-    if {[catch {::read $channel} text]} {
-        close $channel
-        error "path resistance: cannot read $path: $text"
-    }
-    close $channel
-    return [parse $text $path]
+    variable prefix
+    return [structure::read $path $prefix]
 }
 
-# The netlist is a dict. Node names are kept in lower case as SPICE compares them, and a
-# net is named by its port as the .subckt line spells it, else by its smallest node.
-proc path_resistance::parse {text path} {
-    variable models
-
-    set lines [spice_lines::logical $text "path resistance: $path"]
-
-    # first subcircuit
-    set start -1
-    set index 0
-    foreach item $lines {
-        if {[regexp -nocase {^\.subckt(\s|$)} [lindex $item 1]]} {
-            set start $index
-            break
-        }
-        incr index
-    }
-    if {$start < 0} {
-        error "path resistance: $path: no .subckt"
-    }
-    lassign [lindex $lines $start] number line
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] < 2} {
-        error "path resistance: $path:$number: a .subckt without a name"
-    }
-    set subckt [lindex $fields 1]
-    set ports [lrange $fields 2 end]
-    set portKey {}
-    foreach port $ports {
-        if {[string first = $port] >= 0} {
-            error "path resistance: $path:$number: cannot read the port '$port'"
-        }
-        dict set portKey [string tolower $port] $port
-    }
-
-    # elements
-    set resistors {}
-    set devices {}
-    set spelling {}
-    set ended 0
-    foreach item [lrange $lines [expr {$start + 1}] end] {
-        lassign $item number line
-        set fields [regexp -all -inline {\S+} $line]
-        set name [lindex $fields 0]
-        set letter [string tolower [string index $name 0]]
-        switch -- $letter {
-            . {
-                if {[string equal -nocase $name .ends]} {
-                    set ended 1
-                    break
-                }
-                error "path resistance: $path:$number: cannot read '$line' inside subckt $subckt"
-            }
-            r {
-                if {[llength $fields] < 4} {
-                    error "path resistance: $path:$number: resistor $name has no value"
-                }
-                if {[llength $fields] > 4} {
-                    error "path resistance: $path:$number: cannot read resistor $name, '$line' has fields after the value"
-                }
-                lassign $fields - a b text
-                if {[catch {value $text} ohms]} {
-                    error "path resistance: $path:$number: resistor $name: $ohms"
-                }
-                if {$ohms < 0} {
-                    error "path resistance: $path:$number: resistor $name has a negative value $text"
-                }
-                foreach node [list $a $b] {
-                    if {![dict exists $spelling [string tolower $node]]} {
-                        dict set spelling [string tolower $node] $node
-                    }
-                }
-                lappend resistors [list [string tolower $a] [string tolower $b] $ohms $number $name]
-            }
-            c {}
-            x {
-                set first [lsearch -glob $fields *=*]
-                if {$first < 0} {
-                    set first [llength $fields]
-                }
-                set model [string tolower [lindex $fields $first-1]]
-                set nodes [lrange $fields 1 $first-2]
-                if {$model ni $models} {
-                    error "path resistance: $path:$number: device $name has model '[lindex $fields $first-1]', not [join $models " or "]"
-                }
-                if {[llength $nodes] != 4} {
-                    error "path resistance: $path:$number: device $name has [llength $nodes] nodes, $model needs drain, gate, source and bulk"
-                }
-                set count 1
-                foreach parameter [lrange $fields $first end] {
-                    if {![regexp {^([^=]+)=(.*)$} $parameter -> key text]} {
-                        error "path resistance: $path:$number: device $name: cannot read '$parameter'"
-                    }
-                    if {[string equal -nocase $key m]} {
-                        if {[catch {value $text} count] || $count < 1 || $count != round($count)} {
-                            error "path resistance: $path:$number: device $name: m=$text is not a whole count"
-                        }
-                        set count [expr {int(round($count))}]
-                    }
-                }
-                foreach node $nodes {
-                    if {![dict exists $spelling [string tolower $node]]} {
-                        dict set spelling [string tolower $node] $node
-                    }
-                }
-                lappend devices [dict create name $name model $model \
-                    nodes [lmap node $nodes {string tolower $node}] fingers $count line $number]
-            }
-            default {
-                error "path resistance: $path:$number: unknown element letter '[string index $name 0]' in '$line'"
-            }
-        }
-    }
-    if {!$ended} {
-        error "path resistance: $path: subckt $subckt has no .ends"
-    }
-
-    # resistor components
-    array set parent {}
-    foreach resistor $resistors {
-        lassign $resistor a b
-        set ra [find_root parent $a]
-        set rb [find_root parent $b]
-        if {$ra ne $rb} {
-            set parent($ra) $rb
-        }
-    }
-    set groups {}
-    dict for {node -} $spelling {
-        dict lappend groups [find_root parent $node] $node
-    }
-
-    # net names
-    set net {}
-    set netKey {}
-    dict for {root nodes} $groups {
-        set held {}
-        foreach node $nodes {
-            if {[dict exists $portKey $node]} {
-                lappend held [dict get $portKey $node]
-            }
-        }
-        if {[llength $held] > 1} {
-            error "path resistance: $path: ports [join $held " and "] are joined through resistors"
-        }
-        if {[llength $held]} {
-            set name [lindex $held 0]
-        } else {
-            set name [dict get $spelling [lindex [lsort $nodes] 0]]
-        }
-        dict set netKey [string tolower $name] $name
-        foreach node $nodes {
-            dict set net $node $name
-        }
-    }
-    set members {}
-    set index 0
-    foreach resistor $resistors {
-        dict lappend members [dict get $net [lindex $resistor 0]] $index
-        incr index
-    }
-
-    return [dict create path $path subckt $subckt ports $ports portKey $portKey \
-        resistors $resistors devices $devices net $net netKey $netKey members $members]
-}
-
-proc path_resistance::find_root {arrayName node} {
-    upvar 1 $arrayName parent
-    set root $node
-    while {[info exists parent($root)]} {
-        set root $parent($root)
-    }
-    while {$node ne $root} {
-        set next $parent($node)
-        set parent($node) $root
-        set node $next
-    }
-    return $root
+proc path_resistance::where {netlist} {
+    return "[dict get $netlist prefix]: [dict get $netlist path]"
 }
 
 # a net name as the netlist spells it
@@ -245,89 +43,114 @@ proc path_resistance::net_name {netlist net} {
 proc path_resistance::require_port {netlist port} {
     set key [string tolower $port]
     if {![dict exists $netlist portKey $key]} {
-        error "path resistance: [dict get $netlist path]: port $port is not on the .subckt line of [dict get $netlist subckt]"
+        error "[where $netlist]: port $port is not on the .subckt line of [dict get $netlist subckt]"
     }
     if {![dict exists $netlist net $key]} {
-        error "path resistance: [dict get $netlist path]: port $port of [dict get $netlist subckt] reaches no resistor or device"
+        error "[where $netlist]: port $port of [dict get $netlist subckt] reaches no resistor or device"
     }
     return [dict get $netlist portKey $key]
 }
 
-# Fingers of one model with the same gate net and the same unordered pair of channel
-# nets form a transistor. Magic may swap drain and source from finger to finger.
+# The arrays of structure::arrays, each with the nodes of its terminals: channel nodes by the
+# port they reach, since Magic may swap drain and source from finger to finger, and the gate
+# and bulk nodes under their one port. A terminal that reaches no port fails there.
 proc path_resistance::transistors {netlist} {
-    set path [dict get $netlist path]
     set net [dict get $netlist net]
-    set portKey [dict get $netlist portKey]
-    set groups {}
+    set byName {}
     foreach device [dict get $netlist devices] {
-        lassign [dict get $device nodes] drain gate source
-        foreach node [list $drain $source] terminal {drain source} {
-            set name [dict get $net $node]
-            if {![dict exists $portKey [string tolower $name]]} {
-                error "path resistance: $path:[dict get $device line]: the $terminal of [dict get $device name] reaches no port, only net $name"
-            }
-        }
-        set drainNet [dict get $net $drain]
-        set sourceNet [dict get $net $source]
-        set key [list [dict get $device model] [dict get $net $gate] [lsort [list $drainNet $sourceNet]]]
-        if {![dict exists $groups $key]} {
-            dict set groups $key [dict create model [lindex $key 0] gate [lindex $key 1] \
-                channel [lindex $key 2] fingers 0 devices {} terminals {}]
-        }
-        set group [dict get $groups $key]
-        dict incr group fingers [dict get $device fingers]
-        dict lappend group devices [dict get $device name]
-        set terminals [dict get $group terminals]
-        dict lappend terminals $drainNet $drain
-        dict lappend terminals $sourceNet $source
-        dict set group terminals $terminals
-        dict set groups $key $group
+        dict set byName [dict get $device name] $device
     }
+
+    set arrays [structure::arrays $netlist]
     set result {}
-    foreach key [lsort [dict keys $groups]] {
-        lappend result [dict get $groups $key]
+    foreach key [lsort [dict keys $arrays]] {
+        lassign $key model l channel gate bulk
+        set array [dict get $arrays $key]
+        set channelNodes {}
+        set gateNodes {}
+        set bulkNodes {}
+        set lines {}
+        foreach name [dict get $array devices] {
+            set device [dict get $byName $name]
+            lassign [dict get $device nodes] drainNode gateNode sourceNode bulkNode
+            dict lappend channelNodes [dict get $net $drainNode] $drainNode
+            dict lappend channelNodes [dict get $net $sourceNode] $sourceNode
+            lappend gateNodes $gateNode
+            lappend bulkNodes $bulkNode
+            lappend lines [dict get $device line]
+        }
+        set terminals [dict create channel $channelNodes gate [dict create $gate $gateNodes] \
+            bulk [dict create $bulk $bulkNodes]]
+        lappend result [dict create key $key model $model l_um $l gate $gate bulk $bulk channel $channel \
+            fingers [dict get $array fingers] w_um [dict get $array w_um] devices [dict get $array devices] \
+            line [tcl::mathfunc::min {*}$lines] terminals $terminals]
     }
     return $result
 }
 
-proc path_resistance::find_transistor {netlist transistors model gate netA netB} {
+proc path_resistance::describe {transistor} {
+    set devices [dict get $transistor devices]
+    set fingers [dict get $transistor fingers]
+    set text "[structure::describe [dict get $transistor key]], $fingers finger[expr {$fingers == 1 ? "" : "s"}]"
+    if {[llength $devices] == 1} {
+        return "$text, device [lindex $devices 0]"
+    }
+    return "$text, devices [lindex $devices 0] and [expr {[llength $devices] - 1}] more"
+}
+
+# The transistor of one model, gate port and unordered pair of channel ports, and of the bulk
+# port where one is given. Two candidates fail, since the solve would see only one of them.
+proc path_resistance::find_transistor {netlist transistors model gate netA netB {bulk ""}} {
     set gate [net_name $netlist $gate]
     set channel [lsort [list [net_name $netlist $netA] [net_name $netlist $netB]]]
+    set found {}
     foreach transistor $transistors {
         if {[dict get $transistor model] eq [string tolower $model]
                 && [dict get $transistor gate] eq $gate
-                && [dict get $transistor channel] eq $channel} {
-            return $transistor
+                && [dict get $transistor channel] eq $channel
+                && ($bulk eq "" || [dict get $transistor bulk] eq [net_name $netlist $bulk])} {
+            lappend found $transistor
         }
     }
-    error "path resistance: [dict get $netlist path]: no $model transistor with gate $gate between [join $channel " and "]"
+    set what "$model transistor with gate $gate"
+    if {$bulk ne ""} {
+        append what " and bulk [net_name $netlist $bulk]"
+    }
+    append what " between [join $channel " and "]"
+    if {![llength $found]} {
+        error "[where $netlist]: no $what"
+    }
+    if {[llength $found] > 1} {
+        error "[where $netlist]: [llength $found] transistors are the $what: [join [lmap transistor $found {describe $transistor}] {, and }]"
+    }
+    return [lindex $found 0]
 }
 
-# Effective resistance from the port node to all terminal nodes of the transistor on
-# that net, shorted together, with every other node of the net floating.
-proc path_resistance::terminal_resistance {netlist net transistor} {
+# Effective resistance from the port node to all nodes of one terminal of the transistor on
+# that net, shorted together, with every other node of the net floating. The terminal is
+# channel for the drain and source nodes on the port, else gate or bulk.
+proc path_resistance::terminal_resistance {netlist net transistor {terminal channel}} {
     set port [require_port $netlist $net]
-    if {![dict exists $transistor terminals $port]} {
-        error "path resistance: [dict get $netlist path]: the [dict get $transistor model] transistor with gate [dict get $transistor gate] has no terminal on $port"
+    if {![dict exists $transistor terminals $terminal $port]} {
+        error "[where $netlist]: the [dict get $transistor model] transistor with gate [dict get $transistor gate] has no [expr {$terminal eq "channel" ? "channel terminal" : $terminal}] on $port"
     }
-    set terminals [dict get $transistor terminals $port]
+    set nodes [dict get $transistor terminals $terminal $port]
     set resistors [dict get $netlist resistors]
     set edges {}
     if {[dict exists $netlist members $port]} {
         foreach index [dict get $netlist members $port] {
             lassign [lindex $resistors $index] a b ohms line name
             if {$ohms == 0} {
-                error "path resistance: [dict get $netlist path]:$line: resistor $name on net $port is zero, which a solved net does not take"
+                error "[where $netlist]:$line: resistor $name on net $port is zero, which a solved net does not take"
             }
             lappend edges $a $b [expr {1.0 / $ohms}]
         }
     }
-    if {[catch {effective $edges [string tolower $port] $terminals} ohms]} {
-        error "path resistance: [dict get $netlist path]: net $port: $ohms"
+    if {[catch {effective $edges [string tolower $port] $nodes} ohms]} {
+        error "[where $netlist]: net $port: $ohms"
     }
-    if {!($ohms >= 0.0 && $ohms < Inf)} {
-        error "path resistance: [dict get $netlist path]: net $port: the solve gave $ohms ohm"
+    if {![number::finite $ohms] || $ohms < 0.0} {
+        error "[where $netlist]: net $port: the solve gave $ohms ohm"
     }
     return $ohms
 }
@@ -365,48 +188,101 @@ proc path_resistance::effective {edges source sinks} {
     return [expr {1.0 / [dict get $adjacent($source) $sink]}]
 }
 
-# Table rows for every transistor and channel net, then the sum of each path and the
-# worse of them against the limit. Returns a dict of text, worst path, ohms and verdict.
-proc path_resistance::report {netlist bridge paths limit} {
+# Each role of the bridge must be the schematic device X<role>, connected as the table says,
+# and the schematic may hold no other device.
+proc path_resistance::check_schematic {schematic bridge} {
+    set where [where $schematic]
+    set net [dict get $schematic net]
+    set byName {}
+    foreach device [dict get $schematic devices] {
+        dict set byName [string tolower [dict get $device name]] $device
+    }
+
+    foreach {role spec} $bridge {
+        set key [string tolower X$role]
+        if {![dict exists $byName $key]} {
+            error "$where: no device X$role, the $role of the bridge"
+        }
+        set device [dict get $byName $key]
+        set ports [lmap node [dict get $device nodes] {string toupper [dict get $net $node]}]
+        lassign $ports drain gate source bulk
+        set have [list [dict get $device model] [lsort [list $drain $source]] $gate $bulk]
+        set want [list [dict get $spec model] [lsort [list [dict get $spec drain] [dict get $spec source]]] \
+            [dict get $spec gate] [dict get $spec bulk]]
+        if {$have ne $want} {
+            error "$where:[dict get $device line]: [dict get $device name] is [connection {*}$have], where the $role of the bridge is [connection {*}$want]"
+        }
+        dict unset byName $key
+    }
+    dict for {key device} $byName {
+        error "$where:[dict get $device line]: device [dict get $device name] is no transistor of the bridge, which holds [join [dict keys $bridge] {, }]"
+    }
+}
+
+proc path_resistance::connection {model channel gate bulk} {
+    return "$model between [join $channel " and "], gate $gate, bulk $bulk"
+}
+
+# Table rows for every terminal of every transistor, then the sum of each path and the worse
+# of them against the limit. Returns a dict of text, worst path, ohms and verdict.
+proc path_resistance::report {netlist schematic bridge paths limit} {
+    variable terminals
+    variable prefix
+
     # bridge ports
     foreach {role spec} $bridge {
-        lassign $spec model gate netA netB
-        foreach port [list $gate $netA $netB] {
-            require_port $netlist $port
+        foreach terminal $terminals {
+            require_port $netlist [dict get $spec $terminal]
         }
     }
 
-    # bridge transistors
+    # the schematic, then the transistors of the netlist, every terminal on its port
+    check_schematic $schematic $bridge
     set transistors [transistors $netlist]
+
+    # a transistor for each role and a role for each transistor
     set roles {}
     set roleOf {}
     foreach {role spec} $bridge {
-        if {[catch {find_transistor $netlist $transistors {*}$spec} transistor]} {
-            error "$transistor, the $role of the bridge"
+        dict with spec {
+            if {[catch {find_transistor $netlist $transistors $model $gate $drain $source $bulk} transistor]} {
+                error "$transistor, the $role of the bridge"
+            }
         }
         dict set roles $role $transistor
-        dict set roleOf [list [dict get $transistor model] [dict get $transistor gate] [dict get $transistor channel]] $role
+        dict set roleOf [dict get $transistor key] $role
+    }
+    foreach transistor $transistors {
+        if {![dict exists $roleOf [dict get $transistor key]]} {
+            error "[where $netlist]:[dict get $transistor line]: no role of the bridge takes the [describe $transistor]"
+        }
+    }
+
+    # fingers and widths against the schematic
+    set differences [structure::compare $schematic $netlist]
+    if {[llength $differences]} {
+        error [join [lmap difference $differences {string cat [dict get $netlist prefix] ": " $difference}] \n]
     }
 
     # table
     set lines {}
-    lappend lines "path resistance: [dict get $netlist path], subckt [dict get $netlist subckt]"
-    lappend lines [format "%-5s %-13s %-8s %-12s %-8s %7s %14s" role model gate channel net fingers resistance_ohm]
+    lappend lines "$prefix: [dict get $netlist path], subckt [dict get $netlist subckt], schematic [dict get $schematic path]"
+    lappend lines [format "%-5s %-13s %-8s %-8s %7s %14s" role model terminal net fingers resistance_ohm]
     set solved {}
-    foreach transistor $transistors {
-        set key [list [dict get $transistor model] [dict get $transistor gate] [dict get $transistor channel]]
-        set role -
-        if {[dict exists $roleOf $key]} {
-            set role [dict get $roleOf $key]
-        }
-        foreach net [lsort -unique [dict get $transistor channel]] {
-            set ohms [terminal_resistance $netlist $net $transistor]
-            dict set solved [list $key $net] $ohms
-            lappend lines [format "%-5s %-13s %-8s %-12s %-8s %7d %14.6f" $role \
-                [dict get $transistor model] [dict get $transistor gate] \
-                [join [dict get $transistor channel] -] $net [dict get $transistor fingers] $ohms]
+    foreach {role spec} $bridge {
+        set transistor [dict get $roles $role]
+        foreach terminal {drain source gate bulk} {
+            set net [net_name $netlist [dict get $spec $terminal]]
+            set kind [expr {$terminal in {drain source} ? "channel" : $terminal}]
+            set ohms [terminal_resistance $netlist $net $transistor $kind]
+            if {$kind eq "channel"} {
+                dict set solved [list $role $net] $ohms
+            }
+            lappend lines [format "%-5s %-13s %-8s %-8s %7d %14.6f" $role [dict get $transistor model] \
+                $terminal $net [dict get $transistor fingers] $ohms]
         }
     }
+    lappend lines "gate and bulk rows are reported only, the limit holds the sum of the drain and source rows along each path"
 
     # paths
     set worst ""
@@ -415,14 +291,11 @@ proc path_resistance::report {netlist bridge paths limit} {
         set sum 0.0
         set terms {}
         foreach {role net} $parts {
-            set transistor [dict get $roles $role]
-            set key [list [dict get $transistor model] [dict get $transistor gate] [dict get $transistor channel]]
             set net [net_name $netlist $net]
-            if {[dict exists $solved [list $key $net]]} {
-                set ohms [dict get $solved [list $key $net]]
-            } else {
-                set ohms [terminal_resistance $netlist $net $transistor]
+            if {![dict exists $solved [list $role $net]]} {
+                error "$prefix: path $name takes the $role at $net, which is neither its drain nor its source"
             }
+            set ohms [dict get $solved [list $role $net]]
             set sum [expr {$sum + $ohms}]
             lappend terms [format "%s at %s %.6f" $role $net $ohms]
         }
@@ -433,7 +306,7 @@ proc path_resistance::report {netlist bridge paths limit} {
         }
     }
     if {$worst eq ""} {
-        error "path resistance: no conduction path to judge"
+        error "$prefix: no conduction path to judge"
     }
     set verdict [expr {$worstOhms <= $limit ? "PASS" : "FAIL"}]
     lappend lines [format "worse path: %s, %.6f ohm against a limit of %g ohm: %s" $worst $worstOhms $limit $verdict]
@@ -442,17 +315,29 @@ proc path_resistance::report {netlist bridge paths limit} {
 
 # command
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3 || [lindex $argv 0] ne "-limit"} {
-        puts stderr "usage: tclsh checks/path_resistance.tcl -limit OHMS NETLIST"
+    set usage "usage: tclsh checks/path_resistance.tcl -limit OHMS -schematic SCHEMATIC.spice NETLIST"
+    set options {}
+    set rest $argv
+    while {[llength $rest] > 1 && [lindex $rest 0] in {-limit -schematic}} {
+        set rest [lassign $rest option value]
+        if {[dict exists $options $option]} {
+            puts stderr $usage
+            exit 1
+        }
+        dict set options $option $value
+    }
+    if {[llength $rest] != 1 || [dict size $options] != 2} {
+        puts stderr $usage
         exit 1
     }
-    lassign $argv - limit path
-    if {[catch {path_resistance::value $limit} ohms] || $ohms <= 0} {
+    set path [lindex $rest 0]
+    set limit [dict get $options -limit]
+    if {[catch {structure::value $limit} ohms] || $ohms <= 0} {
         puts stderr "path resistance: the limit '$limit' is not a positive number of ohms"
         exit 1
     }
     if {[catch {
-        path_resistance::report [path_resistance::read $path] \
+        path_resistance::report [path_resistance::read $path] [path_resistance::read [dict get $options -schematic]] \
             $path_resistance::rectifier_transistors $path_resistance::rectifier_paths $ohms
     } result]} {
         puts stderr $result

@@ -91,12 +91,15 @@ Conduction path
 
 The straps are sized by resistance. ``checks/path_resistance.tcl`` reads Magic's full R and
 C netlist of the layout, as ``signoff extract -D reduced=`` writes it to
-``build/full/CELL.spice``, groups the fingers
-into the four transistors by their nets, and solves the wiring network for the resistance
-between each pin and the shorted terminals of each transistor on that pin's net. The two
-conduction paths are the sums over the four terminals that carry current in each half period.
-``make path-resistance`` prints them and fails where the worse path exceeds the budget in the
-Makefile, 2 ohm.
+``build/full/CELL.spice``, and the schematic ``build/CONFIG/CELL.spice``. Every terminal of
+every finger, gate and bulk included, must reach its port through the wiring. The fingers are
+grouped into MP1, MP2, MN1 and MN2 as the schematic connects them, and each group must have
+the schematic's finger count and summed width. The check solves the wiring network for the
+resistance between the port and the shorted drain, source, gate and bulk terminals of each
+transistor and prints all four. The two conduction paths are the sums over the drain and
+source terminals that carry current in each half period, and ``make path-resistance`` fails
+where the worse path exceeds the budget in the Makefile, 2 ohm. The gate and bulk figures are
+printed only.
 
 Guard rings
 -----------

@@ -7,6 +7,8 @@ proc spice_lines::logical {text prefix} {
     set number 0
     foreach line [split $text \n] {
         incr number
+        # ext2spice ends some lines with a comment such as '$ **FLOATING'
+        regsub {\s[$;].*$} $line {} line
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} continue
         if {[string index $line 0] eq "+"} {

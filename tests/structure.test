@@ -112,4 +112,9 @@ test structure-4.1 {scale suffixes against a hand reading} -body {
     lmap text {10u 0.45u 2.5k 1meg 10f 3} {format %.6g [structure::value $text]}
 } -result {1e-05 4.5e-07 2500 1e+06 1e-14 3}
 
+test structure-4.2 {an inline comment after a value is left out, as ext2spice writes it} -body {
+    set netlist [structure::parse ".subckt one A B\nX1 A B A B sg13_hv_nmos w=10u l=0.45u\nC1 A B 15.1696f \$ **FLOATING\nR1 A n1 2 ; wire\n.ends one\n" one.spice]
+    lmap element [concat [dict get $netlist capacitors] [dict get $netlist resistors]] {format %.6g [lindex $element 2]}
+} -result {1.51696e-14 2}
+
 cleanupTests

@@ -18,7 +18,7 @@ R11 G g1 10
 R12 H h2 10
 R13 G g3 10
 R14 W w0 30
-R15 A w1 30
+R15 W w1 30
 R16 W w2 30
 R17 W w3 30
 .ends swapped

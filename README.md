@@ -44,7 +44,7 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 | `make extracted` | extracts every rectifier with Magic and writes its reduced netlist to build/extracted |
 | `make signoff` | runs `signoff run signoff/$(CONFIG).toml`, CONFIG being implant-6m78 unless given, and prints its corner table |
 | `make signoff-leaves` | runs `signoff run signoff/leaves.toml` on the test cells |
-| `make path-resistance` | prints the conduction-path resistance of Magic's full netlist of CONFIG, written by `signoff extract` to build/full, and fails above 2 ohm |
+| `make path-resistance` | prints the resistance from each port to every terminal of each transistor in Magic's full netlist of CONFIG, written by `signoff extract` to build/full, holds its fingers to the schematic, and fails where a conduction path exceeds 2 ohm |
 | `make reduction` | runs the steady bench at ss_cold on the reduced and the full netlist of CONFIG in build/reduction, prints both, and fails where they differ by more than 2 mV, 0.3 points of efficiency or 10 % of ripple |
 | `make clean` | removes build/ |
 
