@@ -177,7 +177,7 @@ test config-10.3 {a load in volts is refused} -body {
 test config-10.4 {an unknown prefix is refused} -body {
     config::read [file join $cases unknown_prefix]
 } -returnCodes error -match regexp \
-    -result {^config: .*/unknown_prefix: field reservoir: '20xF' has the unknown prefix x$}
+    -result {^config: .*/unknown_prefix: field reservoir: '20xF' has the unknown prefix x, the prefixes are f, p, n, u, m, k, M and G$}
 
 test config-10.5 {a field without a value is refused} -body {
     config::read [file join $cases no_value]
@@ -218,24 +218,116 @@ test config-11.3 {each garbled form is refused with its reason} -body {
     }
 } -result {{config: 'MHz' does not start with a number} {config: '3.0' has no unit, expected V}\
     {config: '2m' has no unit, expected A} {config: '2mV' is in V, expected A}\
-    {config: '20xF' has the unknown prefix x} {config: '20nF5' does not end in the unit F}\
+    {config: '20xF' has the unknown prefix x, the prefixes are f, p, n, u, m, k, M and G}\
+    {config: '20nF5' does not end in the unit F}\
     {config: '2mAx' does not end in the unit A} {config: '1e3' has no unit, expected Hz}}
 
 test config-11.4 {an unknown unit is refused} -body {
     config::value 2mW W
 } -returnCodes error -result {config: unknown unit W, expected one of Hz, A, V, ohm, Ohm, F}
 
+# messages that say what is expected
+test config-13.1 {a load written with a space before its unit is refused, naming the form without it} -body {
+    config::read [file join $cases spaced_unit]
+} -returnCodes error -match regexp \
+    -result {^config: .*/spaced_unit: field load: '2 mA' has a space before its unit, write 2mA, no space$}
+
+test config-13.2 {a carrier with its unit in the wrong case is refused, naming the right case} -body {
+    config::read [file join $cases wrong_case]
+} -returnCodes error -match regexp \
+    -result {^config: .*/wrong_case: field carrier: '6.78Mhz': unit Hz is case sensitive, write 6.78MHz$}
+
+test config-13.3 {a garbled number is refused with the form of a number and its unit} -body {
+    config::read [file join $cases garbled_number]
+} -returnCodes error -match regexp -result {^config: .*/garbled_number: field load: '2.xmA' is not a number with\
+    its unit, write a number such as 2, 0.5 or 1.5e-3, then a prefix if any and A, with no space, as in 2mA$}
+
+test config-13.4 {each spacing, case and garbled form is refused with what is expected} -body {
+    lmap {text unit} {{2 A} A {6.78 MHz} Hz 6.78mhz Hz 3.0v V 200OHM ohm 20Nf F 2..5mA A 1,5kOhm ohm} {
+        catch {config::value $text $unit} message
+        set message
+    }
+} -result {{config: '2 A' has a space before its unit, write 2A, no space}\
+    {config: '6.78 MHz' has a space before its unit, write 6.78MHz, no space}\
+    {config: '6.78mhz': unit Hz is case sensitive, write 6.78mHz, m is milli and M is mega}\
+    {config: '3.0v': unit V is case sensitive, write 3.0V}\
+    {config: '200OHM': unit ohm is case sensitive, write 200ohm}\
+    {config: '20Nf': unit F is case sensitive and N is no prefix, the prefixes are f, p, n, u, m, k, M and G}\
+    {config: '2..5mA' is not a number with its unit, write a number such as 2, 0.5 or 1.5e-3, then a prefix if any and A, with no space, as in 2mA}\
+    {config: '1,5kOhm' is not a number with its unit, write a number such as 2, 0.5 or 1.5e-3, then a prefix if any and ohm, with no space, as in 200ohm}}
+
+test config-13.5 {the forms next to the refused ones are read} -body {
+    list [config::value 2A A] [config::value 6.78MHz Hz] [config::value 2.mA A] [config::value 200Ohm ohm] \
+        [config::value 2MA A]
+} -match same -result {2.0 6.78e6 2e-3 200.0 2e6}
+
+test config-13.6 {two values on a line are refused as two values, not as a spaced unit} -body {
+    config::read [variant two_values target_output {2.0V 2.1V}]
+} -returnCodes error -match regexp -result {^config: .*/two_values: field target_output: expected one value, got '2.0V 2.1V'$}
+
+test config-13.7 {a number split by a space is not taken for a spaced unit} -body {
+    list [catch {config::value {2 5} A} message] $message
+} -result {1 {config: '2 5' does not end in the unit A}}
+
+test config-13.8 {a carrier and a reservoir written with a space before the unit are refused} -body {
+    lmap {field value} {carrier {6.78 MHz} reservoir {20 nF}} {
+        catch {config::read [variant spaced_$field $field $value]} message
+        regsub {^config: .*/spaced_} $message {} message
+        set message
+    }
+} -result {{carrier: field carrier: '6.78 MHz' has a space before its unit, write 6.78MHz, no space} {reservoir: field reservoir: '20 nF' has a space before its unit, write 20nF, no space}}
+
+# engineering form
+test config-14.1 {values print with the prefix that puts the number between 1 and 1000} -body {
+    lmap {value unit} {6.78e6 Hz 13.56e6 Hz 2e-3 A 0.5e-3 A 3.0 V 200.0 ohm 10e3 ohm 20e-9 F 33e-9 F 1e-15 F 0 V} {
+        config::engineering $value $unit
+    }
+} -result {{6.78 MHz} {13.56 MHz} {2 mA} {500 uA} {3 V} {200 ohm} {10 kohm} {20 nF} {33 nF} {1 fF} {0 V}}
+
+test config-14.2 {values just below and at 1000 of a prefix move to the next prefix} -body {
+    lmap {value unit} {999.9e-6 A 0.99999999e-3 A 1e-3 A 999.9e3 Hz 1e6 Hz} {
+        config::engineering $value $unit
+    }
+} -result {{999.9 uA} {1 mA} {1 mA} {999.9 kHz} {1 MHz}}
+
+test config-14.3 {a value that is not finite is refused} -body {
+    lmap value {nan inf -inf 1e400 x} {
+        catch {config::engineering $value V} message
+        set message
+    }
+} -result {{config: 'nan' is not a finite number} {config: 'inf' is not a finite number}\
+    {config: '-inf' is not a finite number} {config: '1e400' is not a finite number} {config: 'x' is not a finite number}}
+
+test config-14.4 {each printed field of each configuration reads back to the same number} -body {
+    set misses {}
+    foreach name {implant-6m78 tag-13m56 bench-1m} {
+        set config [config::read [file join $root configs $name]]
+        dict for {field value} [dict remove $config name] {
+            set text [config::engineering $value [config::unit $field]]
+            set again [config::value [string map {" " ""} $text] [config::unit $field]]
+            if {abs($again - $value) > 1e-12 * abs($value)} {
+                lappend misses "$name $field: $text reads as $again, not $value"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test config-14.5 {an unknown field has no unit} -body {
+    config::unit frequency
+} -returnCodes error -result {config: unknown field frequency, expected one of carrier, load, amplitude, source_resistance, reservoir, target_output}
+
 # command line
 
-test config-12.1 {rectgen config prints a configuration in SI units} -body {
+test config-12.1 {rectgen config prints a configuration in engineering units} -body {
     rectgen config [file join $root configs implant-6m78]
 } -result {0 {name = implant-6m78
-carrier = 6780000.0
-load = 0.002
-amplitude = 3.0
-source_resistance = 200.0
-reservoir = 2e-8
-target_output = 2.0}}
+carrier = 6.78 MHz
+load = 2 mA
+amplitude = 3 V
+source_resistance = 200 ohm
+reservoir = 20 nF
+target_output = 2 V}}
 
 test config-12.2 {rectgen config ends with a message naming the garbled field} -body {
     rectgen config [file join $cases wrong_unit]
