@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] star_mesh.tcl]
-source [file join [file dirname [file normalize [info script]]] spice_lines.tcl]
+source [file join [file dirname [file normalize [info script]]] .. engine structure.tcl]
 
 namespace eval reduce {
     variable models {sg13_hv_nmos sg13_hv_pmos}
@@ -19,8 +19,7 @@ proc reduce::slurp {path} {
     return $text
 }
 
-# Line numbers and fields of the lines that are not blank, which Magic quotes as a Tcl list
-# would. Each must begin with one of the keywords.
+# line numbers and fields
 proc reduce::records {text path keywords} {
     set records {}
     set number 0
@@ -36,10 +35,24 @@ proc reduce::records {text path keywords} {
 }
 
 proc reduce::number {text path number what} {
-    if {![string is double -strict $text]} {
-        error "reduce: $path:$number: $what '$text' is not a number"
+    if {![number::finite $text]} {
+        error "reduce: $path:$number: $what '$text' is not a finite number"
     }
     return [expr {double($text)}]
+}
+
+proc reduce::resistance {text path number} {
+    set ohms [number $text $path $number resistance]
+    if {$ohms < 0} {
+        error "reduce: $path:$number: negative resistance $ohms"
+    }
+
+    # A resistance whose conductance overflows to Inf is refused, since the elimination would
+    # turn it into NaN.
+    if {$ohms != 0 && ![number::finite [expr {1.0 / $ohms}]]} {
+        error "reduce: $path:$number: resistance $ohms is too small to invert"
+    }
+    return $ohms
 }
 
 proc reduce::scale_of {fields path number} {
@@ -52,8 +65,7 @@ proc reduce::scale_of {fields path number} {
     return [lrange $fields 1 end]
 }
 
-# A Magic device record: model, corner, parameters, substrate, gate and terminals. Each
-# terminal is a node with its length and its area,perimeter pair.
+# one device line
 proc reduce::device_record {fields path number} {
     variable models
     set model [lindex $fields 2]
@@ -77,7 +89,7 @@ proc reduce::device_record {fields path number} {
     lassign $rest substrate gate - - first - firstAttributes second - secondAttributes
     set terminals {}
     foreach node [list $first $second] attributes [list $firstAttributes $secondAttributes] {
-        if {![regexp {^([0-9.eE+-]+),([0-9.eE+-]+)$} $attributes -> area perimeter]} {
+        if {![regexp {^([^,]+),([^,]+)$} $attributes -> area perimeter]} {
             error "reduce: $path:$number: device $model at [lrange $fields 3 4]: cannot read the area and perimeter '$attributes'"
         }
         lappend terminals [dict create node $node area [number $area $path $number area] \
@@ -150,11 +162,7 @@ proc reduce::parse_res {text path} {
                     error "reduce: $path:$number: cannot read resist '$fields'"
                 }
                 lassign $fields - a b ohms
-                set ohms [number $ohms $path $number resistance]
-                if {$ohms < 0} {
-                    error "reduce: $path:$number: negative resistance $ohms"
-                }
-                dict lappend result resistors [list $a $b $ohms]
+                dict lappend result resistors [list $a $b [resistance $ohms $path $number]]
             }
             device {
                 dict lappend result devices [device_record $fields $path $number]
@@ -167,11 +175,12 @@ proc reduce::parse_res {text path} {
     return $result
 }
 
-# The resistors as ext2spice writes them from the .res.ext, which adds half a milliohm to
-# each. They are read from its netlist so that the reduction keeps Magic's own values.
+# ext2spice adds half a milliohm to each resistor of the .res.ext, so the resistors are taken
+# from its netlist to keep Magic's own values.
 proc reduce::parse_spice {text path} {
     set lines [spice_lines::logical $text "reduce: $path"]
     set resistors {}
+    set capacitors {}
     set devices 0
     set inside 0
     foreach item $lines {
@@ -191,19 +200,28 @@ proc reduce::parse_spice {text path} {
                 }
                 lassign $fields - a b text
                 if {![regexp -nocase {^([0-9.eE+-]+)(k|meg)?$} $text -> value suffix]
-                        || ![string is double -strict $value]} {
-                    error "reduce: $path:$number: resistor value '$text' is not a number"
+                        || ![number::finite $value]} {
+                    error "reduce: $path:$number: resistor value '$text' is not a finite number"
                 }
                 set scale [dict get {"" 1.0 k 1e3 meg 1e6} [string tolower $suffix]]
-                lappend resistors [list $a $b [expr {$value * $scale}]]
+                lappend resistors [list $a $b [resistance [expr {$value * $scale}] $path $number]]
             }
-            c {}
+            c {
+                if {[llength $fields] != 4} {
+                    error "reduce: $path:$number: cannot read capacitor '$line'"
+                }
+                lassign $fields name a b text
+                if {[catch {structure::value $text} farads]} {
+                    error "reduce: $path:$number: capacitor $name: $farads"
+                }
+                lappend capacitors [list $a $b $farads $number]
+            }
             x {
                 incr devices
             }
             . {
                 if {[string equal -nocase [lindex $fields 0] .ends]} {
-                    return [dict create resistors $resistors devices $devices]
+                    return [dict create resistors $resistors capacitors $capacitors devices $devices]
                 }
                 error "reduce: $path:$number: cannot read '$line'"
             }
@@ -215,8 +233,8 @@ proc reduce::parse_spice {text path} {
     error "reduce: $path: no subcircuit with an .ends"
 }
 
-# The net of a node is the longest net name that equals it or prefixes it with a dot, the
-# way extresist names the pieces of a net.
+# extresist names each piece of a net by the net's name, a dot and a suffix. A net name may
+# itself hold a dot, so the longest one that matches is taken.
 proc reduce::net_of {nets node} {
     set best ""
     foreach net $nets {
@@ -227,8 +245,7 @@ proc reduce::net_of {nets node} {
     return $best
 }
 
-# Fingers with their sizes from the .ext and their nodes from the .res.ext, matched by
-# model and corner. Lengths are in um.
+# fingers in um
 proc reduce::fingers {ext res} {
     set unit [expr {[lindex [dict get $ext scale] 2] * 0.01}]
     set resPath [dict get $res path]
@@ -282,8 +299,7 @@ proc reduce::fingers {ext res} {
     return $fingers
 }
 
-# The drain is the channel net that the gate is on, else the one that is not the bulk's,
-# else the second terminal as Magic writes it.
+# drain and source nets
 proc reduce::orientation {gateNet bulkNet first second} {
     if {$first eq $gateNet && $second ne $gateNet} {
         return [list $first $second]
@@ -297,9 +313,7 @@ proc reduce::orientation {gateNet bulkNet first second} {
     return [list $second $first]
 }
 
-# Fingers of one model, size, gate net, channel nets and bulk net form an array. A row is
-# the array's fingers at one y, split where the step in x exceeds one and a half pitches,
-# and each row is cut into ceil(n / k) groups of neighbours whose sizes differ by one at most.
+# arrays, rows and groups
 proc reduce::group {fingers k} {
     if {![string is integer -strict $k] || $k < 1} {
         error "reduce: fingers a group must be a whole number of at least 1, not '$k'"
@@ -368,9 +382,7 @@ proc reduce::roles {finger} {
     return $roles
 }
 
-# Each terminal node belongs to the first group that touches it. A group's terminal for a
-# role is the merged node of the nodes that it owns in that role, or else the node of the
-# group that owns what it touches, as happens to the shared well tie of a row.
+# group terminals
 proc reduce::terminals {groups ports} {
     set owner {}
     set merged {}
@@ -449,9 +461,7 @@ proc reduce::find {aliasName id} {
     return $id
 }
 
-# Star-mesh elimination of every node that is neither a port nor a group terminal. The
-# capacitance weight of an eliminated node passes to its neighbours, so it stays near where
-# the wiring lies.
+# wiring between the group terminals
 proc reduce::network {ext res plan} {
     set nets [dict keys [dict get $ext nets]]
     set owner [dict get $plan owner]
@@ -617,8 +627,7 @@ proc reduce::nearest {places nodes x y} {
     return $best
 }
 
-# Magic's capacitance, net to substrate and net to net, shared out over the kept nodes of
-# the first net by their weights and tied to the nearest kept node of the second.
+# capacitance over the kept nodes
 proc reduce::capacitors {ext network} {
     set byNet {}
     foreach node [dict get $network kept] {
@@ -659,19 +668,99 @@ proc reduce::capacitors {ext network} {
     return $capacitors
 }
 
-proc reduce::schematic_ports {path} {
-    set text [slurp $path]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> cell ports]} {
-            return [list $cell [regexp -all -inline {\S+} $ports]]
+# capacitance held to Magic's netlist
+proc reduce::check_capacitance {ext res spice base} {
+    set nets [dict keys [dict get $ext nets]]
+    set substrate [dict get $ext substrate]
+
+    set extracted {}
+    dict for {net attoFarads} [dict get $ext nets] {
+        dict lappend extracted [lsort [list $net $substrate]] $attoFarads
+    }
+    foreach coupling [dict get $ext couplings] {
+        lassign $coupling a b attoFarads
+        dict lappend extracted [lsort [list $a $b]] $attoFarads
+    }
+
+    # ext2spice ties each rnode's capacitance to the substrate on top of the net's own from the .ext
+    dict for {node values} [dict get $res rnodes] {
+        set net [net_of $nets $node]
+        if {$net eq ""} {
+            error "reduce: $base.res.ext: rnode $node is on no net of $base.ext"
+        }
+        dict lappend extracted [lsort [list $net $substrate]] [lindex $values 0]
+    }
+
+    set written {}
+    foreach capacitor [dict get $spice capacitors] {
+        lassign $capacitor a b farads number
+        set pair {}
+        foreach node [list $a $b] {
+            set net [net_of $nets $node]
+            if {$net eq ""} {
+                error "reduce: $base.spice:$number: capacitor node $node is on no net of $base.ext"
+            }
+            lappend pair $net
+        }
+        dict lappend written [lsort $pair] [expr {$farads * 1e18}]
+    }
+
+    # ext2spice rounds each value to five decimals of its unit
+    set differences {}
+    foreach pair [lsort -unique [concat [dict keys $extracted] [dict keys $written]]] {
+        set figures {}
+        foreach source [list $extracted $written] {
+            set sum 0.0
+            if {[dict exists $source $pair]} {
+                foreach attoFarads [dict get $source $pair] {
+                    set sum [expr {$sum + $attoFarads}]
+                }
+            }
+            lappend figures $sum
+        }
+        lassign $figures want have
+        if {![number::finite $want] || ![number::finite $have]
+                || abs($have - $want) > 1e-4 * max(abs($have), abs($want)) + 1.0} {
+            lappend differences [format "%.6g fF between %s and %s in %s.spice against %.6g fF in %s.ext and %s.res.ext" \
+                [expr {$have * 1e-3}] {*}$pair $base [expr {$want * 1e-3}] $base $base]
         }
     }
-    error "reduce: $path: no .subckt line"
+    if {[llength $differences]} {
+        error "reduce: capacitance differs, [join $differences {; }]"
+    }
 }
 
-# the reduced netlist of one extraction, given as the path of its .ext without the suffix
+proc reduce::written {value what base} {
+    if {![number::finite $value]} {
+        error "reduce: the reduction of $base gives $what the value '$value'"
+    }
+    return $value
+}
+
+# held to the schematic
+proc reduce::hold {design text base} {
+    set reduced [structure::parse $text "the reduction of $base" reduce]
+    set differences [structure::compare $design $reduced]
+    if {[llength $differences]} {
+        set counts {}
+        foreach netlist [list $reduced $design] {
+            set count 0
+            foreach device [dict get $netlist devices] {
+                incr count [dict get $device fingers]
+            }
+            lappend counts $count
+        }
+        lassign $counts have want
+        error "reduce: the reduction of $base holds $have fingers, the schematic [dict get $design path]\
+            holds $want: [join $differences {; }]"
+    }
+}
+
+# reduced netlist of one extraction
 proc reduce::netlist {base schematic k} {
-    lassign [schematic_ports $schematic] cell ports
+    set design [structure::read $schematic reduce]
+    set cell [dict get $design subckt]
+    set ports [dict get $design ports]
     set ext [parse_ext [slurp $base.ext] $base.ext]
     set res [parse_res [slurp $base.res.ext] $base.res.ext]
     set spice [parse_spice [slurp $base.spice] $base.spice]
@@ -689,36 +778,54 @@ proc reduce::netlist {base schematic k} {
     if {$extPorts ne [lsort $ports]} {
         error "reduce: the layout has ports [join $extPorts {, }], the schematic $cell has [join [lsort $ports] {, }]"
     }
+    check_capacitance $ext $res $spice $base
 
-    set fingers [fingers $ext $res]
-    set groups [group $fingers $k]
-    set plan [terminals $groups $ports]
-    set network [network $ext $res $plan]
-    set capacitors [capacitors $ext $network]
-    set alias [dict get $network alias]
+    # Finite values that overflow can make expr fail on a NaN or a division by zero with no
+    # file named, so such errors are given the extraction's name.
+    if {[catch {
+        set fingers [fingers $ext $res]
+        set groups [group $fingers $k]
+        set plan [terminals $groups $ports]
+        set network [network $ext $res $plan]
+        set capacitors [capacitors $ext $network]
+        set alias [dict get $network alias]
 
-    set lines [list "* $cell, reduced by extract/reduce.tcl from Magic's R and C extraction, $k fingers a group" \
-        ".subckt $cell [join $ports]"]
-    foreach device [dict get $plan devices] {
-        set nodes [lmap role {drain gate source bulk} {find alias [dict get $device $role]}]
-        lappend lines [format "%s %s %s w=%su l=%su ng=%d as=%sp ad=%sp ps=%su pd=%su pre_layout=0" \
-            [dict get $device name] [join $nodes] [dict get $device model] \
-            [format %.6g [dict get $device w]] [format %.6g [dict get $device l]] [dict get $device ng] \
-            [format %.6g [dict get $device as]] [format %.6g [dict get $device ad]] \
-            [format %.6g [dict get $device ps]] [format %.6g [dict get $device pd]]]
+        set lines [list "* $cell, reduced by extract/reduce.tcl from Magic's R and C extraction, $k fingers a group" \
+            ".subckt $cell [join $ports]"]
+        foreach device [dict get $plan devices] {
+            set name [dict get $device name]
+            set nodes [lmap role {drain gate source bulk} {find alias [dict get $device $role]}]
+            set values [lmap key {w l as ad ps pd} {
+                format %.6g [written [dict get $device $key] "$name $key" $base]
+            }]
+            lappend lines [format "%s %s %s w=%su l=%su ng=%d as=%sp ad=%sp ps=%su pd=%su pre_layout=0" \
+                $name [join $nodes] [dict get $device model] [lindex $values 0] [lindex $values 1] \
+                [dict get $device ng] {*}[lrange $values 2 end]]
+        }
+        set index 0
+        foreach edge [dict get $network edges] {
+            lassign $edge a b g
+            incr index
+            lappend lines [format "R%d %s %s %.10g" $index [string map {. _} $a] [string map {. _} $b] \
+                [written [expr {1.0 / $g}] R$index $base]]
+        }
+        set index 0
+        foreach capacitor $capacitors {
+            lassign $capacitor a b farads
+            incr index
+            lappend lines [format "C%d %s %s %.10g" $index [string map {. _} $a] [string map {. _} $b] \
+                [written $farads C$index $base]]
+        }
+        lappend lines ".ends $cell"
+    } message options]} {
+        if {![string match "reduce: *" $message]} {
+            error "reduce: $base: $message"
+        }
+        return -options $options $message
     }
-    set index 0
-    foreach edge [dict get $network edges] {
-        lassign $edge a b g
-        lappend lines [format "R%d %s %s %.10g" [incr index] [string map {. _} $a] [string map {. _} $b] [expr {1.0 / $g}]]
-    }
-    set index 0
-    foreach capacitor $capacitors {
-        lassign $capacitor a b farads
-        lappend lines [format "C%d %s %s %.10g" [incr index] [string map {. _} $a] [string map {. _} $b] $farads]
-    }
-    lappend lines ".ends $cell"
-    return [dict create text "[join $lines \n]\n" devices [llength [dict get $plan devices]] \
+    set text "[join $lines \n]\n"
+    hold $design $text $base
+    return [dict create text $text devices [llength [dict get $plan devices]] \
         resistors [llength [dict get $network edges]] capacitors [llength $capacitors] \
         fingers [llength $fingers]]
 }

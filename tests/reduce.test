@@ -5,7 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root extract reduce.tcl]
 source [file join $root checks path_resistance.tcl]
 set cases [file join $root tests cases reduce]
-set work [file join $root build reduce tests]
+set work [file join $root build reduce tests [pid]]
+file delete -force $work
 file mkdir $work
 
 set magicrc [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
@@ -61,6 +62,20 @@ proc within {value expected fraction} {
         return ok
     }
     return "$value against $expected"
+}
+
+# line files
+proc lines_of {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
 }
 
 # grouping
@@ -181,18 +196,58 @@ test reduce-3.5 {a netlist with a resistor fewer than the extraction fails} -bod
     reduced 2 $folder
 } -returnCodes error -match glob -result {reduce: *short_netlist/pair.spice has 26 resistors, *short_netlist/pair.res.ext has 27}
 
+test reduce-3.6 {a failing reduction writes no netlist and exits with 1} -body {
+    set out [file join $work cli.spice]
+    set status [catch {exec tclsh [file join $root extract reduce.tcl] -fingers 2 \
+        -schematic [file join $cases pair_schematic_no_nmos.spice] [file join $cases pair] $out} message options]
+    list $status [lindex [dict get $options -errorcode] end] [file exists $out] \
+        [string match "reduce: the reduction of *pair holds 8 fingers, the schematic *pair_schematic_no_nmos.spice holds 6: *" $message]
+} -result {1 1 0 1}
+
+test reduce-3.7 {a value the reduction cannot write fails naming the element} -body {
+    list [catch {reduce::written Inf R3 x_flat} message] $message [catch {reduce::written NaN C7 x_flat} message] $message \
+        [reduce::written 2.5e-15 C1 x_flat]
+} -result {1 {reduce: the reduction of x_flat gives R3 the value 'Inf'} 1 {reduce: the reduction of x_flat gives C7 the value 'NaN'} 2.5e-15}
+
+test reduce-3.8 {two conductances that overflow their sum fail naming the extraction} -body {
+    set folder [file join $work overflow]
+    file mkdir $folder
+    foreach ending {.ext .res.ext} {
+        file copy -force [file join $cases pair$ending] [file join $folder pair$ending]
+    }
+    write_lines [file join $folder pair.spice] [lmap line [lines_of [file join $cases pair.spice]] {
+        regsub {^(R[01] \S+ \S+) \S+$} $line {\1 1e-308}
+    }]
+    reduced 2 [file join $folder pair]
+} -returnCodes error -match glob -result {reduce: *overflow/pair: *}
+
 # the bridge of implant-6m78
 set cell rectifier_implant_6m78
+set schematic [file join $root build implant-6m78 $cell.spice]
 set flat [file join $root build extracted work $cell ${cell}_flat]
-set block [file join $root build extracted $cell.spice]
+set block [file join $work $cell.spice]
 
-proc build_block {} {
-    global root cell
-    exec make -C $root --no-print-directory build/extracted/$cell.spice 2>@1
+# The block is reduced here, not by make, so that the test neither rewrites build/extracted
+# nor reads a netlist left by an older reducer.
+proc reduce_block {} {
+    global flat schematic block
+    if {![file exists $block]} {
+        set result [reduce::netlist $flat $schematic 25]
+        set channel [open $block w]
+        puts -nonewline $channel [dict get $result text]
+        close $channel
+        set channel [open $block.counts w]
+        puts -nonewline $channel [dict remove $result text]
+        close $channel
+    }
+    set channel [open $block.counts]
+    set counts [read $channel]
+    close $channel
+    return $counts
 }
 
 test reduce-4.1 {each port to transistor resistance of the reduced bridge lies within 1 % of Magic's full netlist} -body {
-    build_block
+    reduce_block
     set result {}
     foreach {net model gate a b} {
         VOUT sg13_hv_pmos VOUT RFP VOUT
@@ -211,7 +266,7 @@ test reduce-4.1 {each port to transistor resistance of the reduced bridge lies w
 } -result {ok ok ok ok ok ok ok ok}
 
 test reduce-4.2 {the reduction reads the layout: half a ground bus raises the path of MN1} -body {
-    build_block
+    reduce_block
     set folder [file join $work narrow]
     file delete -force $folder
     file mkdir $folder
@@ -230,7 +285,7 @@ test reduce-4.2 {the reduction reads the layout: half a ground bus raises the pa
     if {$status} {
         error "magic failed in $folder"
     }
-    set result [reduce::netlist [file join $folder work ${cell}_flat] [file join $root build implant-6m78 $cell.spice] 25]
+    set result [reduce::netlist [file join $folder work ${cell}_flat] $schematic 25]
     set narrowed [file join $folder reduced.spice]
     set channel [open $narrowed w]
     puts -nonewline $channel [dict get $result text]
@@ -240,4 +295,242 @@ test reduce-4.2 {the reduction reads the layout: half a ground bus raises the pa
     expr {$after > 1.2 * $before}
 } -result 1
 
+test reduce-4.3 {the bridge at k = 25 holds 250 fingers in 10 devices, 210 resistors and 78 capacitors of 521.686 fF} -body {
+    set counts [reduce_block]
+    set total 0.0
+    foreach line [lines_of $block] {
+        if {[string match C* $line]} {
+            set total [expr {$total + [lindex $line 3]}]
+        }
+    }
+    list [dict get $counts fingers] [dict get $counts devices] [dict get $counts resistors] \
+        [dict get $counts capacitors] [within $total 521.686e-15 1e-5]
+} -result {250 10 210 78 ok}
+
+# the pair extraction with the PMOS finger at 500 1000, X5 of its netlist, left out of all three files
+test reduce-5.1 {a finger missing from all three files of the pair fails with 7 fingers against 8} -body {
+    set folder [file join $work pair_short]
+    file mkdir $folder
+    foreach ending {.ext .res.ext} {
+        write_lines [file join $folder pair$ending] \
+            [lsearch -all -inline -not [lines_of [file join $cases pair$ending]] {device msubckt sg13_hv_pmos 500 1000 *}]
+    }
+    write_lines [file join $folder pair.spice] [lsearch -all -inline -not [lines_of [file join $cases pair.spice]] {X5 *}]
+    reduced 2 [file join $folder pair]
+} -returnCodes error -match glob -result {reduce: the reduction of *pair_short/pair holds 7 fingers, the schematic *pair_schematic.spice holds 8: sg13_hv_pmos l=0.4u between RFN and VOUT, gate VOUT, bulk VOUT: 1 fingers in the reduction of *pair_short/pair against 2 fingers in *pair_schematic.spice; sg13_hv_pmos l=0.4u between RFN and VOUT, gate VOUT, bulk VOUT: 10 um in * against 20 um in *}
+
+test reduce-5.2 {a schematic without XMN1 fails naming both counts} -body {
+    reduce::netlist [file join $cases pair] [file join $cases pair_schematic_no_nmos.spice] 2
+} -returnCodes error -match glob -result {reduce: the reduction of *pair holds 8 fingers, the schematic *pair_schematic_no_nmos.spice holds 6: sg13_hv_nmos l=0.45u between RFP and VSS, gate RFN, bulk VSS with 2 fingers in the reduction of *pair has no counterpart in *pair_schematic_no_nmos.spice}
+
+test reduce-5.3 {a missing schematic fails with its name} -body {
+    reduce::netlist [file join $cases pair] [file join $cases none.spice] 2
+} -returnCodes error -match glob -result {reduce: *cases/reduce/none.spice: no such file}
+
+# capacitance against Magic's netlist
+test reduce-6.1 {a cap line missing from the .ext fails against the .spice} -body {
+    reduced 2 [variant no_cap .ext pair_no_cap.ext]
+} -returnCodes error -match glob -result {reduce: capacitance differs, 2 fF between RFN and RFP in *no_cap/pair.spice against 0 fF in *no_cap/pair.ext and *no_cap/pair.res.ext}
+
+# The tolerance on the 5 fF coupling is 1.5 aF, a tenth of a thousandth of it and 1 aF.
+proc coupling {name value} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    foreach ending {.ext .res.ext} {
+        file copy -force [file join $::cases pair$ending] [file join $folder pair$ending]
+    }
+    write_lines [file join $folder pair.spice] \
+        [lmap line [lines_of [file join $::cases pair.spice]] {regsub {^C0 VOUT RFP 5f$} $line "C0 VOUT RFP $value"}]
+    return [file join $folder pair]
+}
+
+test reduce-6.2 {a coupling 1.4 aF above or below the .ext passes} -body {
+    list [file exists [reduced 2 [coupling above_in 5.0014f]]] [file exists [reduced 2 [coupling below_in 4.9986f]]]
+} -result {1 1}
+
+test reduce-6.3 {a coupling 1.6 aF above the .ext fails} -body {
+    reduced 2 [coupling above_out 5.0016f]
+} -returnCodes error -match glob -result {reduce: capacitance differs, 5.0016 fF between RFP and VOUT in *above_out/pair.spice against 5 fF in *}
+
+test reduce-6.4 {a coupling 1.6 aF below the .ext fails} -body {
+    reduced 2 [coupling below_out 4.9984f]
+} -returnCodes error -match glob -result {reduce: capacitance differs, 4.9984 fF between RFP and VOUT in *below_out/pair.spice against 5 fF in *}
+
+test reduce-6.5 {a capacitor of the .spice on no net fails with its line} -body {
+    reduced 2 [coupling stray {5f}]
+    set folder [file join $work stray]
+    write_lines [file join $folder pair.spice] \
+        [lmap line [lines_of [file join $folder pair.spice]] {regsub {^C1 RFN RFP} $line {C1 RFN XYZ}}]
+    reduced 2 [file join $folder pair]
+} -returnCodes error -match glob -result {reduce: *stray/pair.spice:39: capacitor node XYZ is on no net of *stray/pair.ext}
+
+test reduce-6.6 {a negative resistor of the .spice fails with its line} -body {
+    reduced 2 [coupling negative {5f}]
+    set folder [file join $work negative]
+    write_lines [file join $folder pair.spice] \
+        [lmap line [lines_of [file join $folder pair.spice]] {regsub {^R3 RFP.n2 RFP.t2 1$} $line {R3 RFP.n2 RFP.t2 -1}}]
+    reduced 2 [file join $folder pair]
+} -returnCodes error -match glob -result {reduce: *negative/pair.spice:14: negative resistance -1.0}
+
+# planted copies of the bridge's extraction and schematic
+proc planted {name} {
+    global work flat schematic cell
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach ending {.ext .res.ext .spice} {
+        file copy $flat$ending [file join $folder ${cell}_flat$ending]
+    }
+    file copy $schematic [file join $folder $cell.spice]
+    return $folder
+}
+
+proc planted_base {folder} {
+    return [file join $folder ${::cell}_flat]
+}
+
+proc planted_schematic {folder} {
+    return [file join $folder $::cell.spice]
+}
+
+proc reduce_planted {folder} {
+    reduce::netlist [planted_base $folder] [planted_schematic $folder] 25
+}
+
+# one field of the first matching line, giving the line's number
+proc plant_field {path pattern field value} {
+    set lines [lines_of $path]
+    set index [lsearch -glob $lines $pattern]
+    if {$index < 0} {
+        error "no line '$pattern' in $path"
+    }
+    set line [lindex $lines $index]
+    lassign [lindex [regexp -all -indices -inline {\S+} $line] $field] first last
+    lset lines $index [string replace $line $first $last $value]
+    write_lines $path $lines
+    return [expr {$index + 1}]
+}
+
+test reduce-7.1 {a finger missing from all three files fails with 249 fingers against 250} -body {
+    set folder [planted finger]
+    set base [planted_base $folder]
+    set resLines [lines_of $base.res.ext]
+    set device [lindex $resLines [lsearch -glob $resLines {device msubckt sg13_hv_pmos *}]]
+    lassign $device - - model x y - - bulk gate
+    write_lines $base.res.ext [lsearch -all -inline -not -exact $resLines $device]
+    write_lines $base.ext [lsearch -all -inline -not -glob [lines_of $base.ext] "device msubckt $model $x $y *"]
+    write_lines $base.spice [lsearch -all -inline -not -regexp [lines_of $base.spice] "^X\\S+ \\S+ [string map {. \\.} $gate] \\S+ [string map {. \\.} $bulk] $model "]
+    reduce_planted $folder
+} -returnCodes error -match glob -result {reduce: the reduction of *finger/rectifier_implant_6m78_flat holds 249 fingers, the schematic *finger/rectifier_implant_6m78.spice holds 250: sg13_hv_pmos l=0.4u between RFP and VOUT, gate VOUT, bulk VOUT: 99 fingers in * against 100 fingers in *; sg13_hv_pmos l=0.4u between RFP and VOUT, gate VOUT, bulk VOUT: 990 um in * against 1000 um in *}
+
+test reduce-7.2 {a half-length schematic fails with its file and line} -body {
+    set folder [planted half]
+    set path [planted_schematic $folder]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2 - 1}]]
+    close $channel
+    reduce_planted $folder
+} -returnCodes error -match glob -result {reduce: *half/rectifier_implant_6m78.spice:4: device XMP has model 'XMP', not sg13_hv_nmos or sg13_hv_pmos}
+
+test reduce-7.3 {a garbled schematic fails with its file and line} -body {
+    set folder [planted garbled]
+    set path [planted_schematic $folder]
+    write_lines $path [lmap line [lines_of $path] {
+        expr {[string match XMN1* $line] ? "XMN1 RFP RFN VSS &%#\u00a7 ~~~ w=?u" : $line}
+    }]
+    reduce_planted $folder
+} -returnCodes error -match glob -result {reduce: *garbled/rectifier_implant_6m78.spice:5: device XMN1 has model '~~~', not sg13_hv_nmos or sg13_hv_pmos}
+
+test reduce-7.4 {a schematic without XMN1 fails with 250 fingers against 225} -body {
+    set folder [planted no_nmos]
+    set path [planted_schematic $folder]
+    write_lines $path [lsearch -all -inline -not [lines_of $path] {XMN1 *}]
+    reduce_planted $folder
+} -returnCodes error -match glob -result {reduce: the reduction of *no_nmos/rectifier_implant_6m78_flat holds 250 fingers, the schematic *no_nmos/rectifier_implant_6m78.spice holds 225: sg13_hv_nmos l=0.45u between RFP and VSS, gate RFN, bulk VSS with 25 fingers in * has no counterpart in *}
+
+test reduce-7.5 {a cap line missing from the .ext fails with the coupling of the .spice} -body {
+    set folder [planted no_cap]
+    set base [planted_base $folder]
+    write_lines $base.ext [lsearch -all -inline -not [lines_of $base.ext] {cap "RFN" "RFP" *}]
+    reduce_planted $folder
+} -returnCodes error -match glob -result {reduce: capacitance differs, 33.0467 fF between RFN and RFP in *no_cap/rectifier_implant_6m78_flat.spice against 0 fF in *no_cap/rectifier_implant_6m78_flat.ext and *}
+
+test reduce-7.6 {a node capacitance of the .ext a tenth of Magic's fails} -body {
+    set folder [planted node_tenth]
+    plant_field [planted_base $folder].ext {node "RFN" *} 3 6325.66
+    reduce_planted $folder
+} -returnCodes error -match glob -result {reduce: capacitance differs, 270.507 fF between RFN and VSS in *node_tenth/rectifier_implant_6m78_flat.spice against 213.576 fF in *}
+
+test reduce-7.7 {a capacitor missing from the .spice fails} -body {
+    set folder [planted no_spice_cap]
+    set base [planted_base $folder]
+    write_lines $base.spice [lsearch -all -inline -not [lines_of $base.spice] {C6 VOUT.n0 VSS *}]
+    reduce_planted $folder
+} -returnCodes error -match glob -result {reduce: capacitance differs, 346.845 fF between VOUT and VSS in *no_spice_cap/rectifier_implant_6m78_flat.spice against 362.01* fF in *}
+
+# non-finite values, each planted in one field of a copy of the bridge's files
+set nonFinite {
+    8.1 {a resistance of the .res.ext} .res.ext {resist *} 3 resistance
+    8.2 {a resistor value of the .spice} .spice {R* *} 3 {resistor value}
+    8.3 {a cap line of the .ext} .ext {cap *} 3 capacitance
+    8.4 {a node capacitance of the .ext} .ext {node "VOUT" *} 3 capacitance
+    8.5 {an rnode capacitance of the .res.ext} .res.ext {rnode "VOUT.n0" *} 3 capacitance
+    8.6 {an rnode coordinate of the .res.ext} .res.ext {rnode "VOUT.n0" *} 4 x
+    8.7 {a device width of the .ext} .ext {device msubckt sg13_hv_nmos *} 8 {parameter w}
+    8.8 {a device area of the .res.ext} .res.ext {device msubckt sg13_hv_pmos *} 13 area
+}
+foreach {number what ending pattern field figure} $nonFinite {
+    foreach value {nan inf -inf 1e400} suffix {1 2 3 4} {
+        set planted $value
+        if {$figure eq "parameter w"} {
+            set planted w=$value
+        } elseif {$figure eq "area"} {
+            set planted $value,2076
+        }
+        test reduce-$number.$suffix "$value in $what fails with its file and line" -body {
+            set folder [planted nonfinite_$number.$suffix]
+            set path [planted_base $folder]$ending
+            set line [plant_field $path $pattern $field $planted]
+            catch {reduce_planted $folder} message
+            expr {$message eq "reduce: $path:$line: $figure '$value' is not a finite number" ? "ok" : $message}
+        } -result ok
+    }
+}
+
+test reduce-8.9 {nan and inf in a capacitor of the .spice fail with its file and line} -body {
+    set result {}
+    foreach value {nan inf 1e400f} {
+        set folder [planted spice_cap_$value]
+        set path [planted_base $folder].spice
+        set line [plant_field $path {C1 *} 3 $value]
+        catch {reduce_planted $folder} message
+        lappend result [string equal $message "reduce: $path:$line: capacitor C1: '$value' is not [expr {$value eq "1e400f" ? "a finite number" : "a number"}]"]
+    }
+    set result
+} -result {1 1 1}
+
+test reduce-8.10 {nan and inf in a schematic value fail with its file and line} -body {
+    set result {}
+    foreach value {nan inf} {
+        set folder [planted schematic_$value]
+        set path [planted_schematic $folder]
+        set line [plant_field $path {XMP2 *} 6 w=$value]
+        catch {reduce_planted $folder} message
+        lappend result [string equal $message "reduce: $path:$line: device XMP2: w: '$value' is not a number"]
+    }
+    set result
+} -result {1 1}
+
+test reduce-8.11 {a resistance too small to invert fails with its file and line} -body {
+    set folder [planted tiny]
+    set path [planted_base $folder].spice
+    set line [plant_field $path {R* *} 3 1e-320]
+    catch {reduce_planted $folder} message
+    string equal $message "reduce: $path:$line: resistance 1e-320 is too small to invert"
+} -result 1
+
+file delete -force $work
 cleanupTests

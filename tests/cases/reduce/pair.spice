@@ -35,4 +35,33 @@ R23 RFN RFN.g2 50
 R24 VSS VSS.t1 1
 R25 VSS VSS.t2 1
 R26 VSS VSS.b1 5
+C0 VOUT RFP 5f
+C1 RFN RFP 2f
+C2 RFP VSS 33f
+C3 VOUT VSS 12f
+C4 RFN VSS 22f
+C5 RFP.n1 VSS 1f $ **FLOATING
+C6 RFP.n2 VSS 1f $ **FLOATING
+C7 RFP.n3 VSS 1f $ **FLOATING
+C8 RFP.t1 VSS 0.5f $ **FLOATING
+C9 RFP.t2 VSS 0.5f $ **FLOATING
+C10 RFP.t3 VSS 0.5f $ **FLOATING
+C11 RFP.t4 VSS 0.5f $ **FLOATING
+C12 VOUT.n1 VSS 1f $ **FLOATING
+C13 VOUT.n2 VSS 1f $ **FLOATING
+C14 VOUT.n3 VSS 1f $ **FLOATING
+C15 VOUT.t1 VSS 0.5f $ **FLOATING
+C16 VOUT.t2 VSS 0.5f $ **FLOATING
+C17 VOUT.t3 VSS 0.5f $ **FLOATING
+C18 VOUT.g1 VSS 0.2f $ **FLOATING
+C19 VOUT.g2 VSS 0.2f $ **FLOATING
+C20 VOUT.g3 VSS 0.2f $ **FLOATING
+C21 VOUT.g4 VSS 0.2f $ **FLOATING
+C22 VOUT.g5 VSS 0.2f $ **FLOATING
+C23 VOUT.g6 VSS 0.2f $ **FLOATING
+C24 VOUT.b1 VSS 0.8f $ **FLOATING
+C25 RFN.t1 VSS 0.5f $ **FLOATING
+C26 RFN.t2 VSS 0.5f $ **FLOATING
+C27 RFN.g1 VSS 0.2f $ **FLOATING
+C28 RFN.g2 VSS 0.2f $ **FLOATING
 .ends pair_flat
