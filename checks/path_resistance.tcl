@@ -269,12 +269,14 @@ proc path_resistance::report {netlist schematic bridge paths limit} {
     lappend lines "$prefix: [dict get $netlist path], subckt [dict get $netlist subckt], schematic [dict get $schematic path]"
     lappend lines [format "%-5s %-13s %-8s %-8s %7s %14s" role model terminal net fingers resistance_ohm]
     set solved {}
+    set resistances {}
     foreach {role spec} $bridge {
         set transistor [dict get $roles $role]
         foreach terminal {drain source gate bulk} {
             set net [net_name $netlist [dict get $spec $terminal]]
             set kind [expr {$terminal in {drain source} ? "channel" : $terminal}]
             set ohms [terminal_resistance $netlist $net $transistor $kind]
+            dict set resistances [list $role $terminal] $ohms
             if {$kind eq "channel"} {
                 dict set solved [list $role $net] $ohms
             }
@@ -310,7 +312,8 @@ proc path_resistance::report {netlist schematic bridge paths limit} {
     }
     set verdict [expr {$worstOhms <= $limit ? "PASS" : "FAIL"}]
     lappend lines [format "worse path: %s, %.6f ohm against a limit of %g ohm: %s" $worst $worstOhms $limit $verdict]
-    return [dict create text [join $lines \n] worst $worst ohms $worstOhms verdict $verdict]
+    return [dict create text [join $lines \n] worst $worst ohms $worstOhms verdict $verdict \
+        resistances $resistances]
 }
 
 # command

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] .. engine spice.tcl]
 source [file join [file dirname [file normalize [info script]]] .. engine structure.tcl]
+source [file join [file dirname [file normalize [info script]]] path_resistance.tcl]
 
 namespace eval reduction {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -14,6 +15,10 @@ namespace eval reduction {
     # the row of the limits file that bounds the drift of each run
     variable drift_row steady_state
     variable drift_figure steady.drift_mv
+
+    # Signoff's full netlist reads up to 2 % apart from Magic's own extraction, from which the
+    # reduced netlist is made, in the resistance from a port to a transistor's terminals.
+    variable wiring_tolerance 0.03
 
     # figures that each run must print
     variable required {vout_v ripple_mv pce_pct drift_mv steady_periods steady_cpu_s}
@@ -186,6 +191,32 @@ proc reduction::differences {schematic reduced full} {
     return $differences
 }
 
+# The resistance from each port to every terminal of each bridge transistor, reduced against
+# full. Returns the table lines and the failures.
+proc reduction::wiring {schematic reduced full} {
+    variable wiring_tolerance
+    set schematicNetlist [structure::read $schematic reduction]
+    set figures {}
+    foreach which {reduced full} path [list $reduced $full] {
+        set netlist [structure::read $path reduction]
+        dict set figures $which [dict get [path_resistance::report $netlist $schematicNetlist \
+            $path_resistance::rectifier_transistors $path_resistance::rectifier_paths Inf] resistances]
+    }
+    set lines [list [format "%-5s %-8s %12s %12s %11s" role terminal reduced_ohm full_ohm difference]]
+    set failures {}
+    dict for {key theirs} [dict get $figures full] {
+        lassign $key role terminal
+        set ours [dict get $figures reduced $key]
+        set difference [expr {($ours - $theirs) / $theirs}]
+        lappend lines [format "%-5s %-8s %12.6f %12.6f %10.2f%%" $role $terminal $ours $theirs [expr {100 * $difference}]]
+        if {abs($difference) > $wiring_tolerance} {
+            lappend failures [format "reduction: the %s of %s is %.6f ohm from its port in %s against %.6f ohm in %s, more than %g %% apart" \
+                $terminal $role $ours $reduced $theirs $full [expr {100 * $wiring_tolerance}]]
+        }
+    }
+    return [list $lines $failures]
+}
+
 proc reduction::run {config schematic reduced full corner folder} {
     variable root
     variable required
@@ -199,6 +230,13 @@ proc reduction::run {config schematic reduced full corner folder} {
         set count [llength $differences]
         lappend differences "reduction: $count [expr {$count == 1 ? "difference" : "differences"}] in structure, nothing simulated"
         error [join $differences \n]
+    }
+
+    # wiring, before any run
+    lassign [wiring $schematic $reduced $full] wiringLines failures
+    if {[llength $failures]} {
+        lappend failures "reduction: the wiring of the reduced netlist differs, nothing simulated"
+        error [join [concat $wiringLines $failures] \n]
     }
 
     set deck [file join $root benches steady.sp]
@@ -216,7 +254,9 @@ proc reduction::run {config schematic reduced full corner folder} {
 
     set table [compare [dict get $results reduced] [dict get $results full] $drift \
         [dict create reduced $reduced full $full]]
-    set lines [list "reduction: steady at $corner, [file tail $reduced] reduced against full"]
+    set lines [list "reduction: resistance from each port to the terminals of each transistor"]
+    lappend lines {*}$wiringLines
+    lappend lines "reduction: steady at $corner, [file tail $reduced] reduced against full"
     lappend lines {*}[dict get $table lines]
     foreach which {reduced full} {
         lappend lines [format "%s netlist: %s periods, %s s of CPU" $which \

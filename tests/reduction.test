@@ -212,6 +212,7 @@ proc planted_command {} {
     foreach name {engine extract benches signoff} {
         file link -symbolic [file join $folder $name] [file join $root $name]
     }
+    file link -symbolic [file join $folder checks path_resistance.tcl] [file join $root checks path_resistance.tcl]
     set channel [open $check]
     set text [read $channel]
     close $channel
