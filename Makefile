@@ -79,7 +79,8 @@ build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext: build/gds
 	@tclsh engine/magic.tcl -log build/log/$(1).extract.log || { rm -f $$@; exit 1; }
 
 build/extracted/$(call cell,$(1)).spice: build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat.res.ext \
-		build/$(1)/$(call cell,$(1)).spice extract/reduce.tcl extract/star_mesh.tcl extract/spice_lines.tcl
+		build/$(1)/$(call cell,$(1)).spice extract/reduce.tcl extract/star_mesh.tcl extract/spice_lines.tcl \
+		engine/structure.tcl engine/number.tcl engine/checksum.tcl
 	tclsh extract/reduce.tcl -fingers $(REDUCE_FINGERS) -schematic build/$(1)/$(call cell,$(1)).spice \
 		build/extracted/work/$(call cell,$(1))/$(call cell,$(1))_flat $$@
 

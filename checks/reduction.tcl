@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] .. engine spice.tcl]
 source [file join [file dirname [file normalize [info script]]] .. engine structure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. engine checksum.tcl]
 source [file join [file dirname [file normalize [info script]]] path_resistance.tcl]
 
 namespace eval reduction {
@@ -19,6 +20,9 @@ namespace eval reduction {
     # Signoff's full netlist reads up to 2 % apart from Magic's own extraction, from which the
     # reduced netlist is made, in the resistance from a port to a transistor's terminals.
     variable wiring_tolerance 0.03
+
+    # capacitance between two ports, relative and absolute
+    variable capacitance_tolerance {5e-4 1e-18}
 
     # figures that each run must print
     variable required {vout_v ripple_mv pce_pct drift_mv steady_periods steady_cpu_s}
@@ -217,6 +221,49 @@ proc reduction::wiring {schematic reduced full} {
     return [list $lines $failures]
 }
 
+# The reduced netlist must be as extract/reduce.tcl wrote it, with its checksum line.
+proc reduction::sealed {path} {
+    if {![file exists $path]} {
+        error "reduction: $path: no such file"
+    }
+    if {[catch {open $path} channel]} {
+        error "reduction: cannot read the reduced netlist $path"
+    }
+    set text [read $channel]
+    close $channel
+    checksum::open_seal $text "reduction: the reduced netlist $path"
+}
+
+# capacitance between each pair of ports, the nodes of a net joined by its resistors
+proc reduction::port_capacitance {netlist} {
+    set net [dict get $netlist net]
+    set pairs {}
+    foreach capacitor [dict get $netlist capacitors] {
+        lassign $capacitor a b farads
+        set key [lsort [list [string toupper [dict get $net $a]] [string toupper [dict get $net $b]]]]
+        dict set pairs $key [expr {[dict exists $pairs $key] ? [dict get $pairs $key] + $farads : $farads}]
+    }
+    return $pairs
+}
+
+# The capacitance between each pair of ports, reduced against full, as failures.
+proc reduction::capacitance {reduced full} {
+    variable capacitance_tolerance
+    lassign $capacitance_tolerance relative absolute
+    set ours [port_capacitance [structure::read $reduced reduction]]
+    set theirs [port_capacitance [structure::read $full reduction]]
+    set failures {}
+    foreach key [lsort -unique [concat [dict keys $ours] [dict keys $theirs]]] {
+        set a [expr {[dict exists $ours $key] ? [dict get $ours $key] : 0.0}]
+        set b [expr {[dict exists $theirs $key] ? [dict get $theirs $key] : 0.0}]
+        if {abs($a - $b) > $relative * abs($b) + $absolute} {
+            lappend failures [format "reduction: %.4f fF between %s in %s against %.4f fF in %s" \
+                [expr {$a * 1e15}] [join $key " and "] $reduced [expr {$b * 1e15}] $full]
+        }
+    }
+    return $failures
+}
+
 proc reduction::run {config schematic reduced full corner folder} {
     variable root
     variable required
@@ -226,16 +273,20 @@ proc reduction::run {config schematic reduced full corner folder} {
 
     # structure, before any run
     set differences [differences $schematic $reduced $full]
+    if {[file exists $reduced] && [catch {sealed $reduced} message]} {
+        lappend differences $message
+    }
     if {[llength $differences]} {
         set count [llength $differences]
         lappend differences "reduction: $count [expr {$count == 1 ? "difference" : "differences"}] in structure, nothing simulated"
         error [join $differences \n]
     }
 
-    # wiring, before any run
+    # wiring and capacitance, before any run
     lassign [wiring $schematic $reduced $full] wiringLines failures
+    lappend failures {*}[capacitance $reduced $full]
     if {[llength $failures]} {
-        lappend failures "reduction: the wiring of the reduced netlist differs, nothing simulated"
+        lappend failures "reduction: the wiring of the reduced netlist differs from the full one, nothing simulated"
         error [join [concat $wiringLines $failures] \n]
     }
 

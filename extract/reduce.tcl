@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] star_mesh.tcl]
 source [file join [file dirname [file normalize [info script]]] .. engine structure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. engine checksum.tcl]
 
 namespace eval reduce {
     variable models {sg13_hv_nmos sg13_hv_pmos}
@@ -825,7 +826,7 @@ proc reduce::netlist {base schematic k} {
     }
     set text "[join $lines \n]\n"
     hold $design $text $base
-    return [dict create text $text devices [llength [dict get $plan devices]] \
+    return [dict create text [checksum::seal $text] devices [llength [dict get $plan devices]] \
         resistors [llength [dict get $network edges]] capacitors [llength $capacitors] \
         fingers [llength $fingers]]
 }

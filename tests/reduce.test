@@ -307,6 +307,21 @@ test reduce-4.3 {the bridge at k = 25 holds 250 fingers in 10 devices, 210 resis
         [dict get $counts capacitors] [within $total 521.686e-15 1e-5]
 } -result {250 10 210 78 ok}
 
+test reduce-4.4 {the written netlist ends with a checksum of everything above it} -body {
+    reduce_block
+    set channel [open $block]
+    set text [read $channel]
+    close $channel
+    expr {[checksum::open_seal $text $block] eq [string range $text 0 end-74]}
+} -result 1
+
+test reduce-4.5 {a checksum line that does not hold and a missing one are refused} -body {
+    set body "* one\n.subckt one A\n.ends one\n"
+    set sealed [checksum::seal $body]
+    list [catch {checksum::open_seal [string map {one two} $sealed] planted} first] $first \
+        [catch {checksum::open_seal $body bare} second] $second
+} -result {1 {planted was changed after it was written, its checksum does not hold} 1 {bare does not end with the checksum line that its writer adds}}
+
 # the pair extraction with the PMOS finger at 500 1000, X5 of its netlist, left out of all three files
 test reduce-5.1 {a finger missing from all three files of the pair fails with 7 fingers against 8} -body {
     set folder [file join $work pair_short]

@@ -50,6 +50,11 @@ proc plant {name source pattern replacement} {
     if {![regsub -line $pattern $text $replacement text]} {
         error "plant $name: '$pattern' is not in $source"
     }
+
+    # A planted copy of the reduced netlist is sealed anew, so that the check behind the seal is tested.
+    if {[regexp {^(.*\n)\* sha256 [0-9a-f]{64}\n$} $text -> body]} {
+        set text [checksum::seal $body]
+    }
     set path [file join $temporary $name]
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -360,6 +365,50 @@ test reduction-6.8 {a missing schematic does not hide a finger missing from the 
     lassign [structure_run $reducedNetlist $path [file join $temporary none.spice]] status message
     list $status [llength [split $message \n]] [lindex [split $message \n] 0]
 } -result [list 1 4 "reduction: $temporary/none.spice: no such file"]
+
+# the seal, the wiring and the capacitance
+test reduction-6.9 {a reduced netlist changed after the reducer wrote it fails before simulation} -body {
+    set channel [open $reducedNetlist]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line {^(R78 \S+ \S+) \S+$} $text {\1 1.0} text]} {
+        error "no R78 in $reducedNetlist"
+    }
+    set path [file join $temporary edited.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    structure_run $path $fullNetlist
+} -result [list 1 "reduction: the reduced netlist $temporary/edited.spice was changed after it was written, its checksum does not hold\nreduction: 1 difference in structure, nothing simulated"]
+
+test reduction-6.10 {a reduced netlist without its checksum line fails before simulation} -body {
+    set path [plant bare.spice $reducedNetlist {^(R78 \S+ \S+ \S+)$} {\1}]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {\* sha256 [0-9a-f]{64}\n$} $text {}]
+    close $channel
+    structure_run $path $fullNetlist
+} -result [list 1 "reduction: the reduced netlist $temporary/bare.spice does not end with the checksum line that its writer adds\nreduction: 1 difference in structure, nothing simulated"]
+
+test reduction-6.11 {a feed resistor taken out of the mesh fails on the resistance to the terminals} -body {
+    set path [plant no_feed.spice $reducedNetlist {^R3 VSS VSS_a2r1g1_channel \S+\n} ""]
+    lassign [structure_run $path $fullNetlist] status message
+    list $status [lsearch -all -inline -glob [split $message \n] "reduction: the *"]
+} -match glob -result {1 {{reduction: the source of MN2 is * ohm from its port in */no_feed.spice against 0.440596 ohm in *, more than 3 % apart} {reduction: the wiring of the reduced netlist differs from the full one, nothing simulated}}}
+
+test reduction-6.12 {the smallest capacitor taken out fails on the capacitance between its ports} -body {
+    set path [plant no_capacitor.spice $reducedNetlist {^C25 [^\n]*\n} ""]
+    lassign [structure_run $path $fullNetlist] status message
+    list $status [lsearch -all -inline -glob [split $message \n] "reduction: *fF*"]
+} -match glob -result {1 {{reduction: 13.5795 fF between VOUT and VSS in */no_capacitor.spice against 13.8144 fF in *}}}
+
+test reduction-6.13 {the capacitance between the ports of the two built netlists against a hand sum} -body {
+    set netlist [structure::parse ".subckt pair A B\nX1 A B A B sg13_hv_nmos w=10u l=0.45u\nR1 A a1 1\nR2 B b1 1\nC1 a1 b1 2f\nC2 A b1 3f\nC3 a1 a1 5f\n.ends pair\n" pair.spice]
+    set pairs [reduction::port_capacitance $netlist]
+    lmap key [lsort [dict keys $pairs]] {list $key [format %.3g [expr {[dict get $pairs $key] * 1e15}]]}
+} -result {{{A A} 5} {{A B} 5}}
 
 # runs on a stand-in for ngspice
 test reduction-7.1 {a drift over the limit in the full run fails the run naming the run and the limit} -body {
