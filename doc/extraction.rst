@@ -37,7 +37,15 @@ capacitance of each net to the substrate and between nets. The ``.res.ext`` give
 node with its place and its share of capacitance, and each device with its place and terminal
 nodes. The resistor values are read from Magic's netlist, because ``ext2spice`` adds half a
 milliohm to every value of the ``.res.ext``, and the reduction is meant to keep Magic's netlist
-as written. The two files must hold the same number of resistors and devices.
+as written. The two files must hold the same number of resistors and devices. The capacitance
+between each pair of nets in the ``.ext`` and ``.res.ext`` must equal that of Magic's netlist
+within its rounding, 1e-4 of the value and 1 aF. Every number of the three files is read as
+a finite number, and a nan or inf fails with its file and line.
+
+The schematic is read whole. The reduction reads back the netlist that it is about to write
+and holds the finger count and summed width of each array, as model, length and terminal ports
+define it, to the schematic. Any difference fails with both counts and nothing is written. The
+netlist ends with a comment line that holds the SHA-256 of everything above it.
 
 K is set by ``REDUCE_FINGERS`` in the Makefile.
 
@@ -169,16 +177,22 @@ cost hardly falls while the efficiency error doubles. k = 25 is used.
 Second simulation
 -----------------
 
-``make reduction`` first compares the structure of the reduced netlist, Magic's full netlist
-and the schematic ``build/CONFIG/CELL.spice``. Each netlist is read whole, every transistor
+``make reduction`` first checks that the reduced netlist is as the reduction wrote it, by its
+checksum line, and compares the structure of the reduced netlist, Magic's full netlist and the
+schematic ``build/CONFIG/CELL.spice``. Each netlist is read whole, every transistor
 terminal must reach a port through the wiring, and the transistors are grouped by model,
 length, channel ports, gate port and bulk port. The groups, their finger counts, their summed
-widths and the ports must agree in all three, and any difference fails the check before
-anything is simulated. The check then runs the steady bench at ss_cold on the reduced and the
+widths and the ports must agree in all three. The resistance from each port to the drain,
+source, gate and bulk of each bridge transistor must lie within 3 % of the full netlist's,
+which read up to 1.94 % apart on implant-6m78 in the CI run that ``doc/budget.rst`` names,
+because signoff extracts the wiring on its own,
+and the capacitance between each pair of ports within 0.05 % and 1 aF. Any difference fails the
+check before anything is simulated. The check then runs the steady bench at ss_cold on the reduced and the
 full netlist and prints both sets of figures side by side. It fails where the reduced vout_v
 lies more than 2 mV from the full one, pce_pct more than 0.3 points, or ripple_mv more than
 10 %, where the drift_mv of either run misses the steady_state row of
-``signoff/CONFIG.limits.toml``, or where a figure is missing or not a finite number. CI runs it on every configuration that is laid out. The limit bench
+``signoff/CONFIG.limits.toml``, or where a figure is missing or not a finite number. CI runs
+it on every configuration that is laid out. The limit bench
 at 5.0 V and no load joins it, within 10 mV of vstress_max_v, once that bench exists.
 
 Conduction path
@@ -276,6 +290,14 @@ and the extraction of implant-6m78.
    * - a device line with a missing field, a missing netlist or extraction, k = 0, a netlist
        with one resistor fewer than the extraction
      - failure with a message naming the file
+   * - a finger left out of all three files, a schematic cut short, garbled or without XMN1
+     - failure naming both finger counts, or the schematic and its line
+   * - a capacitor left out of the ``.ext``, a capacitance 1.4 aF and 1.6 aF off a 5 fF one
+     - failure naming both figures, except at 1.4 aF
+   * - nan, inf, -inf and 1e400 in eight fields of the three files and the schematic
+     - failure naming the file and line
+   * - the written netlist, and a sealed text changed or without its line
+     - a checksum of everything above the last line, and a failure for either change
    * - implant-6m78 at k = 25
      - each pin to transistor resistance within 1 % of Magic's netlist
    * - implant-6m78 with half a ground bus

@@ -45,7 +45,7 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 | `make signoff` | runs `signoff run signoff/$(CONFIG).toml`, CONFIG being implant-6m78 unless given, and prints its corner table |
 | `make signoff-leaves` | runs `signoff run signoff/leaves.toml` on the test cells |
 | `make path-resistance` | prints the resistance from each port to every terminal of each transistor in Magic's full netlist of CONFIG, written by `signoff extract` to build/full, holds its fingers to the schematic, and fails where a conduction path exceeds 2 ohm |
-| `make reduction` | runs the steady bench at ss_cold on the reduced and the full netlist of CONFIG in build/reduction, prints both, and fails where they differ by more than 2 mV, 0.3 points of efficiency or 10 % of ripple |
+| `make reduction` | holds the reduced netlist of CONFIG to its checksum, and the reduced and the full netlist to the schematic and to each other in structure, wiring resistance and capacitance, then runs the steady bench at ss_cold on both in build/reduction, prints both, and fails where they differ by more than 2 mV, 0.3 points of efficiency or 10 % of ripple or where either drifts past the steady_state row |
 | `make clean` | removes build/ |
 
 The generator's command is `bin/rectgen`.
@@ -56,7 +56,10 @@ The generator's command is `bin/rectgen`.
 | `bin/rectgen lookup --device nmos_switch --corner C --temp T --vgs V --vds V` | prints `id_a = VALUE`, the drain current of one NMOS finger |
 | `bin/rectgen lookup --device pmos_diode --corner C --temp T --vsd V` | prints `id_a = VALUE`, the source current of one PMOS finger, and likewise for pmos_stack |
 | `bin/rectgen lookup --device pmos_diode --corner C --temp T --id A` | prints `vsd_v = VALUE`, the forward drop of one PMOS finger at that current |
-| `bin/rectgen config FILE` | reads a configuration and prints its fields in SI units |
+| `bin/rectgen config FILE` | reads a configuration and prints its fields with their units in engineering form, as `carrier = 6.78 MHz` |
+| `bin/rectgen help ?COMMAND?` | prints the usage, or the usage of one command; `--help` after a command does the same |
+
+Voltages are in volts, currents in amperes and temperatures in degrees Celsius, each a plain number without a unit. Every option is checked before any work starts. rectgen exits with 0 on success, with 2 when the command line does not parse and with 1 when a value is refused or the command fails.
 
 The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, and SIGNOFF FAIL or SIGNOFF ERROR fails the build. The report of each run is kept in build/signoff/NAME/.
 
