@@ -8,8 +8,10 @@ step and of each signoff run, and this page gives those figures for the configur
 far, with an estimate for the three configurations from the measured cost per device and
 period.
 
-The step times come from one CI run of commit c06ae8b. The bench figures and the conduction
-path come from one CI run of commit cb25ff9, whose benches and netlists c06ae8b left unchanged.
+The step times come from one CI run of commit 50a9b3c. The bench figures and the conduction
+path come from one CI run of commit cb25ff9. The benches, the netlists and the reduced
+netlist's devices, resistors and capacitors are the same at both commits, and the second
+simulation of 50a9b3c printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -17,13 +19,13 @@ path come from one CI run of commit cb25ff9, whose benches and netlists c06ae8b 
    * - run
      - command
    * - CI run
-     - ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone, so on two
-       cores of the eight-core machine
+     - ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone with a copy of
+       ``shared/`` beside it, so on two cores of the eight-core machine
 
 CI run
 ------
 
-.ci/run took 133 s in all at commit c06ae8b, with every step bound to two cores.
+.ci/run took 254 s in all at commit 50a9b3c, with every step bound to two cores.
 
 .. list-table::
    :header-rows: 1
@@ -31,19 +33,20 @@ CI run
    * - step
      - time (s)
    * - ``make gds netlists extracted tables``, with all 45 device tables swept
-     - 20
+     - 29
    * - ``signoff run signoff/leaves.toml``, SIGNOFF PASS
-     - 17
-   * - ``make test``, 274 tests
-     - 45
-   * - ``make check``
-     - 2
-   * - ``signoff run signoff/implant-6m78.toml``, SIGNOFF OPEN with spec open
-     - 19
-   * - ``make path-resistance``, which extracts Magic's full netlist with ``signoff extract``
-     - 6
-   * - ``make reduction``, the second simulation
      - 21
+   * - ``make test``, 535 tests, with Magic's full netlist extracted by ``signoff extract`` for
+       the path-resistance tests and one steady run on it for the reduction tests
+     - 147
+   * - ``make check``
+     - 1
+   * - ``signoff run signoff/implant-6m78.toml``, SIGNOFF OPEN with lef and spec open
+     - 23
+   * - ``make path-resistance``, on the full netlist that ``make test`` extracted
+     - 1
+   * - ``make reduction``, the second simulation
+     - 29
 
 The remaining few seconds went to the Debian packages.
 

@@ -182,6 +182,6 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - ``make reduction`` in CI, the steady bench at ss_cold on the reduced and the full
        netlist: in the CI run of commit cb25ff9, 1.23501 against 1.23482 V, 63.6718 against
        63.6301 %, and 3.450 against 3.453 mV of ripple, within 2 mV, 0.3 points and 10 %.
-       The same run took 99 s on two cores (``doc/budget.rst``). ``rectgen:limiter:rf`` for the
+       The time of the whole CI run on two cores is in ``doc/budget.rst``. ``rectgen:limiter:rf`` for the
        limit bench at 5.0 V within 10 mV of stress, and ``tag-13m56:spec`` for the comparison
        on tag-13m56, once each exists.

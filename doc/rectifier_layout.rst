@@ -126,9 +126,9 @@ written from the flattened interaction, and the kit's KLayout deck finds no viol
 Results
 -------
 
-In the CI run of commit 1521dc4 described in ``doc/budget.rst``, ``signoff run
+In the CI run of commit 50a9b3c described in ``doc/budget.rst``, ``signoff run
 signoff/implant-6m78.toml`` found rectifier_implant_6m78 clean in the kit's DRC deck and
-matching its schematic in LVS, with an area of 6287.9 um2 and 521.7 fF of wiring. The planted
-fault ``tests/faults/open_gate_strap.patch``, which leaves out the via that lands the gate strap
-of MN1 on the RFN bus, was caught by LVS. The conduction-path resistance of that run is listed
-in ``doc/budget.rst``.
+matching its schematic in LVS, with an area of 6287.9 um2. The planted fault
+``tests/faults/open_gate_strap.patch``, which leaves out the via that lands the gate strap of
+MN1 on the RFN bus, was caught by LVS. ``make path-resistance`` in the same run gave 1.408162
+ohm for the path while RFP is high and 1.475979 ohm while RFN is high.
