@@ -185,9 +185,7 @@ proc guard_ring::regions {rects} {
         incr i
     }
     set order [lmap item [lsort -integer -index 0 $keyed] {lindex $item 1}]
-    for {set i 0} {$i < $count} {incr i} {
-        set parent($i) $i
-    }
+    array set parent {}
     for {set a 0} {$a < $count} {incr a} {
         set i [lindex $order $a]
         lassign [lindex $rects $i] x1 y1 x2 y2
@@ -198,8 +196,8 @@ proc guard_ring::regions {rects} {
             set dx [expr {min($x2, $u2) - max($x1, $u1)}]
             set dy [expr {min($y2, $v2) - max($y1, $v1)}]
             if {$dx < 0 || $dy < 0 || ($dx == 0 && $dy == 0)} continue
-            set ri [find parent $i]
-            set rj [find parent $j]
+            set ri [structure::find_root parent $i]
+            set rj [structure::find_root parent $j]
             if {$ri != $rj} {
                 set parent($ri) $rj
             }
@@ -207,23 +205,9 @@ proc guard_ring::regions {rects} {
     }
     set groups {}
     for {set i 0} {$i < $count} {incr i} {
-        dict lappend groups [find parent $i] [lindex $rects $i]
+        dict lappend groups [structure::find_root parent $i] [lindex $rects $i]
     }
     return [dict values $groups]
-}
-
-proc guard_ring::find {arrayName node} {
-    upvar 1 $arrayName parent
-    set root $node
-    while {$parent($root) != $root} {
-        set root $parent($root)
-    }
-    while {$parent($node) != $root} {
-        set next $parent($node)
-        set parent($node) $root
-        set node $next
-    }
-    return $root
 }
 
 # fingers of each kind in a schematic: {NMOS n PMOS n}
