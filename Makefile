@@ -21,7 +21,7 @@ EXTRACTED := $(foreach c,$(CONFIGS),build/extracted/$(call cell,$(c)).spice)
 
 LEAF_FIGURES := build/signoff/leaves/spec/values.csv
 
-.PHONY: all tables gds netlists extracted test check signoff signoff-leaves path-resistance reduction clean
+.PHONY: all tables gds netlists extracted test check signoff signoff-leaves summary path-resistance reduction clean
 .DELETE_ON_ERROR:
 
 all: tables gds netlists extracted signoff
@@ -96,6 +96,10 @@ signoff: gds netlists extracted
 	@test -s build/signoff/$(CONFIG)/spec/table.md || { \
 		echo "signoff wrote no corner table build/signoff/$(CONFIG)/spec/table.md" >&2; exit 1; }
 	@echo; echo "build/signoff/$(CONFIG)/spec/table.md"; cat build/signoff/$(CONFIG)/spec/table.md
+
+# least and greatest of each row over the corners of the last signoff run
+summary:
+	tclsh checks/summary.tcl $(CONFIG)
 
 signoff-leaves: $(TEST_GDS)
 	signoff run signoff/leaves.toml

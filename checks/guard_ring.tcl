@@ -162,12 +162,17 @@ proc guard_ring::flood {layers} {
     return $result
 }
 
-# the message of each open device rectangle
+# the first three open device rectangles of each tap type, then their number
 proc guard_ring::open_messages {flooded} {
     set failures {}
     dict for {type pair} $flooded {
-        foreach rect [lindex $pair 1] {
-            lappend failures "[expr {$type eq "p" ? "NMOS" : "PMOS"}] diffusion at {$rect} has no closed $type+ ring"
+        set open [lindex $pair 1]
+        set kind [expr {$type eq "p" ? "NMOS" : "PMOS"}]
+        foreach rect [lrange $open 0 2] {
+            lappend failures "$kind diffusion at {$rect} has no closed $type+ ring"
+        }
+        if {[llength $open] > 3} {
+            lappend failures "and [expr {[llength $open] - 3}] more $kind diffusion rectangles with no closed $type+ ring"
         }
     }
     return $failures
@@ -278,6 +283,9 @@ proc guard_ring::verify {path schematic {layout ""}} {
         }
         dict set counts $kind $found
         dict set inside $kind $closed
+        if {$closed < $found} {
+            lappend failures "[expr {$found - $closed}] of $found $kind transistors lie in no closed [dict get $gate tap]+ ring"
+        }
         set expected [dict get $fingers $kind]
         if {$found != $expected} {
             lappend failures "$layout holds $found $kind transistors (connected [lindex [dict get $gate layers] 0] regions), $schematic has $expected [dict get $gate model] fingers"

@@ -116,6 +116,12 @@ to 0.22 s in three runs of ``tclsh checks/guard_ring.tcl
 build/implant-6m78/mag/rectifier_implant_6m78.mag build/implant-6m78/rectifier_implant_6m78.spice``
 at commit 9a97014 with the tree built.
 
+The planted fault ``tests/faults/guard_ring_gap.patch`` makes the tiler leave out the second
+straight piece on the left side of the ring around MN1. The faults check of
+``signoff/implant-6m78.toml`` rebuilds the layout under it and requires ``make check`` to fail.
+The check then reports that 25 of 50 NMOS transistors lie in no closed p+ ring and names the
+first three open diffusion rectangles.
+
 Notes
 -----
 

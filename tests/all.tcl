@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 proc usage {} {
-    puts stderr "usage: tclsh tests/all.tcl ?-dir FOLDER? ?-pending FILE?"
+    puts stderr "usage: tclsh tests/all.tcl ?-dir FOLDER? ?-pending FILE? ?-only FILE.test?"
     exit 1
 }
 
@@ -63,11 +63,13 @@ proc defined_tests {file} {
 set here [file dirname [file normalize [info script]]]
 set folder $here
 set pending [file join [file dirname $here] signoff pending]
+set only ""
 if {[llength $argv] % 2} usage
 foreach {option value} $argv {
     switch -- $option {
         -dir { set folder $value }
         -pending { set pending $value }
+        -only { set only $value }
         default usage
     }
 }
@@ -92,7 +94,15 @@ set passed {}
 set failed {}
 set statusOf {}
 set broken {}
-foreach file [lsort [glob -nocomplain -directory $folder *.test]] {
+set files [lsort [glob -nocomplain -directory $folder *.test]]
+if {$only ne ""} {
+    set files [lmap file $files {expr {[file tail $file] eq $only ? $file : [continue]}}]
+    if {![llength $files]} {
+        puts "no test file $only in $folder"
+        exit 1
+    }
+}
+foreach file $files {
     puts "---- [file tail $file]"
     set channel [open |[list [info nameofexecutable] [file join $here all.tcl] -child $file 2>@1]]
     set output [read $channel]
@@ -167,6 +177,8 @@ foreach name $failed {
 }
 foreach name $known {
     if {$name ni $failed} {
+        # a listed test in a file that -only left out
+        if {$only ne "" && $name ni $passed} continue
         if {$name in $passed} {
             puts "stale pending row rectgen:test:$name: the test passes, remove the row"
         } else {

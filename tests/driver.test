@@ -5,10 +5,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases driver]
 
 # exit code, last line and whole output of one driver run
-proc runDriver {folder pending} {
+proc runDriver {folder pending args} {
     global root cases
     set command [list [info nameofexecutable] [file join $root tests all.tcl] \
-        -dir [file join $cases $folder] -pending [file join $cases $pending]]
+        -dir [file join $cases $folder] -pending [file join $cases $pending] {*}$args]
     set channel [open |[concat $command [list 2>@1]]]
     set output [read $channel]
     set code 0
@@ -88,5 +88,28 @@ test driver-1.15 {a file that defines a test it never runs fails} {
     lassign [runDriver not_run pending_empty] code last output
     list $code $last [regexp {FAILED file not_run.test: it defines fixture-run-2 but did not run it} $output]
 } {1 {1 passed, 1 failed} 1}
+
+# one file of a folder
+test driver-1.16 {-only runs the passing file alone} {
+    lrange [runDriver two pending_empty -only pass.test] 0 1
+} {0 {2 passed, 0 failed}}
+
+test driver-1.17 {-only runs the failing file alone} {
+    lrange [runDriver two pending_empty -only fail.test] 0 1
+} {1 {1 passed, 1 failed}}
+
+test driver-1.18 {-only with a file that the folder lacks fails} {
+    lassign [runDriver two pending_empty -only missing.test] code last
+    list $code [string match "no test file missing.test in */driver/two" $last]
+} {1 1}
+
+test driver-1.19 {a listed miss in a file that -only leaves out is not stale} {
+    lrange [runDriver two pending_known -only pass.test] 0 1
+} {0 {2 passed, 0 failed}}
+
+test driver-1.20 {a stale row in the file that -only runs still fails} {
+    lassign [runDriver two pending_stale -only pass.test] code last output
+    list $code $last [regexp {stale pending row rectgen:test:fixture-pass-1} $output]
+} {1 {2 passed, 0 failed} 1}
 
 cleanupTests

@@ -259,4 +259,18 @@ test guard_ring-7.5 {a leaf without its gate fails on the NMOS count} -body {
 */rectifier_implant_6m78.mag holds 0 NMOS transistors (connected hvnmos regions), */rectifier_implant_6m78.spice has 50 sg13_hv_nmos fingers
 guard ring: */rectifier_implant_6m78.mag: failed (Magic * s, check * s)}}
 
+# messages of open diffusion
+test guard_ring-8.1 {five open NMOS rectangles give three by place and the number of the rest} -body {
+    guard_ring::open_messages {p {{{0 0 1 1} {2 0 3 1} {4 0 5 1} {6 0 7 1} {8 0 9 1}} {{0 0 1 1} {2 0 3 1} {4 0 5 1} {6 0 7 1} {8 0 9 1}}} n {{} {}}}
+} -result {{NMOS diffusion at {0 0 1 1} has no closed p+ ring} {NMOS diffusion at {2 0 3 1} has no closed p+ ring} {NMOS diffusion at {4 0 5 1} has no closed p+ ring} {and 2 more NMOS diffusion rectangles with no closed p+ ring}}
+
+test guard_ring-8.2 {three open PMOS rectangles are all named} -body {
+    llength [guard_ring::open_messages {p {{} {}} n {{{0 0 1 1} {2 0 3 1} {4 0 5 1}} {{0 0 1 1} {2 0 3 1} {4 0 5 1}}}}]
+} -result 3
+
+test guard_ring-8.3 {a device in an open ring is counted among the transistors outside closed rings} -body {
+    set flat [magic::flatten [file join $cases ring_gap.mag] [file join $work gap]]
+    guard_ring::verify $flat $nmos_schematic
+} -returnCodes error -match glob -result {*1 of 1 NMOS transistors lie in no closed p+ ring*}
+
 cleanupTests

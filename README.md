@@ -11,7 +11,7 @@ rectgen generates the power front end of an inductively powered implant receiver
 
 ## What is built
 
-The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78. Its size table `sizes/implant-6m78.tcl`, worked out in doc/implant_6m78_sizing.rst, gives the finger counts, widths, lengths and strap widths. `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The benches run on the project's reduced extraction, which `extract/extract.tcl` and `extract/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The project's own checks hold the guard rings, the conduction-path resistance and the reduced extraction to the layout and the schematic.
+The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. The first tiled bridge is implant-6m78. Its size table `sizes/implant-6m78.tcl`, worked out in doc/implant_6m78_sizing.rst, gives the finger counts, widths, lengths and strap widths. `engine/netlist.tcl` writes its netlist from that table alone, and the Magic script `layout/tile.tcl` tiles the leaf cells into its layout. `signoff/implant-6m78.toml` signs it off at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The benches run on the project's reduced extraction, which `extract/extract.tcl` and `extract/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The project's own checks hold the guard rings, the conduction-path resistance and the reduced extraction to the layout and the schematic, and a corner summary gives the least and greatest value of each row of a signoff run with its margin.
 
 The configurations in `configs/` are read in engineering units, and the device tables are swept in ngspice from one hv finger of each kind, connected as the block connects it, at every process corner of the kit and at -40, 27 and 85 C (doc/device_tables.rst). The sizing relations that are to write the size table from a configuration do not exist yet.
 
@@ -37,12 +37,13 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 |---|---|
 | `make` | builds the device tables, the netlist, layout and reduced extraction of implant-6m78 and the GDS of every test cell, then signs off implant-6m78 |
 | `make tables` | sweeps the device tables that are missing or out of date into build/tables |
-| `make test` | builds the device tables and the leaf signoff run that the tests read, then runs the tcltest suite, which closes with the line `N passed, N failed` |
+| `make test` | builds the device tables and the leaf signoff run that the tests read, then runs the tcltest suite, which closes with the line `N passed, N failed`; `tclsh tests/all.tcl -only NAME.test` runs one file |
 | `make check` | runs the guard-ring check on every test cell and rectifier, with Magic's flattened copies in build/check |
 | `make gds` | builds the GDS of every test cell and rectifier only, with Magic's logs in build/log |
 | `make netlists` | writes the netlist of every configuration that has a size table under build/CONFIG, which is implant-6m78 alone so far |
 | `make extracted` | extracts every rectifier with Magic and writes its reduced netlist to build/extracted |
 | `make signoff` | runs `signoff run signoff/$(CONFIG).toml`, CONFIG being implant-6m78 unless given, and prints its corner table |
+| `make summary` | prints the least, greatest and typical value of each row of the last signoff run of CONFIG with its margin to the limit, and writes build/summary/CONFIG.csv (doc/corner_summary.rst) |
 | `make signoff-leaves` | runs `signoff run signoff/leaves.toml` on the test cells |
 | `make path-resistance` | prints the resistance from each port to every terminal of each transistor in Magic's full netlist of CONFIG, written by `signoff extract` to build/full, holds its fingers to the schematic, and fails where a conduction path exceeds 2 ohm |
 | `make reduction` | holds the reduced netlist of CONFIG to its checksum, and the reduced and the full netlist to the schematic and to each other in structure, wiring resistance and capacitance, then runs the steady bench at ss_cold on both in build/reduction, prints both, and fails where they differ by more than 2 mV, 0.3 points of efficiency or 10 % of ripple or where either drifts past the steady_state row |
@@ -65,7 +66,7 @@ The last line of a signoff run is its verdict. Only SIGNOFF PASS is signed off. 
 
 The test suite runs each tests/*.test file in a process of its own. A test that is skipped counts as failed. A failing test named on signoff/pending by a row `rectgen:test:NAME` is reported as a known miss and does not fail the suite, and such a row whose test passes fails it until the row is removed.
 
-CI runs `bash .ci/run`, which installs the Debian packages that the project uses, builds every layout, netlist, reduced extraction and device table, runs signoff on the leaves, runs the tests, runs `make check`, runs signoff on implant-6m78, prints the conduction-path resistance of implant-6m78 and the second simulation of its reduced netlist, and prints signoff/pending at the end. After each signoff run it prints the corner table of that run. It prints the time of each step and of the whole run.
+CI runs `bash .ci/run`, which installs the Debian packages that the project uses, builds every layout, netlist, reduced extraction and device table, runs signoff on the leaves, runs the tests, runs `make check`, runs signoff on implant-6m78, prints the conduction-path resistance of implant-6m78 and the second simulation of its reduced netlist, and prints signoff/pending at the end. After each signoff run it prints the corner table of that run and the project's corner summary. It prints the time of each step and of the whole run.
 
 ## Folders
 
@@ -80,10 +81,10 @@ CI runs `bash .ci/run`, which installs the Debian packages that the project uses
 | sizes | the size table of each configuration, worked out in doc/ until the engine writes it |
 | benches | ngspice decks, with the sweep decks of the device tables under benches/devices |
 | engine | the generator's Tcl code: the configuration, corner, leaf, size table and netlist readers, the device tables, the netlist writer, the ngspice and Magic runners |
-| checks | the project's own checks: the guard-ring check, the conduction-path resistance and the second simulation of the reduced extraction |
+| checks | the project's own checks: the guard-ring check, the conduction-path resistance, the second simulation of the reduced extraction and the corner summary |
 | signoff | the signoff configurations, the locked limits and the pending list |
-| tests | tcltest files, with the inputs written for them under tests/cases and the planted faults under tests/faults |
-| doc | the leaf cells, the rectifier layout, the sizing of implant-6m78, the benches, the reduced extraction, the device tables, the simulation budget and the design review |
+| tests | tcltest files, with the inputs written for them under tests/cases, the files taken from signoff runs under tests/fixtures and the planted faults under tests/faults |
+| doc | the leaf cells, the rectifier layout, the sizing of implant-6m78, the benches, the reduced extraction, the corner summary, the device tables, the simulation budget and the design review |
 
 Everything that is built goes under build/, which `make clean` removes.
 
@@ -95,6 +96,7 @@ Everything that is built goes under build/, which `make clean` removes.
 | build/extracted | the reduced netlist of each rectifier, with Magic's extraction of it under work/ |
 | build/full | Magic's full R and C netlist of each rectifier, written by `signoff extract` |
 | build/check | the flattened layouts that the guard-ring check reads |
+| build/summary | the corner summary of each configuration |
 | build/reduction | the ngspice runs of the second simulation |
 | build/tables | the device tables |
 | build/signoff/NAME | the report of each signoff run, with the corner table under spec/ |
