@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. engine spice.tcl]
+source [file join [file dirname [file normalize [info script]]] .. engine limits.tcl]
 source [file join [file dirname [file normalize [info script]]] .. engine structure.tcl]
 source [file join [file dirname [file normalize [info script]]] .. engine checksum.tcl]
 source [file join [file dirname [file normalize [info script]]] path_resistance.tcl]
@@ -48,73 +49,28 @@ proc reduction::figure {figures name which {netlist ""}} {
 proc reduction::drift_limit {path} {
     variable drift_row
     variable drift_figure
-    if {[catch {open $path} channel]} {
-        error "reduction: cannot read the limits file $path"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
+    set row [limits::row [limits::read $path] $drift_row $path]
+    set at "reduction: $path:[dict get $row @line]: row $drift_row"
 
-    # spec tables, each key with its value and line
-    set rows {}
-    set table ""
-    set number 0
-    foreach line [concat $lines {{[end]}}] {
-        incr number
-        if {[regexp {^\s*\[} $line]} {
-            if {$table ne ""} {
-                lappend rows $table
-            }
-            set table [expr {[regexp {^\s*\[\[spec\]\]\s*(#.*)?$} $line] ? [dict create line $number] : ""}]
-            continue
-        }
-        if {$table eq "" || ![regexp {^\s*([A-Za-z_][\w-]*)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            continue
-        }
-        if {[dict exists $table keys $key]} {
-            error "reduction: $path:$number: $key is given twice in one spec row"
-        }
-        dict set table keys $key [list $value $number]
-    }
-
-    set found {}
-    foreach table $rows {
-        if {![dict exists $table keys name]} continue
-        if {[lindex [dict get $table keys name] 0] ne "\"$drift_row\""} continue
-        if {[llength $found]} {
-            error "reduction: $path:[dict get $table line]: row $drift_row is named twice"
-        }
-        set found $table
-    }
-    if {![llength $found]} {
-        error "reduction: $path: no row $drift_row"
-    }
-    set keys [dict get $found keys]
-    set at "reduction: $path:[dict get $found line]: row $drift_row"
-
-    if {![dict exists $keys figure]} {
+    if {![dict exists $row figure]} {
         error "$at names no figure"
     }
-    lassign [dict get $keys figure] text number
-    if {$text ne "\"$drift_figure\""} {
-        error "reduction: $path:$number: row $drift_row holds figure $text, not $drift_figure"
+    if {[dict get $row figure] ne $drift_figure} {
+        error "$at holds figure '[dict get $row figure]', not $drift_figure"
     }
-    if {[dict exists $keys unit]} {
-        lassign [dict get $keys unit] text number
-        if {$text ne "\"mV\""} {
-            error "reduction: $path:$number: row $drift_row gives unit $text, not mV"
-        }
+    if {[dict exists $row unit] && [dict get $row unit] ne "mV"} {
+        error "$at gives unit '[dict get $row unit]', not mV"
     }
 
     # bounds
     set bounds {}
     foreach sense {max min} {
-        if {![dict exists $keys $sense]} continue
-        lassign [dict get $keys $sense] text number
-        regsub {\s+#.*$} $text {} text
-        if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $text] || ![number::finite $text]} {
-            error "reduction: $path:$number: row $drift_row: cannot read the bound '$sense = $text'"
+        if {![dict exists $row $sense]} continue
+        set value [dict get $row $sense]
+        if {![number::finite $value]} {
+            error "$at: the bound $sense is '$value', not a number"
         }
-        dict set bounds $sense [expr {double($text)}]
+        dict set bounds $sense [expr {double($value)}]
     }
     if {![dict size $bounds]} {
         error "$at has no bound, neither max nor min"

@@ -3,27 +3,39 @@ source [file join [file dirname [file normalize [info script]]] number.tcl]
 namespace eval limits {}
 
 # The part of TOML that the limits files use: top-level keys, [[corner]] and [[spec]] tables,
-# strings, numbers, booleans, arrays and inline tables. Returns a dict of the top-level keys
-# with a list of tables under each table name; every table holds its keys and, under the
-# key @line, the line of its header.
+# single tables such as [limits], strings, numbers, booleans, arrays and inline tables.
+# Returns a dict of the top-level keys with a list of tables under each name of [[NAME]]
+# tables and the table itself under the name of a single [NAME] table; every table holds
+# its keys and, under the key @line, the line of its header.
 proc limits::read {path} {
     if {[catch {open $path} channel]} {
         error "limits: cannot read $path"
     }
-    set lines [split [::read $channel] \n]
+    set failed [catch {::read $channel} contents]
     close $channel
+    if {$failed} {
+        error "limits: cannot read $path"
+    }
 
     set document {}
+    set arrays {}
     set table ""
     set current {}
     set number 0
-    foreach line $lines {
+    foreach line [split $contents \n] {
         incr number
         set text [Uncomment $line]
         if {$text eq ""} continue
-        if {[regexp {^\[\[([A-Za-z_]\w*)\]\]$} $text -> name]} {
-            if {$table ne ""} {
-                dict lappend document $table $current
+        if {[regexp {^\[(\[?)([A-Za-z_]\w*)(\]?)\]$} $text -> left name right]} {
+            if {[string length $left] != [string length $right]} {
+                error "limits: $path:$number: cannot read the table header '$text'"
+            }
+            Close document $table $current $arrays
+            if {[dict exists $document $name] && ($left eq "" || $name ni $arrays)} {
+                error "limits: $path:$number: $name is given twice"
+            }
+            if {$left ne "" && $name ni $arrays} {
+                lappend arrays $name
             }
             set table $name
             set current [dict create @line $number]
@@ -52,24 +64,43 @@ proc limits::read {path} {
         }
         dict set $target $key $value
     }
-    if {$table ne ""} {
-        dict lappend document $table $current
-    }
+    Close document $table $current $arrays
     return $document
 }
 
-# the tables of one name, an empty list where there are none
-proc limits::tables {document name} {
-    if {[dict exists $document $name]} {
-        return [dict get $document $name]
+# a table into the document at its end: appended to its [[NAME]] list or set as [NAME]
+proc limits::Close {documentName table current arrays} {
+    upvar 1 $documentName document
+    if {$table eq ""} {
+        return
     }
-    return {}
+    if {$table in $arrays} {
+        dict lappend document $table $current
+    } else {
+        dict set document $table $current
+    }
+}
+
+# The [[NAME]] tables of one name, an empty list where there are none. A path, when given,
+# is named where NAME holds a single table or a value instead.
+proc limits::tables {document name {path ""}} {
+    if {![dict exists $document $name]} {
+        return {}
+    }
+    set tables [dict get $document $name]
+    foreach table $tables {
+        if {[catch {dict get $table @line}]} {
+            set where [expr {$path eq "" ? "" : " $path:"}]
+            error "limits:$where $name is not a list of \[\[$name\]\] tables"
+        }
+    }
+    return $tables
 }
 
 # the [[spec]] table of a row, an error naming the file where there is none or two
 proc limits::row {document name path} {
     set found {}
-    foreach table [tables $document spec] {
+    foreach table [tables $document spec $path] {
         if {[dict exists $table name] && [dict get $table name] eq $name} {
             if {[llength $found]} {
                 error "limits: $path:[dict get $table @line]: row $name is named twice"
@@ -85,15 +116,20 @@ proc limits::row {document name path} {
 
 # the params of a [[corner]] table as a flat list of names and numbers
 proc limits::corner_params {document corner path} {
-    foreach table [tables $document corner] {
+    foreach table [tables $document corner $path] {
         if {![dict exists $table name] || [dict get $table name] ne $corner} continue
+        set at "limits: $path:[dict get $table @line]: corner $corner"
         if {![dict exists $table params]} {
-            error "limits: $path:[dict get $table @line]: corner $corner has no params"
+            error "$at has no params"
+        }
+        set given [dict get $table params]
+        if {[catch {dict size $given}]} {
+            error "$at: params is '$given', not an inline table"
         }
         set params {}
-        dict for {key value} [dict get $table params] {
+        dict for {key value} $given {
             if {![number::finite $value]} {
-                error "limits: $path: corner $corner: the parameter $key is '$value', not a number"
+                error "$at: the parameter $key is '$value', not a number"
             }
             lappend params $key $value
         }
@@ -123,13 +159,16 @@ proc limits::Uncomment {line} {
 proc limits::Value {text} {
     set text [string trimleft $text]
     switch -regexp -matchvar match -- $text {
-        {^"((?:[^"\\]|\\.)*)"} {
+        {^"((?:[^"\\]|\\[btnfr"\\]|\\u[0-9A-Fa-f]{4}|\\U[0-9A-Fa-f]{8})*)"} {
             return [list [subst -nocommands -novariables [lindex $match 1]] [string range $text [string length [lindex $match 0]] end]]
         }
         {^(true|false)(?![\w.])} {
             return [list [expr {[lindex $match 1] eq "true"}] [string range $text [string length [lindex $match 0]] end]]
         }
-        {^[+-]?[0-9][0-9_]*(?:\.[0-9_]+)?(?:[eE][+-]?[0-9]+)?(?![\w.])} {
+        {^[+-]?(?:inf|nan)(?![\w.])} {
+            error "'[lindex $match 0]' is not a finite number"
+        }
+        {^[+-]?(?:0|[1-9](?:_?[0-9])*)(?:\.[0-9](?:_?[0-9])*)?(?:[eE][+-]?[0-9](?:_?[0-9])*)?(?![\w.])} {
             set value [string map {_ ""} [lindex $match 0]]
             if {![number::finite $value]} {
                 error "'[lindex $match 0]' is not a finite number"
@@ -146,6 +185,9 @@ proc limits::Value {text} {
                 lassign [Value $rest] item rest
                 lappend items $item
                 set rest [string trimleft $rest]
+                if {$rest eq ""} {
+                    error "an array is not closed"
+                }
                 if {[string index $rest 0] eq ","} {
                     set rest [string trimleft [string range $rest 1 end]]
                 } elseif {[string index $rest 0] ne "\]"} {
@@ -158,6 +200,9 @@ proc limits::Value {text} {
             set table {}
             set rest [string trimleft [string range $text 1 end]]
             while {[string index $rest 0] ne "\}"} {
+                if {$rest eq ""} {
+                    error "an inline table is not closed"
+                }
                 if {![regexp {^([A-Za-z_][\w-]*)\s*=(.*)$} $rest -> key rest]} {
                     error "cannot read '$rest' in an inline table"
                 }
@@ -167,6 +212,9 @@ proc limits::Value {text} {
                 lassign [Value $rest] item rest
                 dict set table $key $item
                 set rest [string trimleft $rest]
+                if {$rest eq ""} {
+                    error "an inline table is not closed"
+                }
                 if {[string index $rest 0] eq ","} {
                     set rest [string trimleft [string range $rest 1 end]]
                 } elseif {[string index $rest 0] ne "\}"} {

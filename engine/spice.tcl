@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] number.tcl]
+source [file join [file dirname [info script]] limits.tcl]
 
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -85,36 +86,10 @@ proc spice::body {path {parents {}}} {
     return $kept
 }
 
-# The parameters of one corner in a limits file, from its inline table 'params = {a = 1, ...}'.
+# The parameters of one corner in a limits file, from its inline table 'params = {a = 1, ...}',
+# as a flat list of names and values.
 proc spice::corner_params {limitsPath corner} {
-    if {[catch {open $limitsPath} channel]} {
-        error "spice: cannot read the limits file $limitsPath"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-    set name ""
-    set inside 0
-    foreach line [concat $lines {{[end]}}] {
-        if {[regexp {^\s*\[} $line]} {
-            set inside [regexp {^\s*\[\[corner\]\]} $line]
-            set name ""
-            continue
-        }
-        if {!$inside} continue
-        if {[regexp {^\s*name\s*=\s*"([^"]*)"} $line -> value]} {
-            set name $value
-        } elseif {$name eq $corner && [regexp {^\s*params\s*=\s*\{(.*)\}\s*$} $line -> table]} {
-            set params {}
-            foreach pair [split $table ,] {
-                if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $pair -> key value] || ![string is double -strict $value]} {
-                    error "spice: $limitsPath: corner $corner: cannot read the parameter '[string trim $pair]'"
-                }
-                lappend params $key $value
-            }
-            return $params
-        }
-    }
-    error "spice: $limitsPath: no params for corner $corner"
+    return [limits::corner_params [limits::read $limitsPath] $corner $limitsPath]
 }
 
 proc spice::deck {deck netlist corner params} {

@@ -1,44 +1,22 @@
+# The limits file named by the global variable limits, read by engine/limits.tcl at each call.
+source [file join [file dirname [file dirname [file normalize [info script]]]] engine limits.tcl]
+
 # tables of one kind in the limits file, each a dict of its keys
 proc tables {kind} {
     global limits
-    set channel [open $limits]
-    set lines [split [read $channel] \n]
-    close $channel
-    set found {}
-    set inside 0
-    foreach line [concat $lines {{[end]}}] {
-        if {[regexp {^\s*\[} $line]} {
-            if {$inside} {
-                lappend found $table
-            }
-            set inside [regexp "^\\s*\\\[\\\[$kind\\\]\\\]" $line]
-            set table {}
-        } elseif {$inside && [regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            dict set table $key [string trim $value \"]
-        }
-    }
-    return $found
+    return [limits::tables [limits::read $limits] $kind $limits]
 }
 
 proc limit {row key} {
-    foreach table [tables spec] {
-        if {[dict get $table name] eq $row} {
-            return [dict get $table $key]
-        }
+    global limits
+    set table [limits::row [limits::read $limits] $row $limits]
+    if {![dict exists $table $key]} {
+        error "limits: $limits: row $row has no $key"
     }
-    error "no row $row in the limits file"
+    return [dict get $table $key]
 }
 
 proc corner_params {corner} {
-    foreach table [tables corner] {
-        if {[dict get $table name] eq $corner} {
-            set params {}
-            foreach pair [split [string trim [dict get $table params] "{}"] ,] {
-                lassign [split $pair =] name value
-                lappend params [string trim $name] [string trim $value]
-            }
-            return $params
-        }
-    }
-    error "no corner $corner in the limits file"
+    global limits
+    return [limits::corner_params [limits::read $limits] $corner $limits]
 }

@@ -181,15 +181,15 @@ test reduction-3.1 {the parameters of one corner are read} -body {
 
 test reduction-3.2 {an unknown corner fails} -body {
     spice::corner_params [file join $cases limits.toml] sf_hot
-} -returnCodes error -match glob -result {spice: *limits.toml: no params for corner sf_hot}
+} -returnCodes error -match glob -result {limits: */limits.toml has no corner sf_hot}
 
-test reduction-3.3 {a parameter that is no number fails} -body {
-    spice::corner_params [file join $cases limits.toml] ff_hot
-} -returnCodes error -match glob -result {spice: *limits.toml: corner ff_hot: cannot read the parameter 'iload = two'}
+test reduction-3.3 {a parameter that is no number fails naming the file and line} -body {
+    spice::corner_params [file join $cases corner_garbled.toml] ff_hot
+} -returnCodes error -match glob -result {limits: */corner_garbled.toml:9: params: cannot read the value 'two\}'}
 
 test reduction-3.4 {a missing limits file fails} -body {
     spice::corner_params [file join $cases nothing.toml] tt
-} -returnCodes error -match glob -result {spice: cannot read the limits file *nothing.toml}
+} -returnCodes error -match glob -result {limits: cannot read */nothing.toml}
 
 # the command and its exit status
 set none [file join $cases none.spice]
@@ -289,7 +289,7 @@ test reduction-5.6 {a lower bound in the row is judged as one} -body {
 
 test reduction-5.7 {a limits file without the row fails naming it} -body {
     reduction::drift_limit [file join $cases drift_no_row.toml]
-} -returnCodes error -match glob -result {reduction: */drift_no_row.toml: no row steady_state}
+} -returnCodes error -match glob -result {limits: */drift_no_row.toml has no row steady_state}
 
 test reduction-5.8 {a row without a bound fails naming the file} -body {
     reduction::drift_limit [file join $cases drift_no_bound.toml]
@@ -297,19 +297,19 @@ test reduction-5.8 {a row without a bound fails naming the file} -body {
 
 test reduction-5.9 {a bound that cannot be read fails naming the file and line} -body {
     reduction::drift_limit [file join $cases drift_garbled.toml]
-} -returnCodes error -match glob -result {reduction: */drift_garbled.toml:6: row steady_state: cannot read the bound 'max = 1.0.0'}
+} -returnCodes error -match glob -result {limits: */drift_garbled.toml:6: max: cannot read the value '1.0.0'}
 
 test reduction-5.10 {a row of another figure fails} -body {
     reduction::drift_limit [file join $cases drift_other_figure.toml]
-} -returnCodes error -match glob -result {reduction: */drift_other_figure.toml:5: row steady_state holds figure "steady.ripple_mv", not steady.drift_mv}
+} -returnCodes error -match glob -result {reduction: */drift_other_figure.toml:3: row steady_state holds figure 'steady.ripple_mv', not steady.drift_mv}
 
 test reduction-5.11 {a row named twice fails} -body {
     reduction::drift_limit [file join $cases drift_twice.toml]
-} -returnCodes error -match glob -result {reduction: */drift_twice.toml:9: row steady_state is named twice}
+} -returnCodes error -match glob -result {limits: */drift_twice.toml:9: row steady_state is named twice}
 
 test reduction-5.12 {a missing limits file fails naming it} -body {
     reduction::drift_limit [file join $cases nothing.toml]
-} -returnCodes error -match glob -result {reduction: cannot read the limits file */nothing.toml}
+} -returnCodes error -match glob -result {limits: cannot read */nothing.toml}
 
 # structure, before any run
 test reduction-6.1 {the built netlists match the schematic and each other} -body {

@@ -7,7 +7,3 @@ params = {fcarrier = 6.78e6, iload = 2e-3}
 [[corner]]
 name = "ss_cold"
 params = {fcarrier = 6.78e6, iload = 2e-3, rsource = 200}
-
-[[corner]]
-name = "ff_hot"
-params = {fcarrier = 6.78e6, iload = two}

@@ -1,0 +1,3 @@
+[[spec]]
+name = "dc_output"
+max = 1.0 mV

@@ -1,0 +1,4 @@
+spec = "steady"
+
+[[spec]]
+name = "dc_output"

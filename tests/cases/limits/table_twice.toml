@@ -1,0 +1,5 @@
+[limits]
+ir_drop_pct = 4
+
+[limits]
+ir_drop_pct = 3

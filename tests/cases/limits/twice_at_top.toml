@@ -1,0 +1,3 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+kind = "digital"

@@ -1,0 +1,3 @@
+[[spec]]
+name = "dc_output"
+at = [0.0, 0.5e-3
