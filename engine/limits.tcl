@@ -184,15 +184,7 @@ proc limits::Value {text} {
                 }
                 lassign [Value $rest] item rest
                 lappend items $item
-                set rest [string trimleft $rest]
-                if {$rest eq ""} {
-                    error "an array is not closed"
-                }
-                if {[string index $rest 0] eq ","} {
-                    set rest [string trimleft [string range $rest 1 end]]
-                } elseif {[string index $rest 0] ne "\]"} {
-                    error "cannot read '$rest' in an array"
-                }
+                set rest [Separator $rest "\]" "an array"]
             }
             return [list $items [string range $rest 1 end]]
         }
@@ -211,15 +203,7 @@ proc limits::Value {text} {
                 }
                 lassign [Value $rest] item rest
                 dict set table $key $item
-                set rest [string trimleft $rest]
-                if {$rest eq ""} {
-                    error "an inline table is not closed"
-                }
-                if {[string index $rest 0] eq ","} {
-                    set rest [string trimleft [string range $rest 1 end]]
-                } elseif {[string index $rest 0] ne "\}"} {
-                    error "cannot read '$rest' in an inline table"
-                }
+                set rest [Separator $rest "\}" "an inline table"]
             }
             return [list $table [string range $rest 1 end]]
         }
@@ -227,4 +211,19 @@ proc limits::Value {text} {
             error "cannot read the value '$text'"
         }
     }
+}
+
+# the text after an item of an array or inline table: past its comma, or at its closing bracket
+proc limits::Separator {rest close what} {
+    set rest [string trimleft $rest]
+    if {$rest eq ""} {
+        error "$what is not closed"
+    }
+    if {[string index $rest 0] eq ","} {
+        return [string trimleft [string range $rest 1 end]]
+    }
+    if {[string index $rest 0] ne $close} {
+        error "cannot read '$rest' in $what"
+    }
+    return $rest
 }
