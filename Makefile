@@ -21,7 +21,7 @@ EXTRACTED := $(foreach c,$(CONFIGS),build/extracted/$(call cell,$(c)).spice)
 
 LEAF_FIGURES := build/signoff/leaves/spec/values.csv
 
-.PHONY: all tables gds netlists extracted test check signoff signoff-leaves summary path-resistance reduction clean
+.PHONY: all tables gds netlists extracted test check signoff signoff-leaves summary predict path-resistance reduction clean
 .DELETE_ON_ERROR:
 
 all: tables gds netlists extracted signoff
@@ -100,6 +100,10 @@ signoff: gds netlists extracted
 # least and greatest of each row over the corners of the last signoff run
 summary:
 	tclsh checks/summary.tcl $(CONFIG)
+
+# predicted figures against the last signoff run
+predict:
+	tclsh checks/predict.tcl $(CONFIG)
 
 signoff-leaves: $(TEST_GDS)
 	signoff run signoff/leaves.toml

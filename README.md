@@ -44,6 +44,7 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 | `make extracted` | extracts every rectifier with Magic and writes its reduced netlist to build/extracted |
 | `make signoff` | runs `signoff run signoff/$(CONFIG).toml`, CONFIG being implant-6m78 unless given, and prints its corner table |
 | `make summary` | prints the least, greatest and typical value of each row of the last signoff run of CONFIG with its margin to the limit, and writes build/summary/CONFIG.csv (doc/corner_summary.rst) |
+| `make predict` | compares the output voltage and efficiency that the sizing engine predicted for CONFIG, build/CONFIG/predicted.csv, with the last signoff run at each corner, and fails on an error beyond 10 % that signoff/pending does not list as `rectgen:predict:CONFIG:FIGURE:CORNER`, or on such a row whose figure is within it |
 | `make signoff-leaves` | runs `signoff run signoff/leaves.toml` on the test cells |
 | `make path-resistance` | prints the resistance from each port to every terminal of each transistor in Magic's full netlist of CONFIG, written by `signoff extract` to build/full, holds its fingers to the schematic, and fails where a conduction path exceeds 2 ohm |
 | `make reduction` | holds the reduced netlist of CONFIG to its checksum, and the reduced and the full netlist to the schematic and to each other in structure, wiring resistance and capacitance, then runs the steady bench at ss_cold on both in build/reduction, prints both, and fails where they differ by more than 2 mV, 0.3 points of efficiency or 10 % of ripple or where either drifts past the steady_state row |
@@ -81,7 +82,7 @@ CI runs `bash .ci/run`, which installs the Debian packages that the project uses
 | sizes | the size table of each configuration, worked out in doc/ until the engine writes it |
 | benches | ngspice decks, with the sweep decks of the device tables under benches/devices |
 | engine | the generator's Tcl code: the configuration, corner, leaf, size table and netlist readers, the device tables, the netlist writer, the ngspice and Magic runners |
-| checks | the project's own checks: the guard-ring check, the conduction-path resistance, the second simulation of the reduced extraction and the corner summary |
+| checks | the project's own checks: the guard-ring check, the conduction-path resistance, the second simulation of the reduced extraction, the corner summary and the prediction check |
 | signoff | the signoff configurations, the locked limits and the pending list |
 | tests | tcltest files, with the inputs written for them under tests/cases, the files taken from signoff runs under tests/fixtures and the planted faults under tests/faults |
 | doc | the leaf cells, the rectifier layout, the sizing of implant-6m78, the benches, the reduced extraction, the corner summary, the device tables, the simulation budget and the design review |
