@@ -18,9 +18,12 @@ namespace eval reduction {
     variable drift_row steady_state
     variable drift_figure steady.drift_mv
 
-    # Signoff's full netlist reads up to 2 % apart from Magic's own extraction, from which the
-    # reduced netlist is made, in the resistance from a port to a transistor's terminals.
+    # Signoff extracts a GDS that it flattens itself, and on it Magic's extresist reads up to
+    # 2 % apart from the extraction of the tiled GDS that the reduced netlist is made from, in
+    # the resistance from a port to a transistor's terminals, and more on some larger arrays.
+    # The reduced netlist is held to that extraction of its own far more tightly.
     variable wiring_tolerance 0.03
+    variable own_tolerance 0.005
 
     # capacitance between two ports, relative and absolute
     variable capacitance_tolerance {5e-4 1e-18}
@@ -153,28 +156,74 @@ proc reduction::differences {schematic reduced full} {
 
 # The resistance from each port to every terminal of each bridge transistor, reduced against
 # full. Returns the table lines and the failures.
-proc reduction::wiring {schematic reduced full} {
+# Port-to-terminal resistances of the reduced netlist against Magic's full netlist of the same
+# extraction and against signoff's. Returns the table, the failures, and the terminals beyond
+# the tolerance against signoff's netlist as {ROLE TERMINAL} pairs.
+proc reduction::wiring {schematic reduced full magic} {
     variable wiring_tolerance
+    variable own_tolerance
     set schematicNetlist [structure::read $schematic reduction]
     set figures {}
-    foreach which {reduced full} path [list $reduced $full] {
+    foreach which {reduced full magic} path [list $reduced $full $magic] {
         set netlist [structure::read $path reduction]
         dict set figures $which [dict get [path_resistance::report $netlist $schematicNetlist \
             $path_resistance::rectifier_transistors $path_resistance::rectifier_paths Inf] resistances]
     }
-    set lines [list [format "%-5s %-8s %12s %12s %11s" role terminal reduced_ohm full_ohm difference]]
+    set lines [list [format "%-5s %-8s %12s %12s %11s %12s %11s" role terminal reduced_ohm full_ohm difference magic_ohm difference]]
     set failures {}
+    set apart {}
     dict for {key theirs} [dict get $figures full] {
         lassign $key role terminal
         set ours [dict get $figures reduced $key]
+        set own [dict get $figures magic $key]
         set difference [expr {($ours - $theirs) / $theirs}]
-        lappend lines [format "%-5s %-8s %12.6f %12.6f %10.2f%%" $role $terminal $ours $theirs [expr {100 * $difference}]]
-        if {abs($difference) > $wiring_tolerance} {
+        set ownDifference [expr {($ours - $own) / $own}]
+        lappend lines [format "%-5s %-8s %12.6f %12.6f %10.2f%% %12.6f %10.2f%%" $role $terminal $ours $theirs \
+            [expr {100 * $difference}] $own [expr {100 * $ownDifference}]]
+        if {abs($ownDifference) > $own_tolerance} {
             lappend failures [format "reduction: the %s of %s is %.6f ohm from its port in %s against %.6f ohm in %s, more than %g %% apart" \
-                $terminal $role $ours $reduced $theirs $full [expr {100 * $wiring_tolerance}]]
+                $terminal $role $ours $reduced $own $magic [expr {100 * $own_tolerance}]]
+        }
+        if {abs($difference) > $wiring_tolerance} {
+            lappend apart [list $role $terminal [format "the %s of %s is %.6f ohm from its port in %s against %.6f ohm in %s, more than %g %% apart" \
+                $terminal $role $ours $reduced $theirs $full [expr {100 * $wiring_tolerance}]]]
         }
     }
-    return [list $lines $failures]
+    return [list $lines $failures $apart]
+}
+
+# Terminals apart from signoff's netlist that signoff/pending lists as
+# rectgen:reduction:CONFIG:ROLE:TERMINAL are printed as known misses; an unlisted one fails, and
+# so does a listed one that is not apart.
+proc reduction::listed {config apart pendingPath} {
+    if {[catch {open $pendingPath} channel]} {
+        error "reduction: cannot read the pending list $pendingPath"
+    }
+    set rows {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp "^rectgen:reduction:[string map {- \\-} $config]:(\\w+):(\\w+)\\s" "$line " -> role terminal]} {
+            lappend rows [list $role $terminal]
+        }
+    }
+    close $channel
+    set notes {}
+    set failures {}
+    set seen {}
+    foreach item $apart {
+        lassign $item role terminal message
+        lappend seen [list $role $terminal]
+        if {[list $role $terminal] in $rows} {
+            lappend notes "known miss, listed in $pendingPath: $message"
+        } else {
+            lappend failures "reduction: $message"
+        }
+    }
+    foreach row $rows {
+        if {$row ni $seen} {
+            lappend failures "reduction: stale pending row rectgen:reduction:$config:[join $row :], the [lindex $row 1] of [lindex $row 0] is within the tolerance, remove the row"
+        }
+    }
+    return [list $notes $failures]
 }
 
 # The reduced netlist must be as extract/reduce.tcl wrote it, with its checksum line.
@@ -220,10 +269,13 @@ proc reduction::capacitance {reduced full} {
     return $failures
 }
 
-proc reduction::run {config schematic reduced full corner folder} {
+proc reduction::run {config schematic reduced full magic corner folder {pendingPath ""}} {
     variable root
     variable required
     set limits [file join $root signoff $config.limits.toml]
+    if {$pendingPath eq ""} {
+        set pendingPath [file join $root signoff pending]
+    }
     set params [spice::corner_params $limits $corner]
     set drift [drift_limit $limits]
 
@@ -239,8 +291,10 @@ proc reduction::run {config schematic reduced full corner folder} {
     }
 
     # wiring and capacitance, before any run
-    lassign [wiring $schematic $reduced $full] wiringLines failures
-    lappend failures {*}[capacitance $reduced $full]
+    lassign [wiring $schematic $reduced $full $magic] wiringLines failures apart
+    lassign [listed $config $apart $pendingPath] notes unlisted
+    lappend wiringLines {*}$notes
+    lappend failures {*}$unlisted {*}[capacitance $reduced $full]
     if {[llength $failures]} {
         lappend failures "reduction: the wiring of the reduced netlist differs from the full one, nothing simulated"
         error [join [concat $wiringLines $failures] \n]
@@ -277,7 +331,7 @@ proc reduction::run {config schematic reduced full corner folder} {
 # the command, returning its exit status
 proc reduction::main {arguments} {
     variable root
-    set options {-config "" -work ""}
+    set options {-config "" -work "" -magic "" -pending ""}
     set positional {}
     for {set i 0} {$i < [llength $arguments]} {incr i} {
         set word [lindex $arguments $i]
@@ -288,8 +342,8 @@ proc reduction::main {arguments} {
         }
     }
     set config [dict get $options -config]
-    if {$config eq "" || [llength $positional] != 3} {
-        puts stderr "usage: tclsh checks/reduction.tcl -config CONFIG ?-work FOLDER? SCHEMATIC REDUCED FULL"
+    if {$config eq "" || [dict get $options -magic] eq "" || [llength $positional] != 3} {
+        puts stderr "usage: tclsh checks/reduction.tcl -config CONFIG -magic MAGIC ?-work FOLDER? ?-pending FILE? SCHEMATIC REDUCED FULL"
         return 2
     }
     lassign $positional schematic reduced full
@@ -297,7 +351,8 @@ proc reduction::main {arguments} {
     if {$folder eq ""} {
         set folder [file join $root build reduction $config]
     }
-    if {[catch {run $config $schematic $reduced $full ss_cold $folder} result]} {
+    if {[catch {run $config $schematic $reduced $full [dict get $options -magic] ss_cold $folder \
+            [dict get $options -pending]} result]} {
         puts stderr $result
         puts stderr "reduction: FAIL"
         return 1

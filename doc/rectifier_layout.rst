@@ -101,6 +101,169 @@ source terminals that carry current in each half period, and ``make path-resista
 where the worse path exceeds the budget in the Makefile, 2 ohm. The gate and bulk figures are
 printed only.
 
+Straps
+------
+
+The geometry of the cell is computed apart from Magic. ``engine/floorplan.tcl`` turns a size
+table and the leaf table into a plan, a dict that holds each array's geometry and origin, its
+ring, feeds and tie, the buses and their Metal4 and Metal5 stacks, the gate straps, the pins
+and the bounding box, with the few drawing rules the tiler needs. ``layout/tile.tcl`` only
+draws a plan. Run with ``SIZES`` it plans that table itself, and ``floorplan::script`` writes a
+Magic script that holds the plan as a dict literal and draws it through the tiler's procedures.
+The script sources ``layout/tile.tcl`` by a path relative to the project's root, so Magic runs
+it from there, as make does.
+
+.. code-block:: sh
+
+   tclsh engine/floorplan.tcl build/CONFIG/sizes.tcl build/CONFIG/CELL.layout.tcl
+   GDS=build/gds/CELL.gds MAG=build/CONFIG/mag magic -dnull -noconsole -rcfile $MAGICRC \
+       build/CONFIG/CELL.layout.tcl </dev/null
+
+``floorplan::area`` gives the area of the bounding box, 6287.888 um2 for implant-6m78, which is
+signoff's figure. The box takes in the n-well of the n+ rings and the gate strap pads, which
+lie outside the buses where the NMOS column is the wider.
+
+``engine/straps.tcl`` predicts the resistance from each drain and source terminal of each array
+to its pin, from the drawn geometry of a plan. Every finger is taken to carry an equal share of
+the current, and each part of the path is counted as the resistance that dissipates the same
+power. The parts lie in series.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - resistance
+   * - diffusion contacts
+     - one contact resistance for each cut, all the columns of the net in parallel
+   * - via1
+     - one via resistance for each cut, all the vias from the columns to the stripes of the
+       net in parallel
+   * - Metal2 stripes
+     - each stripe fed at its feed, the part on either side drawing its current evenly, so a
+       third of the end-to-end resistance of that part, all the stripes of the net in parallel
+   * - via2
+     - one via resistance for each cut, all the vias from the feed to the stripes in parallel
+   * - Metal3 feed
+     - from the edge of its bus, each stripe taking its share of the current where it crosses
+   * - bus
+     - from the feed to the pin, Metal3 alone in the 1 um either side of the pin that the stack
+       leaves without vias, beyond it Metal3, Metal4 and Metal5 in parallel
+
+The sheet resistance of each metal and the resistance of each contact and via cut are read from
+the typical variant of the extract section of the kit's
+``libs.tech/magic/ihp-sg13g2-extract.tech``, the style that ``signoff extract`` uses. The cuts
+are counted as the GDS output style of ``ihp-sg13g2-cifout.tech`` places them, with the wider
+spacing of large arrays. A missing or malformed figure in either file stops the prediction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - Metal2 to Metal5 sheet resistance
+     - 0.088 ohm
+   * - contact, via1 and via2 cut resistance
+     - 17, 9 and 9 ohm
+   * - via1 and via2 cut, spacing, spacing in arrays wider than 1.42 um
+     - 0.19, 0.22 and 0.29 um
+   * - contact cut, spacing
+     - 0.16 and 0.18 um
+
+``straps::path`` returns each terminal with its parts, the two conduction paths, the worse of
+them under ``worse`` and its name under ``worsePath``. On the hand-sized table of implant-6m78
+it predicts the figures below against those of ``make path-resistance`` in ``doc/budget.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transistor
+     - terminal net
+     - predicted (ohm)
+     - extracted (ohm)
+   * - MP1
+     - RFP
+     - 0.295
+     - 0.283
+   * - MP1
+     - VOUT
+     - 0.316
+     - 0.335
+   * - MP2
+     - RFN
+     - 0.295
+     - 0.283
+   * - MP2
+     - VOUT
+     - 0.346
+     - 0.369
+   * - MN1
+     - RFP
+     - 0.335
+     - 0.350
+   * - MN1
+     - VSS
+     - 0.418
+     - 0.474
+   * - MN2
+     - RFN
+     - 0.335
+     - 0.349
+   * - MN2
+     - VSS
+     - 0.388
+     - 0.441
+
+The worse path is predicted at 1.394 ohm against 1.476 ohm extracted, while RFN is high in both.
+The check of ``make path-resistance`` shorts the terminals of all the fingers of a transistor,
+so the current there takes the nearest rows, where the prediction spreads it evenly over all
+of them. A feed that crosses many rows is therefore predicted higher than the check measures.
+The VSS terminals come out about 12 % low, and the crowding of the current into the 1 um pin at
+the middle of the bus is not counted. ``tests/straps.test`` holds the worse path of
+implant-6m78 within 25 % and each terminal within a factor of 1.5 of the extracted figures.
+
+``straps::choose NP NN LEAVES ?BUDGET?`` returns the size table, without its cell, for NP PMOS
+fingers in each of MP1 and MP2 and NN NMOS fingers in each of MN1 and MN2, whose worse path
+lies within the budget, 2 ohm unless given, on the least area. Each count must divide into
+rows of at least two fingers, at most 100 um long and within 4 to 1 of square.
+``straps::rowChoices`` gives the row counts that a finger count allows, and a count that allows
+none fails with the nearest counts that do. Each array takes the stripe count from 2 to 8 that
+gives its terminals the least resistance, with the widest stripes that leave 0.30 um between
+them on a 0.05 um grid. The feeds are as wide as two fit the row, on a 0.1 um grid, up to 9 um,
+and the bus is 4 to 9.5 um. Metal3 wider than 10 um would need 0.60 um to the neighbouring
+feed. The gate straps are 0.6 um. Where no choice meets the budget, the chooser fails with the
+budget and the lowest path that it found. ``straps::table`` writes a size table that
+``sizes::load`` reads back to the same table.
+
+Two chosen tables were tiled, signed off with ``signoff run FILE --only drc,lvs`` on a
+configuration that includes ``signoff/implant-6m78.limits.toml``, held to their schematics by
+``checks/guard_ring.tcl`` and extracted with ``signoff extract -D reduced=``. Both were clean in
+DRC and LVS and had every transistor in a closed ring of its tap type.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NP, NN
+     - rows
+     - bus (um)
+     - area (um2)
+     - worse path, predicted (ohm)
+     - worse path, extracted (ohm)
+   * - 100, 25
+     - 4, 1
+     - 4.0
+     - 4585.7
+     - 1.624
+     - 1.439
+   * - 400, 100
+     - 8, 2
+     - 4.5
+     - 14064.2
+     - 1.842
+     - 1.453
+
+On the bridge of 400 and 100 fingers Magic tiled the cell in 1.7 s, signoff's DRC took 14 s
+and its LVS 5 s, ``signoff extract`` 9.6 s and ``checks/path_resistance.tcl`` 3.5 s.
+
 Guard rings
 -----------
 

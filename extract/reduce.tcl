@@ -154,9 +154,17 @@ proc reduce::parse_res {text path} {
                 if {[llength $fields] != 7} {
                     error "reduce: $path:$number: cannot read rnode '$fields'"
                 }
+                # extresist may write one node's rnode more than once, and ext2spice sums
+                # their capacitances, so a repeated name adds to the first one's
                 lassign $fields - name - capacitance x y
-                dict set result rnodes $name [list [number $capacitance $path $number capacitance] \
-                    [number $x $path $number x] [number $y $path $number y]]
+                set capacitance [number $capacitance $path $number capacitance]
+                if {[dict exists $result rnodes $name]} {
+                    lassign [dict get $result rnodes $name] before x y
+                    dict set result rnodes $name [list [expr {$before + $capacitance}] $x $y]
+                } else {
+                    dict set result rnodes $name [list $capacitance \
+                        [number $x $path $number x] [number $y $path $number y]]
+                }
             }
             resist {
                 if {[llength $fields] != 4} {
@@ -683,12 +691,15 @@ proc reduce::check_capacitance {ext res spice base} {
         dict lappend extracted [lsort [list $a $b]] $attoFarads
     }
 
-    # ext2spice ties each rnode's capacitance to the substrate on top of the net's own from the .ext
+    # ext2spice ties each rnode's capacitance to the substrate on top of the net's own from the
+    # .ext, but writes no capacitor for an rnode other than the net's own whose capacitance is
+    # negative, as extresist leaves on some nodes of large arrays
     dict for {node values} [dict get $res rnodes] {
         set net [net_of $nets $node]
         if {$net eq ""} {
             error "reduce: $base.res.ext: rnode $node is on no net of $base.ext"
         }
+        if {$node ne $net && [lindex $values 0] < 0} continue
         dict lappend extracted [lsort [list $net $substrate]] [lindex $values 0]
     }
 

@@ -1,27 +1,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root engine leaf_table.tcl]
 source [file join $root engine sizes.tcl]
+source [file join $root engine floorplan.tcl]
 
 namespace eval tile {
-    # leaf facts that the leaf table does not hold: the Metal1 of a contact column, the gate
-    # bar and the PMOS tie bar, as offsets from the finger origin in um
-    variable column {0.02 9.98}
-    variable columnHalf 0.13
-    variable gateBar {10.22 10.52}
-    variable tieBar {-0.71 -0.45}
-
-    # rows of NMOS fingers keep a gap, PMOS rows abut so that their wells merge
-    variable rowGap {nmos_finger 0.80 pmos_finger 0.0}
-
-    # clearance from a finger array to the inner edge of its ring, as in the test cells
-    variable ringClearance {p 1.44 n 1.84}
-
-    variable stripeGap 0.30
-    variable stripeOverhang 0.30
-    variable feedGap 0.30
-    variable viaInset 0.05
-    variable columnGap 2.0
-    variable padMargin 2.5
+    variable placements 0
 }
 
 proc tile::grid {value} {
@@ -60,108 +43,9 @@ proc tile::via {layer a b} {
     return 1
 }
 
-# geometry of one transistor array in its own coordinates, finger 0 of row 0 at the origin
-proc tile::arrayGeometry {leaves sizes role} {
-    variable feedGap
-    variable column
-    variable gateBar
-    variable tieBar
-    variable rowGap
-    variable stripeGap
-
-    set size [dict get $sizes transistor $role]
-    set leafName [dict get $size leaf]
-    if {![dict exists $leaves $leafName]} {
-        error "tile: transistor $role: leaf $leafName is not in the leaf table"
-    }
-    set leaf [dict get $leaves $leafName]
-    foreach field {width length} {
-        if {abs([dict get $leaf $field] - [dict get $size $field]) > 1e-6} {
-            error "tile: transistor $role: field $field [dict get $size $field] differs from leaf $leafName ([dict get $leaf $field])"
-        }
-    }
-    if {[dict get $leaf device] ne [dict get $size model]} {
-        error "tile: transistor $role: field model [dict get $size model] differs from leaf $leafName ([dict get $leaf device])"
-    }
-
-    set rows [dict get $size rows]
-    set perRow [expr {[dict get $size fingers] / $rows}]
-    set pitch [dict get $leaf pitch]
-    set sourceX [lindex [dict get $leaf source] 0]
-    set drainX [lindex [dict get $leaf drain] 0]
-    lassign [dict get $leaf bbox] bx1 by1 bx2 by2
-    set rowPitch [expr {$by2 - $by1 + [dict get $rowGap $leafName]}]
-    set pmos [expr {[dict get $leaf device] eq "sg13_hv_pmos"}]
-
-    # Stripes cover the columns, and in the PMOS also the gate and tie bars at VOUT. In the
-    # NMOS the top stripe stops 0.32 um short of the gate bar, whose Metal2 carries the gate.
-    if {$pmos} {
-        set span [list [lindex $tieBar 0] [lindex $gateBar 1]]
-        set first drain
-    } else {
-        set span [list [lindex $column 0] [expr {[lindex $column 1] - 0.08}]]
-        set first source
-    }
-    set count [dict get $size stripes]
-    set stripe [dict get $size stripe]
-    set gap [expr {([lindex $span 1] - [lindex $span 0] - $count * $stripe) / ($count - 1)}]
-    if {$gap < $stripeGap} {
-        error "tile: transistor $role: $count stripes of $stripe um leave [format %.3f $gap] um between them, less than $stripeGap"
-    }
-
-    set lastColumn [expr {$sourceX + $perRow * $pitch}]
-    set middle [expr {($sourceX + $lastColumn) / 2.0}]
-    set feed [dict get $size feed]
-    if {2 * $feed + $feedGap > $lastColumn - $sourceX} {
-        error "tile: transistor $role: field feed: two feeds of $feed um do not fit a row of [format %.2f [expr {$lastColumn - $sourceX}]] um"
-    }
-    dict set array role $role
-    dict set array leaf $leafName
-    dict set array pmos $pmos
-    dict set array rows $rows
-    dict set array perRow $perRow
-    dict set array pitch $pitch
-    dict set array sourceX $sourceX
-    dict set array drainX $drainX
-    dict set array rowPitch $rowPitch
-    dict set array first $first
-    dict set array span $span
-    dict set array stripe $stripe
-    dict set array stripeStep [expr {$stripe + $gap}]
-    dict set array stripes $count
-    dict set array middle $middle
-    dict set array feed $feed
-    dict set array box [list [expr {$bx1}] [expr {$by1}] \
-        [expr {($perRow - 2) * $pitch + 2 * $drainX - $bx1}] \
-        [expr {($rows - 1) * $rowPitch + $by2}]]
-    if {$perRow % 2 == 1} {
-        # an odd row ends on an unmirrored finger
-        dict set array box [lreplace [dict get $array box] 2 2 [expr {($perRow - 1) * $pitch + $bx2}]]
-    }
-    dict set array columns [list $sourceX $lastColumn]
-    return $array
-}
-
-# the ring's tap inner edge around an array box, in whole straight pieces
-proc tile::ringBox {box tap piece} {
-    variable ringClearance
-    set clearance [dict get $ringClearance $tap]
-    lassign $box x1 y1 x2 y2
-    set width [expr {$x2 - $x1 + 2 * $clearance}]
-    set height [expr {$y2 - $y1 + 2 * $clearance}]
-    set nx [expr {int(ceil($width / $piece - 1e-9))}]
-    set ny [expr {int(ceil($height / $piece - 1e-9))}]
-    set left [grid [expr {($x1 + $x2) / 2.0 - $nx * $piece / 2.0}]]
-    set bottom [grid [expr {($y1 + $y2) / 2.0 - $ny * $piece / 2.0}]]
-    return [list $left $bottom [expr {$left + $nx * $piece}] [expr {$bottom + $ny * $piece}] $nx $ny]
-}
-
-proc tile::ring {leaves tap inner} {
+proc tile::ring {ring} {
+    dict with ring {}
     lassign $inner left bottom right top nx ny
-    set straight ${tap}tap_ring_straight
-    set corner ${tap}tap_ring_corner
-    set piece [dict get $leaves $straight length]
-    set width [dict get $leaves $straight width]
     place $corner 0 [expr {$left - $width}] [expr {$bottom - $width}]
     place $corner 0 $right [expr {$bottom - $width}]
     place $corner 0 [expr {$left - $width}] $top
@@ -284,9 +168,10 @@ proc tile::tie {x1 x2 tapEdge outward} {
 # are doubled on Metal4 and Metal5 away from the ring ties below them. The vias leave a
 # window at the pin, whose label must sit on plain Metal3.
 proc tile::stack {x1 y1 x2 y2 pin} {
+    variable stackWindow
     rect metal4 $x1 $y1 $x2 $y2
     rect metal5 $x1 $y1 $x2 $y2
-    foreach {a b} [list [expr {$x1 + 0.1}] [expr {$pin - 1.0}] [expr {$pin + 1.0}] [expr {$x2 - 0.1}]] {
+    foreach {a b} [list [expr {$x1 + 0.1}] [expr {$pin - $stackWindow}] [expr {$pin + $stackWindow}] [expr {$x2 - 0.1}]] {
         rect via3 $a [expr {$y1 + 0.1}] $b [expr {$y2 - 0.1}]
         rect via4 $a [expr {$y1 + 0.1}] $b [expr {$y2 - 0.1}]
     }
@@ -300,103 +185,49 @@ proc tile::pin {name layer x y number} {
     port make $number
 }
 
-proc tile::build {sizesPath} {
-    variable columnGap
-    variable padMargin
-
-    set leaves [leaf_table::load [file join $::root layout leaf leaves.tcl]]
-    set sizes [sizes::load $sizesPath]
-    set cell [dict get $sizes cell]
-    set bus [dict get $sizes strap bus width]
-    set gateWidth [dict get $sizes strap gate width]
-
+# draws a plan of engine/floorplan.tcl into a new cell and returns the cell's name
+proc tile::draw {plan} {
     variable placements 0
+    dict for {name value} [dict get $plan rules] {
+        variable $name $value
+    }
+    set cell [dict get $plan cell]
     addpath [file join $::root layout leaf]
     cellname create $cell
     load $cell
     snap internal
 
-    # arrays and their rings in local coordinates
-    set piece [dict get $leaves ptap_ring_straight length]
-    set ringWidth [dict get $leaves ptap_ring_straight width]
-    foreach role {pmos_diode nmos_switch} tap {n p} {
-        set geometry($role) [arrayGeometry $leaves $sizes $role]
-        set inner($role) [ringBox [dict get $geometry($role) box] $tap $piece]
-    }
-
-    # floorplan: PMOS above NMOS in each column, the RF bus of the column between them
-    set columnWidth 0
-    foreach role {pmos_diode nmos_switch} {
-        lassign $inner($role) l b r t
-        set columnWidth [expr {max($columnWidth, $r - $l + 2 * $ringWidth)}]
-    }
-    set leftCentre [expr {$padMargin + 1.0 + $columnWidth / 2.0}]
-    set rightCentre [expr {$leftCentre + $columnWidth + $columnGap}]
-    set width [expr {$rightCentre + $columnWidth / 2.0 + $padMargin + 1.0}]
-
-    lassign $inner(nmos_switch) l b r t
-    set nmosRingBottom [expr {$bus - 1.0}]
-    set nmosY [expr {$nmosRingBottom + $ringWidth - $b}]
-    set nmosTop [expr {$nmosY + $t + $ringWidth}]
-    set rfBottom $nmosTop
-    set rfTop [expr {$rfBottom + $bus}]
-    lassign $inner(pmos_diode) l b r t
-    set pmosY [expr {$rfTop + $ringWidth - $b}]
-    set pmosTop [expr {$pmosY + $t + $ringWidth}]
-    set voutBottom [expr {$pmosTop - 1.0}]
-    set voutTop [expr {$voutBottom + $bus}]
-
-    set placed {}
-    foreach {name role centre y} [list \
-            MP1 pmos_diode $leftCentre $pmosY MP2 pmos_diode $rightCentre $pmosY \
-            MN1 nmos_switch $leftCentre $nmosY MN2 nmos_switch $rightCentre $nmosY] {
-        lassign $inner($role) l b r t
-        set x [grid [expr {$centre - ($l + $r) / 2.0}]]
-        set y [grid $y]
-        dict set placed $name [list $role $x $y]
-    }
-
-    # fingers, stripes, rings and feeds
+    # fingers, stripes, rings, feeds and ties
     foreach name {MP1 MP2 MN1 MN2} {
-        lassign [dict get $placed $name] role x y
-        set a $geometry($role)
-        lassign $inner($role) l b r t nx ny
-        set tap [expr {[dict get $a pmos] ? "n" : "p"}]
-        set stripesOf [fingers $a $x $y]
-        ring $leaves $tap [list [expr {$l + $x}] [expr {$b + $y}] [expr {$r + $x}] [expr {$t + $y}] $nx $ny]
-        if {[dict get $a pmos]} {
-            feeds $a $stripesOf $x [expr {($rfBottom + $rfTop) / 2.0}] [expr {($voutBottom + $voutTop) / 2.0}]
-            tie [expr {$l + $x}] [expr {$r + $x}] [expr {$t + $y}] 1
-        } else {
-            feeds $a $stripesOf $x [expr {$bus / 2.0}] [expr {($rfBottom + $rfTop) / 2.0}]
-            tie [expr {$l + $x}] [expr {$r + $x}] [expr {$b + $y}] -1
-        }
-        dict set placed $name [list $role $x $y [list [expr {$l + $x - $ringWidth}] [expr {$b + $y - $ringWidth}] [expr {$r + $x + $ringWidth}] [expr {$t + $y + $ringWidth}]]]
+        set array [dict get $plan arrays $name]
+        set geometry [dict get $array geometry]
+        set x [dict get $array x]
+        set stripesOf [fingers $geometry $x [dict get $array y]]
+        ring [dict get $array ring]
+        feeds $geometry $stripesOf $x [dict get $array ends source] [dict get $array ends drain]
+        tie {*}[dict get $array tie]
     }
 
     # buses
-    set leftEdge [expr {$leftCentre - $columnWidth / 2.0}]
-    set rightEdge [expr {$rightCentre + $columnWidth / 2.0}]
-    rect metal3 $leftEdge 0 $rightEdge $bus
-    rect metal3 $leftEdge $voutBottom $rightEdge $voutTop
-    set centre [expr {($leftCentre + $rightCentre) / 2.0}]
-    stack $leftEdge 0.3 $rightEdge [expr {$bus - 2.6}] $centre
-    stack $leftEdge [expr {$voutBottom + 2.6}] $rightEdge [expr {$voutTop - 0.3}] $centre
-    rect metal3 $leftEdge $rfBottom [expr {$leftCentre + $columnWidth / 2.0}] $rfTop
-    rect metal3 [expr {$rightCentre - $columnWidth / 2.0}] $rfBottom $rightEdge $rfTop
+    foreach name {VSS VOUT} {
+        rect metal3 {*}[dict get $plan buses $name]
+    }
+    foreach name {VSS VOUT} {
+        stack {*}[dict get $plan stacks $name]
+    }
+    foreach name {RFP RFN} {
+        rect metal3 {*}[dict get $plan buses $name]
+    }
 
     # cross-couple gate straps
-    set middle [expr {($rfBottom + $rfTop) / 2.0}]
-    gateStrap $geometry(nmos_switch) [dict get $placed MN1] left \
-        [expr {$middle + 1.0}] [expr {$rightCentre - $columnWidth / 4.0}] $gateWidth
-    gateStrap $geometry(nmos_switch) [dict get $placed MN2] right \
-        [expr {$middle - 1.0}] [expr {$leftCentre + $columnWidth / 4.0}] $gateWidth
+    foreach name {MN1 MN2} {
+        gateStrap [dict get $plan arrays $name] [dict get $plan gateStraps $name]
+    }
 
     # pins
-    pin RFP metal3 $leftCentre $middle 1
-    pin RFN metal3 $rightCentre $middle 2
-    pin VOUT metal3 $centre [expr {($voutBottom + $voutTop) / 2.0}] 3
-    pin VSS metal3 $centre [expr {$bus / 2.0}] 4
+    dict for {name pin} [dict get $plan pins] {
+        pin $name {*}$pin
+    }
 
     select top cell
     set instances [llength [instance list children]]
@@ -408,24 +239,22 @@ proc tile::build {sizesPath} {
 
 # The gate bar of every NMOS row is joined on Metal2 at the row's outer end, carried out of
 # the ring, raised to Metal4 and taken to the opposite input's bus.
-proc tile::gateStrap {array placement side height target width} {
+proc tile::gateStrap {array strap} {
     variable stripeOverhang
     variable gateBar
     variable columnHalf
-    variable padMargin
-    lassign $placement role x y ringBox
-    dict with array {}
-    lassign $ringBox rl rb rr rt
+    set x [dict get $array x]
+    set y [dict get $array y]
+    dict with array geometry {}
+    dict with strap {}
     set half [expr {$width / 2.0}]
 
     if {$side eq "left"} {
         set inner [expr {$x + [lindex $columns 0] - $columnHalf - 0.8}]
-        set outer [expr {$rl - $padMargin}]
         set joinX1 [expr {$inner - 0.4}]
         set joinX2 $inner
     } else {
         set inner [expr {$x + [lindex $columns 1] + $columnHalf + 0.8}]
-        set outer [expr {$rr + $padMargin}]
         set joinX1 $inner
         set joinX2 [expr {$inner + 0.4}]
     }
@@ -467,22 +296,40 @@ proc tile::gateStrap {array placement side height target width} {
         [expr {$target + $half - 0.1}] [expr {$height + $half - 0.1}]
 }
 
-# command: SIZES and GDS from the environment, the .mag hierarchy saved beside the GDS
-if {[catch {
-    set cell [tile::build $env(SIZES)]
-    select top cell
-    file mkdir [file dirname $env(GDS)]
-    gds write [file normalize $env(GDS)]
+# Draws a plan, writes the GDS and, where MAG is given, the .mag hierarchy, and quits.
+proc tile::write {plan} {
+    global env
+    if {[catch {
+        set cell [draw $plan]
+        select top cell
+        file mkdir [file dirname $env(GDS)]
+        gds write [file normalize $env(GDS)]
 
-    # saving under a path renames the cell, so the .mag is written after the GDS
-    if {[info exists env(MAG)]} {
-        file mkdir $env(MAG)
-        save [file join $env(MAG) $cell]
+        # saving under a path renames the cell, so the .mag is written after the GDS
+        if {[info exists env(MAG)]} {
+            file mkdir $env(MAG)
+            save [file join $env(MAG) $cell]
+        }
+    } message]} {
+        fail $message
     }
-} message]} {
+    puts "tile: $cell -> $env(GDS)"
+    quit -noprompt
+}
+
+proc tile::fail {message} {
     puts stderr "tile: $message"
     puts stderr $::errorInfo
     exit 1
 }
-puts "tile: $cell -> $env(GDS)"
-quit -noprompt
+
+# command: the plan of the size table in SIZES. A generated layout script sets tile::library
+# and sources this file for its procs alone.
+if {![info exists tile::library]} {
+    if {[catch {
+        floorplan::plan [sizes::load $env(SIZES)] [leaf_table::load [file join $root layout leaf leaves.tcl]]
+    } plan]} {
+        tile::fail $plan
+    }
+    tile::write $plan
+}

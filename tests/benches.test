@@ -9,8 +9,8 @@ set work [file join $root build benches tests]
 set limits [file join $root signoff implant-6m78.limits.toml]
 source [file join $root tests limits.tcl]
 
-# the schematic of implant-6m78
-set netlist [netlist::write [file join $root sizes implant-6m78.tcl] [file join $work rectifier_implant_6m78.spice]]
+# the schematic of the hand-sized first bridge of implant-6m78
+set netlist [netlist::write [file join $root tests cases sizes bridge_100_25.tcl] [file join $work rectifier_implant_6m78.spice]]
 
 set required {
     steady {vout_v ripple_mv pce_pct drift_mv steady_periods steady_cpu_s}

@@ -10,8 +10,9 @@ set work [file join $root build tests guard_ring]
 file delete -force $work
 file mkdir $work
 set cell rectifier_implant_6m78
-set rectifier [file join $root build implant-6m78 mag $cell.mag]
-set schematic [file join $root build implant-6m78 $cell.spice]
+set bridge [file join $root build bridge]
+set rectifier [file join $bridge mag $cell.mag]
+set schematic [file join $bridge $cell.spice]
 
 # exit status and output of a command
 proc run {args} {
@@ -23,16 +24,16 @@ proc run {args} {
     return [list $status $output]
 }
 
-# the tiled rectifier and its schematic, built by make as for make check
+# the tiled test bridge and its schematic, built by make
 proc build_rectifier {} {
     global root cell rectifier
-    exec make -C $root --no-print-directory build/gds/$cell.gds build/implant-6m78/$cell.spice 2>@1
+    exec make -C $root --no-print-directory build/bridge/mag/$cell.mag build/bridge/$cell.spice 2>@1
     if {![file exists $rectifier]} {
         error "make left no $rectifier"
     }
 }
 
-# the rectifier flattened by Magic once, for the tests that read it without Magic
+# the test bridge flattened by Magic once, for the tests that read it without Magic
 proc rectifier_flat {} {
     global rectifier work
     if {![info exists ::flat]} {
@@ -155,7 +156,7 @@ test guard_ring-5.3 {two layouts are not a layout and its schematic} -body {
 } -match glob -result {2 {guard ring: '*test_nmos_finger.mag *test_pmos_finger.mag' is not a layout and its schematic*}}
 
 # the intact layouts
-test guard_ring-6.1 {the test cells and the rectifier pass with their transistors counted} -body {
+test guard_ring-6.1 {the test cells and the test bridge pass with their transistors counted} -body {
     build_rectifier
     set arguments {}
     foreach name {test_nmos_finger test_pmos_finger} {
@@ -169,7 +170,7 @@ test guard_ring-6.1 {the test cells and the rectifier pass with their transistor
 } -result {0 {{test_nmos_finger.mag: 0 PMOS and 1 NMOS transistors inside closed rings, test_nmos_finger.spice} {test_pmos_finger.mag: 1 PMOS and 0 NMOS transistors inside closed rings, test_pmos_finger.spice} {rectifier_implant_6m78.mag: 200 PMOS and 50 NMOS transistors inside closed rings, rectifier_implant_6m78.spice}}}
 
 # by hand: MP1 and MP2 of 100 PMOS fingers, MN1 and MN2 of 25 NMOS fingers
-test guard_ring-6.2 {the rectifier holds 2 x 100 PMOS and 2 x 25 NMOS transistors, as its schematic has} -body {
+test guard_ring-6.2 {the test bridge holds 2 x 100 PMOS and 2 x 25 NMOS transistors, as its schematic has} -body {
     set hand [dict create NMOS [expr {2 * 25}] PMOS [expr {2 * 100}]]
     set counted [guard_ring::verify [rectifier_flat] $schematic $rectifier]
     list [expr {$counted eq $hand}] [expr {[guard_ring::fingers $schematic] eq $hand}] \
@@ -187,13 +188,13 @@ test guard_ring-6.4 {a schematic with one finger fewer than the layout fails wit
 } -returnCodes error -match glob -result {guard ring: *rectifier_implant_6m78.mag:
 *rectifier_implant_6m78.mag holds 50 NMOS transistors (connected hvnmos regions), *rectifier_one_fewer.spice has 49 sg13_hv_nmos fingers}
 
-test guard_ring-6.5 {the rectifier held to a one-finger NMOS schematic fails on both counts} -body {
+test guard_ring-6.5 {the test bridge held to a one-finger NMOS schematic fails on both counts} -body {
     guard_ring::verify [rectifier_flat] [file join $root layout test test_nmos_finger.spice] $rectifier
 } -returnCodes error -match glob -result {*holds 50 NMOS transistors (connected hvnmos regions), *test_nmos_finger.spice has 1 sg13_hv_nmos fingers
 *holds 200 PMOS transistors (connected hvpmos regions), *test_nmos_finger.spice has 0 sg13_hv_pmos fingers}
 
 # Planted leaves: a copy of the project's checks and leaves in a folder of its own, the NMOS
-# leaf changed there, and the rectifier pointed at that copy. Returns the command's status
+# leaf changed there, and the test bridge pointed at that copy. Returns the command's status
 # and output.
 proc planted {name change} {
     global root work cell rectifier schematic

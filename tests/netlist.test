@@ -50,9 +50,9 @@ test netlist-1.3 {PMOS gate, drain and well at VOUT, NMOS gates cross-coupled} -
     }
 } -result {XMP1 {VOUT VOUT RFP VOUT} XMP2 {VOUT VOUT RFN VOUT} XMN1 {RFP RFN VSS VSS} XMN2 {RFN RFP VSS VSS}}
 
-test netlist-1.4 {the committed size table writes a netlist of its own cell} -body {
-    set table [sizes::load [file join $root sizes implant-6m78.tcl]]
-    set text [netlist::text $table sizes/implant-6m78.tcl]
+test netlist-1.4 {the first bridge's size table writes a netlist of its own cell} -body {
+    set table [sizes::load [file join $root tests cases sizes bridge_100_25.tcl]]
+    set text [netlist::text $table tests/cases/sizes/bridge_100_25.tcl]
     list [dict get $table cell] [regexp -all -line {^X} $text]
 } -result {rectifier_implant_6m78 4}
 

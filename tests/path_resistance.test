@@ -6,8 +6,8 @@ source [file join $root checks path_resistance.tcl]
 set cases [file join $root tests cases path_resistance]
 set schematic [file join $cases bridge_schematic.spice]
 set cell rectifier_implant_6m78
-set full [file join $root build full $cell.spice]
-set built [file join $root build implant-6m78 $cell.spice]
+set full [file join $root build bridge full $cell.spice]
+set built [file join $root build bridge $cell.spice]
 set work [exec mktemp -d -t path_resistance.XXXXXX]
 
 # figures agree to 1e-6 relative
@@ -315,11 +315,11 @@ test path_resistance-6.6 {the small bridge matches its schematic} -body {
     dict get [bridge bridge_pass.spice 2.0] verdict
 } -result PASS
 
-# Magic's full netlist of implant-6m78 and its schematic, built by make as for make path-resistance
+# Magic's full netlist of the test bridge and its schematic, built by make
 proc build_rectifier {} {
     global root cell full built
     if {![info exists ::made]} {
-        exec make -C $root --no-print-directory build/full/$cell.spice build/implant-6m78/$cell.spice 2>@1
+        exec make -C $root --no-print-directory build/bridge/full/$cell.spice build/bridge/$cell.spice 2>@1
         foreach path [list $full $built] {
             if {![file isfile $path]} {
                 error "make left no $path"
@@ -398,13 +398,13 @@ proc full_report {netlist {schematicPath ""}} {
         $path_resistance::rectifier_transistors $path_resistance::rectifier_paths 2.0
 }
 
-test path_resistance-7.1 {the intact netlist of implant-6m78 passes with its known paths} -body {
+test path_resistance-7.1 {the intact netlist of the test bridge passes with its known paths} -body {
     build_rectifier
     set report [full_report $full]
     list [path_sums $report] [run -limit 2 -schematic $built $full]
 } -result {{{{RFP high} 1.408162} {{RFN high} 1.475979}} {0 {worse path: RFN high, 1.475979 ohm against a limit of 2 ohm: PASS}}}
 
-test path_resistance-7.2 {every terminal of the four transistors of implant-6m78 has a finite row} -body {
+test path_resistance-7.2 {every terminal of the four transistors of the test bridge has a finite row} -body {
     set text [dict get [full_report $full] text]
     set result {}
     foreach role {MP1 MP2 MN1 MN2} fingers {100 100 25 25} {
@@ -514,7 +514,7 @@ test path_resistance-7.23 {a schematic short of MN2 fails} -body {
 test path_resistance-7.24 {a schematic of 99 fingers in MP2 fails against 100 in the layout} -body {
     set path [plant $built mp2_99.spice {\n(XMP2 [^\n]*) m=100} "\n\\1 m=99"]
     full_report $full $path
-} -returnCodes error -match glob -result {path resistance: sg13_hv_pmos l=0.4u between RFN and VOUT, gate VOUT, bulk VOUT: 100 fingers in *build/full/rectifier_implant_6m78.spice against 99 fingers in */mp2_99.spice
+} -returnCodes error -match glob -result {path resistance: sg13_hv_pmos l=0.4u between RFN and VOUT, gate VOUT, bulk VOUT: 100 fingers in *build/bridge/full/rectifier_implant_6m78.spice against 99 fingers in */mp2_99.spice
 path resistance: *1000 um*990 um*}
 
 file delete -force $work

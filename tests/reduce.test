@@ -169,6 +169,13 @@ test reduce-2.5 {a capacitor goes to the nearer node of the other net, in either
 } -result {a a b b}
 
 # inputs that cannot be read
+# Magic's extresist repeats the rnode of a net's main node on large arrays; ext2spice sums them
+test reduce-2.6 {a repeated rnode adds its capacitance to the first one's} -body {
+    set text "scale 1000 1 0.5\nrnode \"RFP\" 0 3303.99 4860 13320 0\nrnode \"RFP\" 0 3880.35 4860 13320 0\nrnode \"RFP\" 0 -142.765 4860 13320 0\n"
+    set rnodes [dict get [reduce::parse_res $text repeated.res.ext] rnodes]
+    list [dict size $rnodes] [format %.3f [lindex [dict get $rnodes RFP] 0]] [lrange [dict get $rnodes RFP] 1 2]
+} -result {1 7041.575 {4860.0 13320.0}}
+
 test reduce-3.1 {a device line that cannot be read fails with its line} -body {
     reduced 2 [variant garbled .res.ext garbled_device.res.ext]
 } -returnCodes error -match glob -result {reduce: *garbled/pair.res.ext:61: device sg13_hv_pmos at 100 1000 has 9 terminal fields, a MOS needs 10}
@@ -221,14 +228,15 @@ test reduce-3.8 {two conductances that overflow their sum fail naming the extrac
     reduced 2 [file join $folder pair]
 } -returnCodes error -match glob -result {reduce: *overflow/pair: *}
 
-# the bridge of implant-6m78
+# the test bridge
 set cell rectifier_implant_6m78
-set schematic [file join $root build implant-6m78 $cell.spice]
-set flat [file join $root build extracted work $cell ${cell}_flat]
+set bridge [file join $root build bridge]
+set schematic [file join $bridge $cell.spice]
+set flat [file join $bridge extracted work $cell ${cell}_flat]
 set block [file join $work $cell.spice]
 
-# The block is reduced here, not by make, so that the test neither rewrites build/extracted
-# nor reads a netlist left by an older reducer.
+# The block is reduced here, not by make, so that the test neither rewrites
+# build/bridge/extracted nor reads a netlist left by an older reducer.
 proc reduce_block {} {
     global flat schematic block
     if {![file exists $block]} {
@@ -273,7 +281,7 @@ test reduce-4.2 {the reduction reads the layout: half a ground bus raises the pa
     set here [pwd]
     cd $folder
     set env(CELL) $cell
-    set env(GDS) [file join $root build gds $cell.gds]
+    set env(GDS) [file join $bridge $cell.gds]
     set env(OUT) [file join $folder $cell.gds]
     set status [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $cases narrow_strap.tcl] </dev/null >& narrow.log}]
     set env(GDS) $env(OUT)
@@ -387,6 +395,29 @@ test reduce-6.6 {a negative resistor of the .spice fails with its line} -body {
     reduced 2 [file join $folder pair]
 } -returnCodes error -match glob -result {reduce: *negative/pair.spice:14: negative resistance -1.0}
 
+# an rnode of negative capacitance, of which ext2spice writes no capacitor
+proc negative_rnode {name keep} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    file copy -force [file join $::cases pair.ext] [file join $folder pair.ext]
+    write_lines [file join $folder pair.res.ext] \
+        [lmap line [lines_of [file join $::cases pair.res.ext]] {regsub {^rnode "RFP.n2" 0 1000 } $line {rnode "RFP.n2" 0 -1000 }}]
+    set lines [lines_of [file join $::cases pair.spice]]
+    if {!$keep} {
+        set lines [lsearch -all -inline -not -regexp $lines {^C6 RFP.n2 VSS }]
+    }
+    write_lines [file join $folder pair.spice] $lines
+    return [file join $folder pair]
+}
+
+test reduce-6.7 {a negative rnode that ext2spice leaves out passes} -body {
+    file exists [reduced 2 [negative_rnode negative_left_out 0]]
+} -result 1
+
+test reduce-6.8 {a negative rnode whose capacitor the .spice still holds fails} -body {
+    reduced 2 [negative_rnode negative_kept 1]
+} -returnCodes error -match glob -result {reduce: capacitance differs, 38 fF between RFP and VSS in *negative_kept/pair.spice against 37 fF in *}
+
 # planted copies of the bridge's extraction and schematic
 proc planted {name} {
     global work flat schematic cell
@@ -438,6 +469,8 @@ test reduce-7.1 {a finger missing from all three files fails with 249 fingers ag
     reduce_planted $folder
 } -returnCodes error -match glob -result {reduce: the reduction of *finger/rectifier_implant_6m78_flat holds 249 fingers, the schematic *finger/rectifier_implant_6m78.spice holds 250: sg13_hv_pmos l=0.4u between RFP and VOUT, gate VOUT, bulk VOUT: 99 fingers in * against 100 fingers in *; sg13_hv_pmos l=0.4u between RFP and VOUT, gate VOUT, bulk VOUT: 990 um in * against 1000 um in *}
 
+# The cut falls inside line 4, at a place that moves with the length of the size table's
+# path in the schematic's first line.
 test reduce-7.2 {a half-length schematic fails with its file and line} -body {
     set folder [planted half]
     set path [planted_schematic $folder]
@@ -448,7 +481,7 @@ test reduce-7.2 {a half-length schematic fails with its file and line} -body {
     puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2 - 1}]]
     close $channel
     reduce_planted $folder
-} -returnCodes error -match glob -result {reduce: *half/rectifier_implant_6m78.spice:4: device XMP has model 'XMP', not sg13_hv_nmos or sg13_hv_pmos}
+} -returnCodes error -match glob -result {reduce: *half/rectifier_implant_6m78.spice:4: device XMP2 has model 'V', not sg13_hv_nmos or sg13_hv_pmos}
 
 test reduce-7.3 {a garbled schematic fails with its file and line} -body {
     set folder [planted garbled]

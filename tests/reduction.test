@@ -8,9 +8,15 @@ set check [file join $root checks reduction.tcl]
 set temporary [exec mktemp -d -t reduction.XXXXXX]
 
 set cell rectifier_implant_6m78
-set schematic [file join $root build implant-6m78 $cell.spice]
-set reducedNetlist [file join $root build extracted $cell.spice]
-set fullNetlist [file join $root build full $cell.spice]
+set bridge [file join $root build bridge]
+set schematic [file join $bridge $cell.spice]
+set reducedNetlist [file join $bridge extracted $cell.spice]
+set fullNetlist [file join $bridge full $cell.spice]
+set magicNetlist [file join $bridge extracted work $cell ${cell}_flat.spice]
+
+# The test bridge lies within the tolerance everywhere, so the project's pending rows of the
+# built block would be stale here.
+set noPending [file join $cases pending_none.txt]
 set drift [reduction::drift_limit [file join $root signoff implant-6m78.limits.toml]]
 
 set full {vout_v 1.23482 pce_pct 63.6301 ripple_mv 3.453 drift_mv 0.007}
@@ -91,11 +97,11 @@ proc before_simulation {script} {
 }
 
 proc structure_run {reduced full {schematicPath ""}} {
-    global schematic temporary
+    global schematic temporary magicNetlist noPending
     if {$schematicPath eq ""} {
         set schematicPath $schematic
     }
-    before_simulation [list reduction::run implant-6m78 $schematicPath $reduced $full ss_cold [file join $temporary run]]
+    before_simulation [list reduction::run implant-6m78 $schematicPath $reduced $full $magicNetlist ss_cold [file join $temporary run] $noPending]
 }
 
 # limits
@@ -197,7 +203,7 @@ set none [file join $cases none.spice]
 # what is wrong with the command's answer to missing netlists, empty when nothing is
 proc missing_netlists {script} {
     global none
-    lassign [command $script -config implant-6m78 $none $none $none] status output
+    lassign [command $script -config implant-6m78 -magic $none $none $none $none] status output
     set wrong {}
     if {$status != 1} {
         lappend wrong "exit status $status, not 1"
@@ -240,12 +246,16 @@ test reduction-4.2 {a copy of the command that exits 0 on failure fails the test
 } -result {{exit status 0, not 1}}
 
 test reduction-4.3 {the command without the schematic prints its usage and exits 2} -body {
-    command $check -config implant-6m78 $reducedNetlist $fullNetlist
-} -result {2 {usage: tclsh checks/reduction.tcl -config CONFIG ?-work FOLDER? SCHEMATIC REDUCED FULL}}
+    command $check -config implant-6m78 -magic $magicNetlist $reducedNetlist $fullNetlist
+} -result {2 {usage: tclsh checks/reduction.tcl -config CONFIG -magic MAGIC ?-work FOLDER? ?-pending FILE? SCHEMATIC REDUCED FULL}}
+
+test reduction-4.3.1 {the command without Magic's netlist of the same extraction prints its usage and exits 2} -body {
+    lindex [command $check -config implant-6m78 $schematic $reducedNetlist $fullNetlist] 0
+} -result 2
 
 test reduction-4.4 {the command with a missing schematic exits 1 before ngspice starts} -body {
     with_ngspice ngspice_marker {} {
-        lassign [command $check -config implant-6m78 -work [file join $temporary run] $none $reducedNetlist $fullNetlist] status output
+        lassign [command $check -config implant-6m78 -magic $magicNetlist -pending $noPending -work [file join $temporary run] $none $reducedNetlist $fullNetlist] status output
     }
     list $status [file exists [file join $temporary bin started]] $output
 } -match glob -result "1 0 {reduction: $none: no such file\nreduction: 1 difference in structure, nothing simulated\nreduction: FAIL}"
@@ -254,7 +264,7 @@ test reduction-4.5 {a drift over the limit exits 1, and the copy that exits 0 fa
     set files {reduced.figures steady_reduced.figures full.figures steady_full_drift_over.figures}
     with_ngspice ngspice_figures $files {
         set statuses [lmap script [list $check [planted_command]] {
-            lindex [command $script -config implant-6m78 -work [file join $temporary run] $schematic $reducedNetlist $fullNetlist] 0
+            lindex [command $script -config implant-6m78 -magic $magicNetlist -pending $noPending -work [file join $temporary run] $schematic $reducedNetlist $fullNetlist] 0
         }]
     }
     set statuses
@@ -396,7 +406,7 @@ test reduction-6.11 {a feed resistor taken out of the mesh fails on the resistan
     set path [plant no_feed.spice $reducedNetlist {^R3 VSS VSS_a2r1g1_channel \S+\n} ""]
     lassign [structure_run $path $fullNetlist] status message
     list $status [lsearch -all -inline -glob [split $message \n] "reduction: the *"]
-} -match glob -result {1 {{reduction: the source of MN2 is * ohm from its port in */no_feed.spice against 0.440596 ohm in *, more than 3 % apart} {reduction: the wiring of the reduced netlist differs from the full one, nothing simulated}}}
+} -match glob -result {1 {{reduction: the source of MN1 is 0.478229 ohm from its port in */no_feed.spice against 0.471640 ohm in *_flat.spice, more than 0.5 % apart} {reduction: the source of MN2 is 3.838468 ohm from its port in */no_feed.spice against 0.442899 ohm in *_flat.spice, more than 0.5 % apart} {reduction: the bulk of MN2 is 1.704076 ohm from its port in */no_feed.spice against 1.361001 ohm in *_flat.spice, more than 0.5 % apart} {reduction: the source of MN2 is * ohm from its port in */no_feed.spice against 0.440596 ohm in *, more than 3 % apart} {reduction: the bulk of MN2 is 1.704076 ohm from its port in */no_feed.spice against 1.358722 ohm in *full/*, more than 3 % apart} {reduction: the wiring of the reduced netlist differs from the full one, nothing simulated}}}
 
 test reduction-6.12 {the smallest capacitor taken out fails on the capacitance between its ports} -body {
     set path [plant no_capacitor.spice $reducedNetlist {^C25 [^\n]*\n} ""]
@@ -410,23 +420,54 @@ test reduction-6.13 {the capacitance between the ports of the two built netlists
     lmap key [lsort [dict keys $pairs]] {list $key [format %.3g [expr {[dict get $pairs $key] * 1e15}]]}
 } -result {{{A A} 5} {{A B} 5}}
 
+# terminals apart from signoff's netlist against the pending list
+set apart {{MN1 drain {the drain of MN1 is apart}} {MN2 drain {the drain of MN2 is apart}}}
+
+test reduction-6.14 {a listed terminal is a known miss and an unlisted one fails} -body {
+    reduction::listed implant-6m78 $apart [file join $cases pending_mn1.txt]
+} -match glob -result {{{known miss, listed in */pending_mn1.txt: the drain of MN1 is apart}} {{reduction: the drain of MN2 is apart}}}
+
+test reduction-6.15 {a listed terminal that is not apart is a stale row} -body {
+    lindex [reduction::listed implant-6m78 [lrange $apart 0 0] [file join $cases pending_stale.txt]] 1
+} -result {{reduction: stale pending row rectgen:reduction:implant-6m78:MP1:source, the source of MP1 is within the tolerance, remove the row}}
+
+test reduction-6.16 {a row of another configuration lists nothing here} -body {
+    lindex [reduction::listed implant-6m78 [lrange $apart 0 0] [file join $cases pending_other.txt]] 1
+} -result {{reduction: the drain of MN1 is apart}}
+
+test reduction-6.17 {a missing pending list fails} -body {
+    reduction::listed implant-6m78 {} [file join $cases no_pending.txt]
+} -returnCodes error -match glob -result {reduction: cannot read the pending list */no_pending.txt}
+
+# The reduced netlist is held to Magic's full netlist of its own extraction within 0.5 %.
+test reduction-6.18 {the bridge's reduced netlist lies within 0.5 % of Magic's netlist of the same extraction} -body {
+    lassign [reduction::wiring $schematic $reducedNetlist $fullNetlist $magicNetlist] lines failures apart
+    list [llength $lines] $failures $apart
+} -result {17 {} {}}
+
+test reduction-6.19 {Magic's netlist with the first resistor at RFP raised to 100 ohm fails against the reduced one} -body {
+    set planted [plant magic_raised.spice $magicNetlist {^(R\d+ RFP RFP\.n\d+ )\S+$} {\1100}]
+    lassign [reduction::wiring $schematic $reducedNetlist $fullNetlist $planted] lines failures apart
+    list [expr {[llength $failures] > 0}] [string match "*against * ohm in *magic_raised.spice, more than 0.5 % apart" [lindex $failures 0]]
+} -result {1 1}
+
 # runs on a stand-in for ngspice
 test reduction-7.1 {a drift over the limit in the full run fails the run naming the run and the limit} -body {
     with_ngspice ngspice_figures {reduced.figures steady_reduced.figures full.figures steady_full_drift_over.figures} {
-        set result [reduction::run implant-6m78 $schematic $reducedNetlist $fullNetlist ss_cold [file join $temporary run]]
+        set result [reduction::run implant-6m78 $schematic $reducedNetlist $fullNetlist $magicNetlist ss_cold [file join $temporary run] $noPending]
     }
     list [dict get $result verdict] [lrange [split [dict get $result text] \n] end-1 end]
 } -match glob -result {FAIL {{reduction: drift_mv of the full run is 1.01 mV, over the limit max = 1 mV of row steady_state in */signoff/implant-6m78.limits.toml} {reduction: FAIL}}}
 
 test reduction-7.2 {a nan drift from the reduced run fails naming the figure and the netlist} -body {
     with_ngspice ngspice_figures {reduced.figures steady_reduced_drift_nan.figures full.figures steady_full.figures} {
-        reduction::run implant-6m78 $schematic $reducedNetlist $fullNetlist ss_cold [file join $temporary run]
+        reduction::run implant-6m78 $schematic $reducedNetlist $fullNetlist $magicNetlist ss_cold [file join $temporary run] $noPending
     }
 } -returnCodes error -match glob -result "reduction: the reduced netlist $reducedNetlist*drift_mv*'nan'*not a finite number*"
 
 test reduction-7.3 {a reduced run that prints no drift_mv fails} -body {
     with_ngspice ngspice_figures {reduced.figures steady_reduced_no_drift.figures full.figures steady_full.figures} {
-        reduction::run implant-6m78 $schematic $reducedNetlist $fullNetlist ss_cold [file join $temporary run]
+        reduction::run implant-6m78 $schematic $reducedNetlist $fullNetlist $magicNetlist ss_cold [file join $temporary run] $noPending
     }
 } -returnCodes error -match glob -result "reduction: the reduced netlist $reducedNetlist: spice: steady.sp at ss_cold printed no figure drift_mv; see *"
 
@@ -438,7 +479,7 @@ test reduction-7.4 {an ngspice that hangs is stopped by the guard and fails nami
     set ::spice::guard_s 3
 } -body {
     with_ngspice ngspice_hung {} {
-        reduction::run implant-6m78 $schematic $reducedNetlist $fullNetlist ss_cold [file join $temporary run]
+        reduction::run implant-6m78 $schematic $reducedNetlist $fullNetlist $magicNetlist ss_cold [file join $temporary run] $noPending
     }
 } -cleanup {
     if {$guarded} {
@@ -450,7 +491,7 @@ test reduction-7.4 {an ngspice that hangs is stopped by the guard and fails nami
 
 # the one run of the real netlists, about 21 s of CPU
 test reduction-8.1 {the built netlists pass with both drifts under the limit} -body {
-    set result [reduction::run implant-6m78 $schematic $reducedNetlist $fullNetlist ss_cold [file join $temporary real]]
+    set result [reduction::run implant-6m78 $schematic $reducedNetlist $fullNetlist $magicNetlist ss_cold [file join $temporary real] $noPending]
     set lines [split [dict get $result text] \n]
     list [dict get $result verdict] [lsearch -inline -glob $lines drift_mv*]
 } -match regexp -result {^PASS \{drift_mv +0\.0\d+ +0\.0\d+ +max 1  pass\}$}

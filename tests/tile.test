@@ -50,9 +50,9 @@ test tile-1.2 {Magic extracts every finger of the small bridge on its nets} -bod
 
 # tables that the tiler must refuse, each with the field named
 foreach {number name pattern} {
-    2.1 good       {*tile: transistor pmos_diode: field length 0.50 differs from leaf pmos_finger (0.40)*}
-    2.2 wide_feed  {*tile: transistor nmos_switch: field feed: two feeds of 2.5 um do not fit a row of 4.98 um*}
-    2.3 unknown_leaf {*tile: transistor nmos_switch: leaf nmos_finger_wide is not in the leaf table*}
+    2.1 good       {*tile: floorplan: transistor pmos_diode: field length 0.50 differs from leaf pmos_finger (0.40)*}
+    2.2 wide_feed  {*tile: floorplan: transistor nmos_switch: field feed: two feeds of 2.5 um do not fit a row of 4.98 um*}
+    2.3 unknown_leaf {*tile: floorplan: transistor nmos_switch: leaf nmos_finger_wide is not in the leaf table*}
     2.4 missing    {*size table: cannot read*missing.tcl*}
 } {
     test tile-$number "the tiler refuses $name.tcl and writes no GDS" -body {

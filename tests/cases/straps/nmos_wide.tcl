@@ -1,17 +1,15 @@
-# hand sizing of implant-6m78, worked in doc/implant_6m78_sizing.rst
-
-cell rectifier_implant_6m78
+cell rectifier_nmos_wide
 
 transistor pmos_diode {
     model    sg13_hv_pmos
     leaf     pmos_finger
     width    10.0
     length   0.40
-    fingers  100
-    rows     2
+    fingers  12
+    rows     1
     stripes  5
     stripe   2.0
-    feed     6.0
+    feed     4.0
 }
 
 transistor nmos_switch {
@@ -19,17 +17,17 @@ transistor nmos_switch {
     leaf     nmos_finger
     width    10.0
     length   0.45
-    fingers  25
-    rows     1
-    stripes  4
-    stripe   2.2
-    feed     6.0
+    fingers  60
+    rows     2
+    stripes  2
+    stripe   4.75
+    feed     9.0
 }
 
 strap bus {
-    width    8.0
+    width    5.0
 }
 
 strap gate {
-    width    0.6
+    width    0.8
 }
