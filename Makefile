@@ -34,7 +34,6 @@ all: tables gds netlists extracted signoff
 # device tables, swept again only where the kit's models or a sweep deck changed
 tables:
 	tclsh bin/rectgen tables
-	@touch $(TABLES_BUILT)
 
 $(TABLES_BUILT): engine/tables.tcl engine/corners.tcl engine/spice.tcl $(wildcard benches/devices/*) layout/leaf/leaves.tcl
 	tclsh bin/rectgen tables

@@ -100,7 +100,7 @@ The figures below were made at ss_cold at commit 5d5d761 by ``spice::run`` on
 parameters from ``signoff/implant-6m78.limits.toml`` and the listed solver_reltol
 and points_per_period. KLU was switched on by a deck holding ``.options klu`` and
 an include of the bench. The schematic is the netlist that ``netlist::write`` makes
-from ``sizes/implant-6m78.tcl``, and the full netlist is Magic's R and C extraction
+from the size table of the first bridge, now ``tests/cases/sizes/bridge_100_25.tcl``, and the full netlist is Magic's R and C extraction
 ``build/full/rectifier_implant_6m78.spice``, with 250 fingers and 7228 resistors. Repeated
 runs of the schematic differ in CPU time by up to a quarter, so they show no difference
 between the solvers. The same sweep at tt on the schematic put ripple_mv 0.6 % to 0.9 %

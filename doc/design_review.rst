@@ -5,7 +5,7 @@ This table holds the findings of the design review of the rectifier (R1 to R11),
 from a second review of the architecture that held (S1), and R14 of the second review round,
 on the reduced extraction. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. In this release
-the leaf cells and the bridge of implant-6m78 are built. Where a part is not built yet, the
+the leaf cells, the sizing engine and the bridge of implant-6m78 are built. Where a part is not built yet, the
 last column names its row on ``signoff/pending`` and the run that will close it. Figures in the
 failing cases come from schematic runs of the design review that are not kept in the
 repository, or from arithmetic where this is said.
@@ -45,8 +45,10 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - The search is bounded by simulation cost, not by a finger count. tag-13m56 is expected
        near 800 fingers, and the review found 2.041 V with 2 x 4000 um of PMOS. The fault entry
        is added only after the tag-13m56 build meets dc_output at every corner.
-     - ``rectgen:engine:sizing`` and ``tag-13m56:spec``, closed when the schematic steady bench
-       of the engine's tag-13m56 sizes reaches 2.0 V at ss_cold with room for extraction.
+     - ``sizing-4.1`` of ``tests/sizing.test``: the schematic steady bench of the engine's
+       tag-13m56, 2 x 350 PMOS and 2 x 70 NMOS fingers at commit 4fd807e, gives 2.037 V at
+       ss_cold, above 2.0 V and the 5.3 mV that implant-6m78 lost to extraction
+       (``doc/sizing.rst``). ``tag-13m56:spec``, closed by its extracted run.
        ``rectgen:fault:pmos_quarter``, closed when the patch turns spec:dc_output on tag-13m56
        from pass to fail.
    * - R3
@@ -59,8 +61,9 @@ a figure or a fault check would be weakened without any row being judged wrongly
        crossing, and CI times every bench and every signoff run.
      - The benches print their periods and CPU time, and ``doc/budget.rst`` gives both for each
        bench and corner on the extracted implant-6m78 with the RC factor against the schematic.
-       The time of .ci/run on two cores is measured by the CI run that ``doc/budget.rst``
-       names.
+       The engine's search prices each candidate in carrier periods at those measured costs
+       (``sizing-1.1`` of ``tests/sizing.test`` against a hand count). The time of .ci/run on two
+       cores is measured by the CI run that ``doc/budget.rst`` names.
    * - R4
      - The settle bench took its final value from the last point of its own run. bench-1m with
        70 nF truly settles in 55.8 us and fails, yet runs of 50 to 80 us reported 36 to 48 us and
@@ -83,9 +86,10 @@ a figure or a fault check would be weakened without any row being judged wrongly
        at the middle or meshed. Current density gives only a lower bound.
      - ``make path-resistance`` in CI lists the conduction path of the extracted implant-6m78
        and fails above 2 ohm, with the straps fed at the middle of each row
-       (``doc/rectifier_layout.rst``). ``rectgen:engine:sizing``, ``tag-13m56:pex`` and
-       ``tag-13m56:spec``, closed by the same listing for tag-13m56 and its steady bench at
-       ss_cold at or above 2.0 V.
+       (``doc/rectifier_layout.rst``). The engine chooses the strap widths for a predicted
+       path within 2 ohm (``tests/straps.test``). ``tag-13m56:pex`` and ``tag-13m56:spec``,
+       closed by the same listing for tag-13m56 and its steady bench at ss_cold at or above
+       2.0 V.
    * - R6
      - At 5.0 V amplitude with VOUT held at 3.4 V the review's runs put RFP and RFN at 3.88 to
        4.03 V, above the 3.3 V drain-source maximum of the hv devices. Signoff does not judge
@@ -145,9 +149,9 @@ a figure or a fault check would be weakened without any row being judged wrongly
        simulated 77.9 %, and steers the search to smaller NMOS.
      - medium
      - The term is dropped from the loss relation.
-     - ``rectgen:engine:sizing``, closed when the predicted loss for tag-13m56 at ss_cold lies
-       within 10 % of the simulated input power minus output power. A larger miss becomes a
-       ``rectgen:predict:*`` row.
+     - ``sizing-4.2`` of ``tests/sizing.test``: the predicted loss of the engine's tag-13m56 at
+       ss_cold lies within 10 % of the input power less the output power of its schematic steady
+       bench (1.3 % apart at commit 4fd807e).
    * - S1
      - Mismatch never reaches the RF limiters. The clamp bench holds both inputs at VSS, which
        keeps the RF limiters off, and device_stress runs without mismatch. An RF limiter holding

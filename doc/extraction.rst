@@ -39,8 +39,14 @@ nodes. The resistor values are read from Magic's netlist, because ``ext2spice`` 
 milliohm to every value of the ``.res.ext``, and the reduction is meant to keep Magic's netlist
 as written. The two files must hold the same number of resistors and devices. The capacitance
 between each pair of nets in the ``.ext`` and ``.res.ext`` must equal that of Magic's netlist
-within its rounding, 1e-4 of the value and 1 aF. Every number of the three files is read as
-a finite number, and a nan or inf fails with its file and line.
+within its rounding, 1e-4 of the value and 1 aF. Two habits of Magic enter that comparison. On
+large arrays ``extresist`` writes the rnode of a net's main node more than once, and
+``ext2spice`` sums the repeats, so the reduction sums them too. ``extresist`` also leaves a
+negative capacitance on a few wiring nodes, for which ``ext2spice`` writes no capacitor, so the
+comparison leaves those out while the reduction keeps them and with them the total of the
+``.ext``. On the engine-sized implant-6m78 at commit 4fd807e one such node held -3.48 fF on RFP.
+Every number of the three files is read as a finite number, and a nan or inf fails with its
+file and line.
 
 The schematic is read whole. The reduction reads back the netlist that it is about to write
 and holds the finger count and summed width of each array, as model, length and terminal ports
@@ -77,8 +83,9 @@ Every wiring node that is neither a port nor a group terminal is removed by star
 elimination, fewest neighbours first. The elimination is exact for the wiring with each
 group's terminals tied, so the resistance from each port to each group is that of Magic's
 netlist with the same terminals tied. What remains is the ladder between the groups, with the
-couplings that the stripes make between every pair of groups along them. For implant-6m78 at
-k = 25 that is 210 resistors. Two variants were tried in probes on implant-6m78 before commit
+couplings that the stripes make between every pair of groups along them. For the first bridge
+of implant-6m78, 250 fingers, at k = 25 that is 210 resistors, and for the engine-sized bridge of
+1150 fingers 4003 resistors. Two variants were tried in probes on implant-6m78 before commit
 1baf7cf and left out. Dropping each coupling below a thousandth of the smaller total
 conductance of its ends raised the resistance from VOUT to MP1 by 3.6 % at k = 10, so none are
 dropped. Keeping the wiring nodes of more than eight neighbours instead of eliminating them
@@ -104,7 +111,7 @@ substrate is the ground net.
 Choice of k
 -----------
 
-The group size was chosen on implant-6m78 by running the steady and settle benches at ss_cold,
+The group size was chosen on the first bridge of implant-6m78, 250 fingers, by running the steady and settle benches at ss_cold,
 where the margins are smallest, on Magic's full netlist and on reductions with k = 5, 10, 25
 and 50. Each figure comes from ``spice::run`` of ``engine/spice.tcl`` with the corner's
 parameters from ``signoff/implant-6m78.limits.toml``, KLU on, at commit 1baf7cf. The full
@@ -183,10 +190,22 @@ schematic ``build/CONFIG/CELL.spice``. Each netlist is read whole, every transis
 terminal must reach a port through the wiring, and the transistors are grouped by model,
 length, channel ports, gate port and bulk port. The groups, their finger counts, their summed
 widths and the ports must agree in all three. The resistance from each port to the drain,
-source, gate and bulk of each bridge transistor must lie within 3 % of the full netlist's,
-which read up to 1.94 % apart on implant-6m78 in the CI run that ``doc/budget.rst`` names,
-because signoff extracts the wiring on its own,
-and the capacitance between each pair of ports within 0.05 % and 1 aF. Any difference fails the
+source, gate and bulk of each bridge transistor must lie within 0.5 % of that in Magic's full
+netlist of the extraction that the reduction was made from
+(``build/extracted/work/CELL/CELL_flat.spice``), and within 3 % of that in signoff's full
+netlist. The capacitance between each pair of ports must lie within 0.05 % and 1 aF of
+signoff's.
+
+signoff extracts a GDS that it flattens itself, and on it Magic's ``extresist`` reads apart from
+the extraction of the tiled GDS. On the first bridge the two read up to 1.94 % apart in the CI
+run that ``doc/budget.rst`` names. On the engine-sized implant-6m78 at commit 4fd807e the drains
+of MN1 and MN2 read 4.1 % and 3.9 % apart (0.1902 against 0.1984 and 0.1979 ohm), while the
+reduced netlist lay within 0.03 % of Magic's own extraction on every terminal. Reading that
+extraction back through a GDS written by Magic, and extracting it with signoff's own Magic
+script, gave Magic's figures again, so the difference lies in signoff's flattening. A terminal
+beyond 3 % of signoff's netlist fails unless ``signoff/pending`` lists it as
+``rectgen:reduction:CONFIG:ROLE:TERMINAL``, where it is printed as a known miss, and such a row
+fails as stale once its terminal is within 3 %. Any difference fails the
 check before anything is simulated. The check then runs the steady bench at ss_cold on the reduced and the
 full netlist and prints both sets of figures side by side. It fails where the reduced vout_v
 lies more than 2 mV from the full one, pce_pct more than 0.3 points, or ripple_mv more than

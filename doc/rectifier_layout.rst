@@ -1,13 +1,16 @@
 Rectifier layout
 ================
 
-The tiler ``layout/tile.tcl`` is a Magic script that builds the top cell of a configuration from
-its size table (``build/CONFIG/sizes.tcl``) and the leaf table (``layout/leaf/leaves.tcl``). It
-places the leaf fingers in arrays, closes a guard ring of the right tap type around each array,
-draws the straps, feeds and buses, joins the cross-coupled gates and labels the four pins on
-Metal3. make runs it with the size table in ``SIZES`` and writes ``build/gds/CELL.gds`` and the
-Magic hierarchy under ``build/CONFIG/mag``. The netlist ``build/CONFIG/CELL.spice`` is written
-by ``engine/netlist.tcl`` from the same size table alone, apart from the layout.
+The tiler ``layout/tile.tcl`` holds the Magic procedures that draw the top cell of a
+configuration: the leaf fingers in arrays, a closed guard ring of the right tap type around each
+array, the straps, feeds and buses, the cross-coupled gates and the four pins on Metal3. What
+they draw is a plan that ``engine/floorplan.tcl`` computes apart from Magic from the size table
+(``build/CONFIG/sizes.tcl``) and the leaf table (``layout/leaf/leaves.tcl``). ``bin/rectgen
+size`` writes the plan into the Magic script ``build/CONFIG/CELL.layout.tcl``, and make runs
+that script from the project's root, which writes ``build/gds/CELL.gds`` and the Magic
+hierarchy under ``build/CONFIG/mag``. The netlist ``build/CONFIG/CELL.spice`` is written by
+``engine/netlist.tcl`` from the same size table alone, apart from the layout. The tiler still
+runs alone with a size table in ``SIZES``, as the tests do.
 
 Floorplan
 ---------
@@ -273,16 +276,17 @@ a cell that it could not read fails the check. The check floods the space outsid
 on a grid compressed to the rectangles' edges, and every hv transistor must lie inside a closed
 ring of its own tap type, p+ around NMOS and n+ around PMOS. It counts the transistors of each
 kind as connected regions of gate rectangles and holds each count to the fingers of that model
-in the schematic, 200 PMOS and 50 NMOS for implant-6m78. The check prints the time of the
-flattening and of the check for every layout. On implant-6m78 they were 0.25 to 0.26 s and 0.19
-to 0.22 s in three runs of ``tclsh checks/guard_ring.tcl
+in the schematic, 1000 PMOS and 150 NMOS for implant-6m78 as the engine sizes it. The check prints the time of the
+flattening and of the check for every layout. On implant-6m78 of 1150 fingers they were 0.34 to
+0.46 s and 0.95 to 1.63 s in three runs of ``tclsh checks/guard_ring.tcl
 build/implant-6m78/mag/rectifier_implant_6m78.mag build/implant-6m78/rectifier_implant_6m78.spice``
-at commit 9a97014 with the tree built.
+at commit 4fd807e with the tree built. On the first bridge of 250 fingers the check took 0.19 to
+0.22 s at commit 9a97014, so its time grows about in proportion to the fingers.
 
 The planted fault ``tests/faults/guard_ring_gap.patch`` makes the tiler leave out the second
 straight piece on the left side of the ring around MN1. The faults check of
 ``signoff/implant-6m78.toml`` rebuilds the layout under it and requires ``make check`` to fail.
-The check then reports that 25 of 50 NMOS transistors lie in no closed p+ ring and names the
+The check then reports that 75 of 150 NMOS transistors lie in no closed p+ ring and names the
 first three open diffusion rectangles.
 
 Notes
