@@ -10,15 +10,7 @@ namespace eval predict {
 # predicted.csv: a dict from corner and figure to {value unit}
 proc predict::predicted {path} {
     variable header
-    if {[catch {open $path} channel]} {
-        error "predict: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    if {$text eq "" || [string index $text end] ne "\n"} {
-        error "predict: $path is empty or cut short"
-    }
-    set lines [split [string trimright $text \n] \n]
+    set lines [summary::lines $path predict]
 
     # the engine's comment lines come ahead of the header
     set number 1

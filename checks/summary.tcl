@@ -40,18 +40,23 @@ proc summary::fields {line} {
     return $fields
 }
 
-# signoff's values.csv: a dict from row to a list of {where value unit}
-proc summary::values {path} {
-    variable header
+# the lines of a CSV file that must end with a newline; prefix names the check in messages
+proc summary::lines {path prefix} {
     if {[catch {open $path} channel]} {
-        error "summary: cannot read $path"
+        error "$prefix: cannot read $path"
     }
     set text [read $channel]
     close $channel
     if {$text eq "" || [string index $text end] ne "\n"} {
-        error "summary: $path is empty or cut short"
+        error "$prefix: $path is empty or cut short"
     }
-    set lines [split [string trimright $text \n] \n]
+    return [split [string trimright $text \n] \n]
+}
+
+# signoff's values.csv: a dict from row to a list of {where value unit}
+proc summary::values {path} {
+    variable header
+    set lines [lines $path summary]
     if {[fields [lindex $lines 0]] ne $header} {
         error "summary: $path:1: the header is not '[join $header ,]'"
     }
