@@ -4,14 +4,12 @@ Simulation budget
 CI has 60 minutes on a machine of two cores. The benches run on the project's reduced
 extraction (``doc/extraction.rst``), and only the second simulation runs on Magic's full R and
 C netlist. Every bench prints its carrier periods and its CPU time, CI prints the time of each
-step and of each signoff run, and this page gives those figures for the configurations built so
-far, with an estimate for the three configurations from the measured cost per device and
-period.
+step and of each signoff run, and the sizing engine prices each candidate bridge at the costs
+measured here (``doc/sizing.rst``).
 
-The step times come from one CI run of commit 50a9b3c. The bench figures and the conduction
-path come from one CI run of commit cb25ff9. The benches, the netlists and the reduced
-netlist's devices, resistors and capacitors are the same at both commits, and the second
-simulation of 50a9b3c printed the same figures.
+All figures on this page come from one CI run of commit 49c833a, in which the engine sized
+implant-6m78 at 2 x 500 PMOS and 2 x 75 NMOS fingers. Its reduced netlist holds 46 devices,
+4003 resistors and 135 capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -19,42 +17,44 @@ simulation of 50a9b3c printed the same figures.
    * - run
      - command
    * - CI run
-     - ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` in a fresh clone with a copy of
+     - ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` in a fresh clone with a copy of
        ``shared/`` beside it, so on two cores of the eight-core machine
 
 CI run
 ------
 
-.ci/run took 254 s in all at commit 50a9b3c, with every step bound to two cores.
+.ci/run took 610 s in all, with every step bound to two cores.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - time (s)
-   * - ``make gds netlists extracted tables``, with all 45 device tables swept
-     - 29
+   * - ``make gds netlists extracted tables``, with all 45 device tables swept and the three
+       configurations sized
+     - 98
    * - ``signoff run signoff/leaves.toml``, SIGNOFF PASS
-     - 21
-   * - ``make test``, 535 tests, with Magic's full netlist extracted by ``signoff extract`` for
-       the path-resistance tests and one steady run on it for the reduction tests
-     - 147
+     - 26
+   * - ``make test``, 780 tests, with the test bridge built and extracted
+     - 204
    * - ``make check``
-     - 1
+     - 3
    * - ``signoff run signoff/implant-6m78.toml``, SIGNOFF OPEN with lef and spec open
-     - 23
-   * - ``make path-resistance``, on the full netlist that ``make test`` extracted
-     - 1
+     - 104
+   * - ``tclsh checks/predict.tcl implant-6m78``
+     - 0
+   * - ``make path-resistance``, with Magic's full netlist written by ``signoff extract``
+     - 18
    * - ``make reduction``, the second simulation
-     - 29
+     - 154
 
-The remaining few seconds went to the Debian packages.
+The remaining seconds went to the Debian packages.
 
 Benches
 -------
 
-signoff runs the benches of implant-6m78 on the reduced netlist of 10 devices, 210 resistors
-and 78 capacitors. The CPU times are those the decks printed in the CI run of cb25ff9.
+signoff runs the benches of implant-6m78 on the reduced netlist. The CPU times are those the
+decks printed.
 
 .. list-table::
    :header-rows: 1
@@ -68,102 +68,99 @@ and 78 capacitors. The CPU times are those the decks printed in the CI run of cb
      - tt
      - reduced
      - 40
-     - 0.98
+     - 10.47
    * - steady
      - ss_cold
      - reduced
      - 40
-     - 0.98
+     - 13.68
    * - steady
      - ff_hot
      - reduced
      - 40
-     - 1.00
+     - 8.73
    * - settle
      - tt
      - reduced
-     - 157.8
-     - 3.00
+     - 148.3
+     - 28.27
    * - settle
      - ss_cold
      - reduced
-     - 157.3
-     - 2.95
+     - 148.8
+     - 26.93
    * - settle
      - ff_hot
      - reduced
-     - 158.3
-     - 3.04
+     - 148.3
+     - 29.54
    * - steady, second simulation
      - ss_cold
      - reduced
      - 40
-     - 0.88
+     - 7.66
    * - steady, second simulation
      - ss_cold
-     - full, 250 fingers
+     - full, 1150 fingers
      - 40
-     - 20.04
+     - 134.56
 
 The settle bench's periods include the 40 of its own steady search. On the reduced netlist a
-period costs about 2.5 ms for each device on the steady bench and 1.9 ms on the settle bench.
-On the full netlist it costs 2.0 ms for each finger. Before the reduction and KLU, signoff's
-own extraction of the same bridge took 664.5 s of CPU for the six runs, 4.5 ms for each finger
-and period, and ``signoff run signoff/implant-6m78.toml`` took 408 s on two cores (the CI run
-of commit 1521dc4).
+period cost 4.2 to 7.4 ms for each device, and on the full netlist 2.9 ms for each finger. Two
+benches ran at once on the two cores, which explains some of the spread. The engine prices a
+device and period of the reduced netlist at 4.8 ms and a finger and period of the full netlist
+at 3.1 ms, the figures of a run before this one on the same bridge, at 1130 fingers.
+
+The reduced netlist costs more a device than that of the first bridge of 250 fingers, 2.5 ms a
+device and period, because its star-mesh wiring grows faster than its devices, 4003 resistors
+for 46 devices against 210 for 10.
 
 Estimate for the three configurations
 -------------------------------------
 
-The estimate counts carrier periods for each bench at three corners and prices them at 2.5 ms
-for each device and period on the reduced netlist and 2.0 ms for each finger and period on the
-full one. The limit bench is counted as a search of 40 periods at 5.0 V for each of two loads.
-The clamp bench and the mismatch samples are DC analyses and are not counted. tag-13m56 is taken
-at about 800 fingers, which k = 25 turns into about 36 devices. The settle run of tag-13m56 is
-counted at its longest, 705 periods to 52 us, and that of bench-1m at about 27 periods to the
-crossing at 1 MHz.
+The engine counts the carrier periods of each bench at three corners: 40 for the steady bench,
+40 and 52 us of carrier for the settle bench and 80 for the two loads of the limit bench. It adds
+80 periods of the full netlist for the second simulation, and prices them as above. The clamp
+bench and the mismatch samples are DC analyses and are not counted. Each configuration may cost
+640 s. The figures below are those of ``report.txt`` from ``bin/rectgen size`` at commit 49c833a.
 
 .. list-table::
    :header-rows: 1
 
    * - configuration
-     - devices
+     - fingers
+     - reduced devices
      - periods (steady, settle, limit)
-     - CPU (s)
+     - estimated CPU (s)
    * - implant-6m78
-     - 10
-     - 120 + 474 + 240
-     - 21
+     - 1150
+     - 46
+     - 120 + 1178 + 240
+     - 625
    * - tag-13m56
-     - 36
+     - 840
+     - 34
      - 120 + 2235 + 240
-     - 234
+     - 632
    * - bench-1m
-     - 10
-     - 120 + 201 + 240
-     - 14
-   * - second simulation, implant-6m78 and tag-13m56, steady and limit on the full netlist
-     - 250 and 800 fingers
-     - 4 x 40
-     - 168
-   * - the planted PMOS fault, one more spec run of tag-13m56
-     - 36
-     - 2595
-     - 234
+     - 1680
+     - 68
+     - 120 + 276 + 240
+     - 624
 
-That is about 670 s of simulation CPU. signoff runs the benches of a configuration on both
-cores, so with the tests, the leaves and the layout checks of each configuration at their
-present cost the whole of .ci/run comes to about 10 minutes on two cores, well within the 60
-minutes. The estimate assumes that the cost per device stays near 2.5 ms as the arrays grow,
-which held from 10 to 26 devices in ``doc/extraction.rst`` but is not yet measured on a larger
-bridge.
+Against the run above the estimate of implant-6m78 was conservative: the benches at three
+corners took 117 s where 1178 + 120 periods at 46 devices and 4.8 ms come to 287 s, and the
+steady run of the second simulation took 135 s where its 40 periods of 1150 fingers at 3.1 ms
+come to 143 s. The limit bench is counted but does not exist yet. With
+the three configurations laid out and the limit bench in place, the simulations come to about
+32 minutes of CPU, 16 minutes on two cores, and .ci/run to about 30 minutes.
 
 Conduction path
 ---------------
 
-``make path-resistance`` in the CI run of cb25ff9 read Magic's full netlist, as ``signoff extract -D
-reduced=`` writes it. Each figure is the resistance between a pin and the shorted terminals of
-one transistor on that pin's net.
+``make path-resistance`` read Magic's full netlist, as ``signoff extract -D reduced=`` writes it.
+Each figure is the resistance between a pin and the shorted terminals of one transistor on that
+pin's net.
 
 .. list-table::
    :header-rows: 1
@@ -173,31 +170,31 @@ one transistor on that pin's net.
      - resistance (ohm)
    * - MP1
      - RFP
-     - 0.283
+     - 0.201
    * - MP1
      - VOUT
-     - 0.335
+     - 0.365
    * - MP2
      - RFN
-     - 0.283
+     - 0.201
    * - MP2
      - VOUT
-     - 0.369
+     - 0.460
    * - MN1
      - RFP
-     - 0.350
+     - 0.198
    * - MN1
      - VSS
-     - 0.474
+     - 0.475
    * - MN2
      - RFN
-     - 0.349
+     - 0.198
    * - MN2
      - VSS
-     - 0.441
+     - 0.379
 
-The conduction path is 1.408 ohm while RFP is high (MP1 and MN2) and 1.476 ohm while RFN is
-high (MP2 and MN1), within the budget of 2 ohm. The VSS terminals are the largest, because
-the VSS pin sits at the middle of the ground bus and the NMOS source feeds lie some 20 um to
-each side of it. Magic extracts the wiring once, with the kit's typical sheet and via
-resistances, so the figures hold for the typical corner of the metal stack.
+The conduction path is 1.142 ohm while RFP is high (MP1 and MN2) and 1.335 ohm while RFN is
+high (MP2 and MN1), within the budget of 2 ohm. The engine's strap model put the worse path at
+1.913 ohm, 43 % above the extraction, so the straps are wider than the budget needs. Magic
+extracts the wiring once, with the kit's typical sheet and via resistances, so the figures hold
+for the typical corner of the metal stack.

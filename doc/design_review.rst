@@ -184,8 +184,11 @@ a figure or a fault check would be weakened without any row being judged wrongly
        chosen by cost against error on implant-6m78. The strap budget is read from the full
        netlist.
      - ``make reduction`` in CI, the steady bench at ss_cold on the reduced and the full
-       netlist: in the CI run of commit cb25ff9, 1.23501 against 1.23482 V, 63.6718 against
-       63.6301 %, and 3.450 against 3.453 mV of ripple, within 2 mV, 0.3 points and 10 %.
+       netlist: in the CI run of commit cb25ff9 on the first bridge, 1.23501 against 1.23482 V,
+       63.6718 against 63.6301 %, and 3.450 against 3.453 mV of ripple, within 2 mV, 0.3
+       points and 10 %. On the engine-sized bridge of 1150 fingers the CI run of commit 49c833a
+       passed the same check, and the wiring of the MN drains stands on signoff/pending
+       (``doc/extraction.rst``).
        The time of the whole CI run on two cores is in ``doc/budget.rst``. ``rectgen:limiter:rf`` for the
        limit bench at 5.0 V within 10 mV of stress, and ``tag-13m56:spec`` for the comparison
        on tag-13m56, once each exists.

@@ -299,9 +299,12 @@ written from the flattened interaction, and the kit's KLayout deck finds no viol
 Results
 -------
 
-In the CI run of commit 50a9b3c described in ``doc/budget.rst``, ``signoff run
-signoff/implant-6m78.toml`` found rectifier_implant_6m78 clean in the kit's DRC deck and
-matching its schematic in LVS, with an area of 6287.9 um2. The planted fault
-``tests/faults/open_gate_strap.patch``, which leaves out the via that lands the gate strap of
-MN1 on the RFN bus, was caught by LVS. ``make path-resistance`` in the same run gave 1.408162
-ohm for the path while RFP is high and 1.475979 ohm while RFN is high.
+In the CI run of commit 49c833a described in ``doc/budget.rst``, ``signoff run
+signoff/implant-6m78.toml`` found the engine-sized rectifier_implant_6m78 of 1150 fingers clean
+in the kit's DRC deck and matching its schematic in LVS, with an area of 16993 um2, which the
+floorplan predicted as 16992.7 um2. The planted faults ``tests/faults/open_gate_strap.patch``,
+which leaves out the via that lands the gate strap of MN1 on the RFN bus, and
+``tests/faults/guard_ring_gap.patch`` were caught by LVS and by ``make check``. ``make
+path-resistance`` in the same run gave 1.142381 ohm for the path while RFP is high and 1.335129
+ohm while RFN is high. The first bridge of 250 fingers, now the test bridge, gave 6287.9 um2 and
+1.408162 and 1.475979 ohm in the CI run of commit 50a9b3c.

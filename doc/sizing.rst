@@ -112,7 +112,8 @@ about 16 of CI's 60 minutes on two cores.
 Verdicts
 --------
 
-The figures are those of ``bin/rectgen size`` at commit 4fd807e.
+The figures are those of ``bin/rectgen size`` at commit 4fd807e, which wrote the same
+report.txt in the CI run of commit 49c833a.
 
 .. list-table::
    :header-rows: 1
@@ -152,9 +153,10 @@ Predictions against simulation
 ------------------------------
 
 implant-6m78 is compared with ``signoff run signoff/implant-6m78.toml`` on its reduced
-extraction. tag-13m56 and bench-1m have no layout yet and are compared with the steady bench on
-the engine's schematic, run with ``spice::run`` on build/NAME/benches/steady.sp and the corner
-parameters of each limits file. All runs were made at commit 4fd807e.
+extraction in the CI run of commit 49c833a (``doc/budget.rst``), whose prediction check printed
+the same errors. tag-13m56 and bench-1m have no layout yet and are compared with the steady
+bench on the engine's schematic, run with ``spice::run`` on build/NAME/benches/steady.sp and the
+corner parameters of each limits file, on the engine's files of commit 4fd807e.
 
 .. list-table::
    :header-rows: 1

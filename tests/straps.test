@@ -101,6 +101,15 @@ test straps-3.1 {the worse path of implant-6m78 lies within 25 % of make path-re
     list [dict get $path worsePath] [expr {abs($error) <= 0.25}]
 } -result {{RFN high} 1}
 
+# The engine-sized implant-6m78 of 2 x 500 PMOS and 2 x 75 NMOS fingers read 1.335129 ohm
+# on its worse path in make path-resistance of the CI run of commit 49c833a.
+test straps-3.1.1 {the worse path of the engine-sized implant-6m78 lies within 25 % of make path-resistance} -body {
+    set plan [floorplan::plan [sizes::load [file join $root tests cases straps implant_6m78_engine.tcl]] $leaves]
+    set error [expr {[dict get [straps::path $plan] worse] / 1.335129 - 1}]
+    puts [format "straps-3.1.1: predicted %+.1f %% from the measured path" [expr {100 * $error}]]
+    expr {abs($error) <= 0.25}
+} -result 1
+
 test straps-3.2 {each terminal of implant-6m78 lies within a factor of 1.5 of make path-resistance} -body {
     set path [straps::path [implant_plan]]
     set outside {}
