@@ -109,7 +109,9 @@ The settle bench's periods include the 40 of its own steady search. On the reduc
 period cost 4.2 to 7.4 ms for each device, and on the full netlist 2.9 ms for each finger. Two
 benches ran at once on the two cores, which explains some of the spread. The engine prices a
 device and period of the reduced netlist at 4.8 ms and a finger and period of the full netlist
-at 3.1 ms, the figures of a run before this one on the same bridge, at 1130 fingers.
+at 3.1 ms. Those prices come from single steady runs at ss_cold on an earlier engine-sized
+bridge of 1130 fingers, 9.6 s for 40 periods of 50 reduced devices and 132.9 s for 40 periods of
+the full netlist, which were probes and are not kept.
 
 The reduced netlist costs more a device than that of the first bridge of 250 fingers, 2.5 ms a
 device and period, because its star-mesh wiring grows faster than its devices, 4003 resistors

@@ -44,7 +44,8 @@ large arrays ``extresist`` writes the rnode of a net's main node more than once,
 ``ext2spice`` sums the repeats, so the reduction sums them too. ``extresist`` also leaves a
 negative capacitance on a few wiring nodes, for which ``ext2spice`` writes no capacitor, so the
 comparison leaves those out while the reduction keeps them and with them the total of the
-``.ext``. On the engine-sized implant-6m78 at commit 4fd807e one such node held -3.48 fF on RFP.
+``.ext``. In the extraction of the engine-sized implant-6m78 made by make at commit e6d4412,
+RFP and RFN each had their main rnode three times, and one wiring node of RFP held -5.73 fF.
 Every number of the three files is read as a finite number, and a nan or inf fails with its
 file and line.
 
@@ -198,11 +199,13 @@ signoff's.
 
 signoff extracts a GDS that it flattens itself, and on it Magic's ``extresist`` reads apart from
 the extraction of the tiled GDS. On the first bridge the two read up to 1.94 % apart in the CI
-run that ``doc/budget.rst`` names. On the engine-sized implant-6m78 at commit 4fd807e the drains
-of MN1 and MN2 read 4.1 % and 3.9 % apart (0.1902 against 0.1984 and 0.1979 ohm), while the
-reduced netlist lay within 0.03 % of Magic's own extraction on every terminal. Reading that
-extraction back through a GDS written by Magic, and extracting it with signoff's own Magic
-script, gave Magic's figures again, so the difference lies in signoff's flattening. A terminal
+run of commit 50a9b3c. On the engine-sized implant-6m78, in the CI run of commit 49c833a that
+``doc/budget.rst`` names, the drains of MN1 and MN2 read 4.1 % and 3.9 % apart (0.1902 against
+0.1984 and 0.1979 ohm), while the reduced netlist lay within 0.03 % of Magic's own extraction on
+every terminal. In probes on an earlier engine-sized bridge of 1130 fingers, which are not kept,
+the drains read 4.2 % apart as well, and Magic's own figures came back unchanged when the tiled
+GDS was flattened and written by Magic, read back, and extracted with signoff's own Magic script,
+so the difference lies in the GDS that signoff flattens. A terminal
 beyond 3 % of signoff's netlist fails unless ``signoff/pending`` lists it as
 ``rectgen:reduction:CONFIG:ROLE:TERMINAL``, where it is printed as a known miss, and such a row
 fails as stale once its terminal is within 3 %. Any difference fails the

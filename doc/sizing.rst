@@ -83,7 +83,8 @@ Stimulator" (section on the rectifier), with the natural logarithm, gives the le
 NMOS switch that charges the input node within 5 % of the carrier period. The node holds the
 gate and drain capacitance of one NMOS array and the source junctions of one PMOS array. The
 threshold and mu Cox come from the NMOS table at Vgs 1.0 and 1.5 V. The bound is printed and
-sets no size, as it asks for a W/L near 1 to 5 against thousands.
+sets no size. In the reports of the CI run of commit 49c833a it asked for a W/L of 1.0 to 4.3
+against 1556 to 3111.
 
 **Feasibility.** With no drop, the relation gives the ideal bound Vs sin a at the load, the
 largest load at which the target output is reachable and the smallest amplitude that reaches it
@@ -105,8 +106,8 @@ The cost of a bridge is counted in carrier periods: 40 for each steady bench, 40
 52 us of carrier for each settle bench and 80 for the two loads of the limit bench, at three
 corners, on the reduced netlist of about one device per 25 fingers, and 80 periods of the full
 netlist for the second simulation. A device of the reduced netlist costs 4.8 ms a period and a
-finger of the full netlist 3.1 ms, as measured on the first engine-sized implant-6m78 (the runs of
-``doc/budget.rst``). The budget is 640 s of CPU a configuration, so that three configurations take
+finger of the full netlist 3.1 ms, from probe runs on an earlier engine-sized implant-6m78 that
+``doc/budget.rst`` gives with the costs of the CI run. The budget is 640 s of CPU a configuration, so that three configurations take
 about 16 of CI's 60 minutes on two cores.
 
 Verdicts
@@ -147,7 +148,7 @@ report.txt in the CI run of commit 49c833a.
      - physics, cost
      - 700 PMOS, 140 NMOS
 
-The reservoir window of bench-1m runs from 24.8 nF to 62 nF, so its 33 nF lies within it.
+The reservoir window of bench-1m runs from 24.8 nF to 63.0 nF, so its 33 nF lies within it.
 
 Predictions against simulation
 ------------------------------
