@@ -216,7 +216,11 @@ it predicts the figures below against those of ``make path-resistance`` in ``doc
      - 0.388
      - 0.441
 
-The worse path is predicted at 1.394 ohm against 1.476 ohm extracted, while RFN is high in both.
+The extracted figures are those of ``make path-resistance`` on the first bridge, now the test
+bridge, in the CI run of commit 50a9b3c. The worse path is predicted at 1.394 ohm against
+1.476 ohm extracted, while RFN is high in both. On the engine-sized implant-6m78 of 1150
+fingers the prediction is 1.913 ohm against 1.335 ohm in the CI run of commit 49c833a, 43 %
+high, which ``tests/straps.test`` keeps as a listed miss.
 The check of ``make path-resistance`` shorts the terminals of all the fingers of a transistor,
 so the current there takes the nearest rows, where the prediction spreads it evenly over all
 of them. A feed that crosses many rows is therefore predicted higher than the check measures.
@@ -240,7 +244,8 @@ budget and the lowest path that it found. ``straps::table`` writes a size table 
 Two chosen tables were tiled, signed off with ``signoff run FILE --only drc,lvs`` on a
 configuration that includes ``signoff/implant-6m78.limits.toml``, held to their schematics by
 ``checks/guard_ring.tcl`` and extracted with ``signoff extract -D reduced=``. Both were clean in
-DRC and LVS and had every transistor in a closed ring of its tap type.
+DRC and LVS and had every transistor in a closed ring of its tap type. These were probes on the
+working tree before commit 4fd807e, under build/probe, and are not kept.
 
 .. list-table::
    :header-rows: 1
