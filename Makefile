@@ -2,8 +2,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-# configurations that the engine sizes, and those of them that are laid out and signed off
-SIZED := implant-6m78 tag-13m56 bench-1m
+# Configurations that the engine sizes, and those of them that are laid out and signed off.
+# tag-13m56 is left out because bin/rectgen size refuses it, its DC limiter having no window
+# (doc/limiters.rst), and tests/limiter.test holds that refusal.
+SIZED := implant-6m78 bench-1m
 CONFIGS := implant-6m78
 CONFIG ?= implant-6m78
 PATH_BUDGET_OHM := 2.0
@@ -16,7 +18,8 @@ LEAF_CELLS := $(wildcard layout/leaf/*.mag)
 TEST_GDS := $(TEST_CELLS:%=build/gds/%.gds)
 TILER := layout/tile.tcl layout/leaf/leaves.tcl engine/leaf_table.tcl engine/sizes.tcl engine/floorplan.tcl $(LEAF_CELLS)
 ENGINE := bin/rectgen $(wildcard engine/*.tcl) layout/leaf/leaves.tcl \
-	benches/steady.sp benches/settle.sp benches/steady_search.inc benches/cpu_time.inc
+	benches/steady.sp benches/settle.sp benches/limit.sp benches/clamp.sp benches/inputs.sp \
+	benches/steady_search.inc benches/cpu_time.inc
 TABLES_BUILT := build/tables/built
 
 cell = rectifier_$(subst -,_,$(1))
@@ -63,7 +66,8 @@ build/gds build/log:
 # each configuration: the engine's sizes, netlist, predictions, report and benches
 define sized
 build/$(1)/sizes.tcl build/$(1)/$(call cell,$(1)).spice build/$(1)/predicted.csv build/$(1)/report.txt \
-		build/$(1)/$(call cell,$(1)).layout.tcl build/$(1)/benches/steady.sp build/$(1)/benches/settle.sp &: \
+		build/$(1)/$(call cell,$(1)).layout.tcl build/$(1)/benches/steady.sp build/$(1)/benches/settle.sp \
+		build/$(1)/benches/limit.sp build/$(1)/benches/clamp.sp build/$(1)/benches/inputs.sp &: \
 		configs/$(1) $(ENGINE) $(TABLES_BUILT)
 	tclsh bin/rectgen size configs/$(1)
 endef
@@ -120,7 +124,8 @@ signoff-leaves: $(TEST_GDS)
 	signoff run signoff/leaves.toml
 
 # the tests compare the tables with the figures of the leaf signoff run
-$(LEAF_FIGURES): $(TEST_GDS) signoff/leaves.toml signoff/leaves.limits.toml benches/finger.sp $(wildcard layout/test/*.spice)
+$(LEAF_FIGURES): $(TEST_GDS) signoff/leaves.toml signoff/leaves.limits.toml benches/finger.sp benches/limiter_cell.sp \
+		$(wildcard layout/test/*.spice)
 	signoff run signoff/leaves.toml
 
 # conduction path of Magic's full netlist
@@ -187,7 +192,7 @@ $(BRIDGE)/full/$(BRIDGE_CELL).spice: $(BRIDGE)/$(BRIDGE_CELL).gds $(BRIDGE)/$(BR
 	signoff extract tests/cases/bridge/bridge.toml --to $(BRIDGE)/full --out $(BRIDGE)/full/signoff
 
 # tests
-test: tables $(LEAF_FIGURES) bridge
+test: tables netlists $(LEAF_FIGURES) bridge
 	tclsh tests/all.tcl
 
 # own checks; the tiler leaves each rectifier's Magic hierarchy under build/CONFIG/mag, and
@@ -195,6 +200,7 @@ test: tables $(LEAF_FIGURES) bridge
 check: $(RECTIFIER_GDS) netlists
 	tclsh checks/guard_ring.tcl $(foreach t,$(TEST_CELLS),layout/test/$(t).mag layout/test/$(t).spice) \
 		$(foreach c,$(CONFIGS),build/$(c)/mag/$(call cell,$(c)).mag build/$(c)/$(call cell,$(c)).spice)
+	tclsh checks/project_corners.tcl $(foreach c,$(CONFIGS),signoff/$(c).toml)
 
 clean:
 	rm -rf build

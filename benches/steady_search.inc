@@ -11,6 +11,11 @@
 
 .options reltol = {solver_reltol}
 
+* The bodies of the rppd segments reach only capacitors in an extraction, so their nodes would
+* leave the operating point singular. Every node gets 1 Tohm to ground, which draws under 20 nA
+* over the whole extracted netlist.
+.options rshunt = 1e12
+
 * KLU nearly halves the CPU time on the extracted bridge, and the kit leaves it off. A deck that
 * needs Sparse puts .options sparse after this file, since the last solver option wins.
 .options klu

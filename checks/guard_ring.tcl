@@ -67,10 +67,52 @@ proc guard_ring::layers {path} {
     return $layers
 }
 
+# The targets that no closed ring of walls encloses. A closed ring is edge-connected, so it
+# lies within one connected region of the walls, and each region is flooded alone with the
+# targets inside its bounding box, since a flood of the whole layout costs the product of
+# all its distinct edges across and along.
+proc guard_ring::open_targets {walls targets} {
+    set enclosed {}
+    foreach region [regions $walls] {
+        lassign [lindex $region 0] left bottom right top
+        foreach rect $region {
+            lassign $rect x1 y1 x2 y2
+            set left [expr {min($left, $x1)}]
+            set bottom [expr {min($bottom, $y1)}]
+            set right [expr {max($right, $x2)}]
+            set top [expr {max($top, $y2)}]
+        }
+        set inside {}
+        foreach rect $targets {
+            lassign $rect x1 y1 x2 y2
+            if {$x1 >= $left && $y1 >= $bottom && $x2 <= $right && $y2 <= $top} {
+                lappend inside $rect
+            }
+        }
+        if {[llength $inside] == 0} continue
+        set reached {}
+        foreach rect [reached_targets $region $inside] {
+            dict set reached $rect 1
+        }
+        foreach rect $inside {
+            if {![dict exists $reached $rect]} {
+                dict set enclosed $rect 1
+            }
+        }
+    }
+    set open {}
+    foreach rect $targets {
+        if {![dict exists $enclosed $rect]} {
+            lappend open $rect
+        }
+    }
+    return $open
+}
+
 # Flood the space outside the walls on a grid compressed to the rectangles' edges and
 # return the targets that the flood reaches. The flood moves diagonally too, so walls
 # that touch only at a corner leave a gap.
-proc guard_ring::open_targets {walls targets} {
+proc guard_ring::reached_targets {walls targets} {
     set xs {}
     set ys {}
     foreach rect [concat $walls $targets] {

@@ -19,6 +19,9 @@ namespace eval path_resistance {
         "RFP high" {MP1 RFP MP1 VOUT MN2 VSS MN2 RFN}
         "RFN high" {MP2 RFN MP2 VOUT MN1 VSS MN1 RFP}
     }
+
+    # schematic instances of the limiters, whose devices are no part of the conduction path
+    variable limiter_instances {^X(LDC|LRFP|LRFN)_}
 }
 
 proc path_resistance::read {path} {
@@ -189,8 +192,10 @@ proc path_resistance::effective {edges source sinks} {
 }
 
 # Each role of the bridge must be the schematic device X<role>, connected as the table says,
-# and the schematic may hold no other device.
+# and the schematic may hold no other device but those of the limiters. Returns the keys of
+# the limiters' transistor arrays.
 proc path_resistance::check_schematic {schematic bridge} {
+    variable limiter_instances
     set where [where $schematic]
     set net [dict get $schematic net]
     set byName {}
@@ -214,9 +219,39 @@ proc path_resistance::check_schematic {schematic bridge} {
         }
         dict unset byName $key
     }
+    set limiter {}
     dict for {key device} $byName {
-        error "$where:[dict get $device line]: device [dict get $device name] is no transistor of the bridge, which holds [join [dict keys $bridge] {, }]"
+        if {![regexp -nocase $limiter_instances [dict get $device name]]} {
+            error "$where:[dict get $device line]: device [dict get $device name] is no transistor of the bridge, which holds [join [dict keys $bridge] {, }]"
+        }
+        dict set limiter [dict get $device name] $device
     }
+
+    # A limiter transistor wired as a finger of the bridge would be counted as one.
+    set limiterKeys {}
+    dict for {key array} [structure::arrays $schematic] {
+        set ours {}
+        set theirs {}
+        foreach name [dict get $array devices] {
+            if {[dict exists $limiter $name]} {
+                lappend ours $name
+            } else {
+                lappend theirs $name
+            }
+        }
+        if {![llength $ours]} continue
+        if {[llength $theirs]} {
+            error "$where: [join $ours {, }] of the limiters [expr {[llength $ours] == 1 ? "is" : "are"}] connected as [join $theirs {, }] of the bridge"
+        }
+        lappend limiterKeys $key
+    }
+    return $limiterKeys
+}
+
+# an array key with its nets in upper case, as structure::normal keys it
+proc path_resistance::normal_key {key} {
+    lassign $key model l channel gate bulk
+    return [list $model $l [lsort [lmap net $channel {string toupper $net}]] [string toupper $gate] [string toupper $bulk]]
 }
 
 proc path_resistance::connection {model channel gate bulk} {
@@ -237,7 +272,7 @@ proc path_resistance::report {netlist schematic bridge paths limit} {
     }
 
     # the schematic, then the transistors of the netlist, every terminal on its port
-    check_schematic $schematic $bridge
+    set limiterKeys [lmap key [check_schematic $schematic $bridge] {normal_key $key}]
     set transistors [transistors $netlist]
 
     # a transistor for each role and a role for each transistor
@@ -252,10 +287,14 @@ proc path_resistance::report {netlist schematic bridge paths limit} {
         dict set roles $role $transistor
         dict set roleOf [dict get $transistor key] $role
     }
+    set limiters {}
     foreach transistor $transistors {
-        if {![dict exists $roleOf [dict get $transistor key]]} {
-            error "[where $netlist]:[dict get $transistor line]: no role of the bridge takes the [describe $transistor]"
+        if {[dict exists $roleOf [dict get $transistor key]]} continue
+        if {[normal_key [dict get $transistor key]] in $limiterKeys} {
+            lappend limiters $transistor
+            continue
         }
+        error "[where $netlist]:[dict get $transistor line]: no role of the bridge takes the [describe $transistor]"
     }
 
     # fingers and widths against the schematic
@@ -285,6 +324,9 @@ proc path_resistance::report {netlist schematic bridge paths limit} {
         }
     }
     lappend lines "gate and bulk rows are reported only, the limit holds the sum of the drain and source rows along each path"
+    foreach transistor $limiters {
+        lappend lines "limiter, not on a path: [describe $transistor]"
+    }
 
     # paths
     set worst ""

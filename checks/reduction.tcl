@@ -30,6 +30,13 @@ namespace eval reduction {
 
     # figures that each run must print
     variable required {vout_v ripple_mv pce_pct drift_mv steady_periods steady_cpu_s}
+
+    # The limit bench runs at the amplitude of the stress row's conditions and no load, and
+    # its highest device stress may differ by 10 mV between the two netlists.
+    variable limit_row device_stress
+    variable limit_figure limit.vstress_max_v
+    variable stress_tolerance 10e-3
+    variable limit_required {vout_max_v vstress_max_v limit_drift_mv limit_periods limit_cpu_s}
 }
 
 # One figure of a run, which must be a finite number. netlist, when given, is named in the message.
@@ -130,6 +137,85 @@ proc reduction::compare {reduced full drift {netlists {}}} {
     return [dict create lines $lines failures $failures verdict [expr {[llength $failures] ? "FAIL" : "PASS"}]]
 }
 
+# The parameters of the limit bench at a corner: the corner's own, with the amplitude of the
+# stress row's conditions and no load.
+proc reduction::limit_params {path corner} {
+    variable limit_row
+    variable limit_figure
+    set params [spice::corner_params $path $corner]
+    set row [limits::row [limits::read $path] $limit_row $path]
+    set at "reduction: $path:[dict get $row @line]: row $limit_row"
+    if {![dict exists $row figure] || [dict get $row figure] ne $limit_figure} {
+        error "$at does not hold figure $limit_figure"
+    }
+    if {![dict exists $row at] || [catch {dict size [dict get $row at]}]} {
+        error "$at gives no table of conditions 'at'"
+    }
+    set conditions [dict get $row at]
+    if {![dict exists $conditions vdd] || ![number::finite [dict get $conditions vdd]]} {
+        error "$at gives no amplitude vdd"
+    }
+    set loads [expr {[dict exists $conditions iload] ? [dict get $conditions iload] : {}}]
+    set unloaded 0
+    foreach load $loads {
+        if {[number::finite $load] && $load == 0} {
+            set unloaded 1
+        }
+    }
+    if {!$unloaded} {
+        error "$at has no condition at no load, iload 0"
+    }
+    dict set params vdd [expr {double([dict get $conditions vdd])}]
+    dict set params iload 0.0
+    return $params
+}
+
+# Whether the schematic holds a device of a limiter, for which the limit bench is run.
+proc reduction::has_limiters {schematic} {
+    foreach device [dict get [structure::read $schematic reduction] devices] {
+        if {[regexp -nocase $path_resistance::limiter_instances [dict get $device name]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# vstress_max_v of the limit bench, reduced against full, with vout_max_v and the drift beside
+# it. Returns the table, the failures and the verdict.
+proc reduction::stress {reduced full {netlists {}}} {
+    variable stress_tolerance
+    variable limit_required
+    set names [dict merge {reduced "" full ""} $netlists]
+    foreach which {reduced full} figures [list $reduced $full] {
+        foreach name $limit_required {
+            figure $figures $name $which [dict get $names $which]
+        }
+    }
+    set lines [list [format "%-14s %12s %12s %12s %12s  %s" figure reduced full difference limit verdict]]
+    set failures {}
+    foreach name {vstress_max_v vout_max_v limit_drift_mv} {
+        set ours [dict get $reduced $name]
+        set theirs [dict get $full $name]
+        set difference [expr {$ours - $theirs}]
+        if {$name ne "vstress_max_v"} {
+            lappend lines [format "%-14s %12.6g %12.6g %12.4g %12s  %s" $name $ours $theirs $difference "" reported]
+            continue
+        }
+        set pass [expr {abs($difference) <= $stress_tolerance}]
+        if {!$pass} {
+            lappend failures [format "reduction: %s differs by %.4g V between the reduced and the full netlist, more than %g V" \
+                $name $difference $stress_tolerance]
+        }
+        lappend lines [format "%-14s %12.6g %12.6g %12.4g %12.4g  %s" $name $ours $theirs $difference $stress_tolerance \
+            [expr {$pass ? "pass" : "FAIL"}]]
+    }
+    foreach which {reduced full} figures [list $reduced $full] {
+        lappend lines [format "%s netlist: %s periods, %s s of CPU" $which \
+            [dict get $figures limit_periods] [dict get $figures limit_cpu_s]]
+    }
+    return [dict create lines $lines failures $failures verdict [expr {[llength $failures] ? "FAIL" : "PASS"}]]
+}
+
 # Differences in structure between the schematic and the two netlists, as messages. Each file is
 # read and grouped alone first, so that a fault in one does not hide the differences of the others.
 proc reduction::differences {schematic reduced full} {
@@ -139,6 +225,7 @@ proc reduction::differences {schematic reduced full} {
         if {[catch {
             set netlist [structure::read $path reduction]
             structure::arrays $netlist
+            structure::resistors $netlist
         } message]} {
             lappend differences $message
         } else {
@@ -239,13 +326,32 @@ proc reduction::sealed {path} {
     checksum::open_seal $text "reduction: the reduced netlist $path"
 }
 
-# capacitance between each pair of ports, the nodes of a net joined by its resistors
+# Capacitance between each pair of nets, the nodes of a net joined by its resistors. A net
+# between two resistor segments is named by its place along the chain, and the nets that reach
+# no device terminal, such as the bodies of the segments, are taken together as FLOATING, since
+# Magic and signoff name these nets apart.
 proc reduction::port_capacitance {netlist} {
     set net [dict get $netlist net]
+    set chained [structure::chain_nets $netlist]
+    set touched {}
+    foreach device [dict get $netlist devices] {
+        foreach node [dict get $device nodes] {
+            dict set touched [dict get $net $node] {}
+        }
+    }
     set pairs {}
     foreach capacitor [dict get $netlist capacitors] {
         lassign $capacitor a b farads
-        set key [lsort [list [string toupper [dict get $net $a]] [string toupper [dict get $net $b]]]]
+        set key [lsort [lmap node [list $a $b] {
+            set name [dict get $net $node]
+            if {[dict exists $chained $name]} {
+                dict get $chained $name
+            } elseif {![dict exists $touched $name]} {
+                string cat FLOATING
+            } else {
+                string toupper $name
+            }
+        }]]
         dict set pairs $key [expr {[dict exists $pairs $key] ? [dict get $pairs $key] + $farads : $farads}]
     }
     return $pairs
@@ -272,12 +378,22 @@ proc reduction::capacitance {reduced full} {
 proc reduction::run {config schematic reduced full magic corner folder {pendingPath ""}} {
     variable root
     variable required
+    variable limit_required
     set limits [file join $root signoff $config.limits.toml]
     if {$pendingPath eq ""} {
         set pendingPath [file join $root signoff pending]
     }
     set params [spice::corner_params $limits $corner]
     set drift [drift_limit $limits]
+
+    # A schematic that cannot be read fails in the structure check below.
+    set limiters 0
+    if {[file exists $schematic] && ![catch {has_limiters $schematic} found]} {
+        set limiters $found
+    }
+    if {$limiters} {
+        set limitParams [limit_params $limits $corner]
+    }
 
     # structure, before any run
     set differences [differences $schematic $reduced $full]
@@ -313,8 +429,19 @@ proc reduction::run {config schematic reduced full magic corner folder {pendingP
         dict set results $which $figures
     }
 
-    set table [compare [dict get $results reduced] [dict get $results full] $drift \
-        [dict create reduced $reduced full $full]]
+    # the limit bench, where the schematic holds the limiters
+    set limitDeck [file join $root benches limit.sp]
+    foreach which {reduced full} netlist [list $reduced $full] {
+        if {!$limiters} break
+        if {[catch {spice::run $limitDeck $netlist $corner [file join $folder limit_$which] \
+                -params $limitParams -require $limit_required} figures]} {
+            error "reduction: the limit bench on the $which netlist $netlist: $figures"
+        }
+        dict set results limit_$which $figures
+    }
+
+    set names [dict create reduced $reduced full $full]
+    set table [compare [dict get $results reduced] [dict get $results full] $drift $names]
     set lines [list "reduction: resistance from each port to the terminals of each transistor"]
     lappend lines {*}$wiringLines
     lappend lines "reduction: steady at $corner, [file tail $reduced] reduced against full"
@@ -323,9 +450,20 @@ proc reduction::run {config schematic reduced full magic corner folder {pendingP
         lappend lines [format "%s netlist: %s periods, %s s of CPU" $which \
             [dict get $results $which steady_periods] [dict get $results $which steady_cpu_s]]
     }
-    lappend lines {*}[dict get $table failures]
-    lappend lines "reduction: [dict get $table verdict]"
-    return [dict create text [join $lines \n] verdict [dict get $table verdict]]
+    set failures [dict get $table failures]
+    if {$limiters} {
+        set limit [stress [dict get $results limit_reduced] [dict get $results limit_full] $names]
+        lappend lines [format "reduction: limit at %s, %g V and no load, %s reduced against full" \
+            $corner [dict get $limitParams vdd] [file tail $reduced]]
+        lappend lines {*}[dict get $limit lines]
+        lappend failures {*}[dict get $limit failures]
+    } else {
+        lappend lines "reduction: the schematic [file tail $schematic] holds no limiter, so the limit bench has no stress to compare"
+    }
+    set verdict [expr {[llength $failures] ? "FAIL" : "PASS"}]
+    lappend lines {*}$failures
+    lappend lines "reduction: $verdict"
+    return [dict create text [join $lines \n] verdict $verdict]
 }
 
 # the command, returning its exit status

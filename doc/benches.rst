@@ -305,6 +305,147 @@ fails the measure of t90_us, so the figure is not printed and the row fails.
 The CPU time is read by the deck itself from ``/proc``, since ngspice keeps none in a variable,
 and is good to 10 ms on Linux.
 
+Limiter benches
+---------------
+
+The DC limiter and the two RF limiters are judged by three more decks. ``benches/limit.sp``
+runs the rectifier in its periodic steady state at the amplitude of the limit rows, and
+``benches/clamp.sp`` and ``benches/inputs.sp`` are DC decks, quick enough to be run for every
+mismatch sample. The limit rows set vdd to 5.0 V through their ``at``, at no load and at
+full load. The DC decks read iclamp from the corner's parameters, and a deck run without it
+fails on the undefined parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - circuit
+     - analysis
+   * - limit
+     - the test circuit of the steady bench, included from ``benches/steady_search.inc``
+     - the steady-state search of that file, from the starts below
+   * - clamp
+     - RFP and RFN held at VSS by 0 V sources, no load, iclamp forced into VOUT
+     - an operating point at iclamp, then a DC sweep of the forced current from 0 to iclamp
+       in sweep_points steps
+   * - inputs
+     - VOUT and each input tied through switched resistors, iclamp and iforce as current
+       sources
+     - three operating points in one run, changed with ``alterparam`` and ``reset``
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - meaning
+   * - start_low, start_high
+     - 2.2 V, 2.6 V
+     - the two fixed starts of the limit search, near the clamped output
+   * - knee_current
+     - 100 uA
+     - current into VOUT at which vknee_v is read
+   * - sweep_points
+     - 280
+     - steps of the current sweep of the clamp deck
+   * - iforce
+     - 8.5 mA
+     - (5.0 V - 3.3 V) / 200 ohm, the current that the full source drives into an input held
+       at 3.3 V
+   * - tie_closed, tie_open
+     - 1 mohm, 1 Tohm
+     - a closed and an open tie of the inputs deck
+
+The inputs deck first forces iclamp into VOUT with both inputs tied to VSS, which gives the
+clamped output in the same way as the clamp deck. It then holds VOUT at that value with a voltage
+source and forces iforce into RFP with RFN tied to VSS, and last into RFN with RFP tied. A
+source cannot be removed by ``alterparam``, so every tie is a resistor whose value the phase
+sets. Either value leaves an error below 10 uV at these currents. All three operating points
+belong to one run, so one mismatch sample serves both inputs.
+
+The device stress is read from node voltages alone, over the pairs of terminals that the
+limiter's design gives: every pair of VOUT, RFP, RFN and VSS that a bridge transistor spans,
+and HIGH, GATE, SHUNT and VSS of each limiter. The drop from HIGH to GATE bounds each stack
+PMOS, so the nodes between them are not probed. Each inner net is probed in the block as
+``v(xdut.ldc_gate)``, and likewise for the shunt and the RF limiters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - figure
+     - definition
+   * - limit
+     - vout_max_v
+     - largest VOUT over the last six whole periods of the last window
+   * - limit
+     - vstress_max_v
+     - largest magnitude of any terminal pair over the same periods
+   * - limit
+     - limit_drift_mv
+     - as drift_mv of the steady bench
+   * - limit
+     - limit_periods, limit_cpu_s
+     - carrier periods simulated and CPU seconds of the run
+   * - clamp
+     - vout_v
+     - VOUT with iclamp forced into it
+   * - clamp
+     - vknee_v
+     - VOUT where the forced current is knee_current, interpolated on the sweep
+   * - inputs
+     - vin_max_v
+     - the higher of the two forced input voltages
+   * - inputs
+     - vin_clamp_v
+     - the clamped VOUT at which both inputs were forced
+
+A measure in ngspice reads zero over an empty stretch, or one past the end of the data, and a
+failed measure leaves its vector as it was. Each deck therefore sets every measured vector
+below any value that it can take before measuring it, checks that the window of the limit
+deck holds whole periods and that its last transient reached the end, and on any failure
+prints an error line and leaves ngspice with exit code 1 before it prints a figure. A window
+of two periods or fewer holds no whole period to measure, and a knee current above iclamp
+lies outside the sweep.
+
+The figures below were made by ``spice::run`` on the hand-written netlist
+``tests/cases/limiter/rectifier_implant_6m78.spice``, the engine's bridge with one stack
+device, 8 segments and 40 shunt fingers in the DC limiter and two stack devices, 8 segments
+and 40 fingers in each RF limiter, with the corners' parameters from
+``signoff/implant-6m78.limits.toml`` and no mismatch.
+
+.. list-table:: limiter benches on the hand-written netlist
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+   * - vout_max_v, no load
+     - 2.21052
+     - 2.29438
+   * - vout_max_v, 2 mA
+     - 2.15943
+     - 2.24969
+   * - vstress_max_v, no load
+     - 2.77261
+     - 2.92572
+   * - vstress_max_v, 2 mA
+     - 2.72388
+     - 2.88283
+   * - vout_v
+     - 2.15343
+     - 2.25844
+   * - vknee_v
+     - 1.96272
+     - 2.11533
+   * - vin_max_v
+     - 2.6754
+     - 2.86204
+
+At tt a limit run took 1.7 to 1.8 s of CPU time, 32 or 40 carrier periods, a clamp run
+0.3 s and an inputs run 0.2 s. In every run the largest stress was RFP to RFN across the
+bridge NMOS.
+
 Runner
 ------
 

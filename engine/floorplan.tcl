@@ -27,6 +27,20 @@ namespace eval floorplan {
     # what the drawing reads besides the plan's own coordinates
     variable rules {column columnHalf gateBar tieBar stripeOverhang viaInset feedGap padMargin stackWindow}
 
+    # Limiter blocks: the width of their rails, lanes and shunt feeds, the longest row of the
+    # shunt, its stripes, the gap around a block and the p-well that keeps two n-wells of
+    # different nets apart (NW.b1). A limiter's nets carry its prefix, l plus its name.
+    variable limiterStrap 4.0
+    variable shuntRow 16.0
+    variable shuntStripes {4 2.4}
+    variable limiterGap 2.0
+    variable wellGap 1.8
+    variable wireWidth 0.3
+    variable trackWidth 0.5
+
+    # how the bars of each kind of array meet its stripes
+    variable hookups {pmos_diode diode nmos_switch gate limiter_shunt gate}
+
     # the four arrays by column, with the port that each feed runs to
     variable bridge {
         MP1 {role pmos_diode  column left  source RFP drain VOUT}
@@ -44,6 +58,7 @@ proc floorplan::grid {value} {
 
 # geometry of one transistor array in its own coordinates, finger 0 of row 0 at the origin
 proc floorplan::arrayGeometry {leaves sizes role} {
+    variable hookups
     variable feedGap
     variable rowGap
     variable stripeGap
@@ -72,7 +87,7 @@ proc floorplan::arrayGeometry {leaves sizes role} {
     set rowPitch [expr {$by2 - $by1 + [dict get $rowGap $leafName]}]
     set pmos [expr {[dict get $leaf device] eq "sg13_hv_pmos"}]
 
-    lassign [stripeSpan $pmos] span first
+    lassign [stripeSpan $pmos [dict get $hookups $role]] span first bars
     set count [dict get $size stripes]
     set stripe [dict get $size stripe]
     set gap [expr {([lindex $span 1] - [lindex $span 0] - $count * $stripe) / ($count - 1)}]
@@ -96,6 +111,7 @@ proc floorplan::arrayGeometry {leaves sizes role} {
     dict set array drainX $drainX
     dict set array rowPitch $rowPitch
     dict set array first $first
+    dict set array bars $bars
     dict set array span $span
     dict set array stripe $stripe
     dict set array stripeStep [expr {$stripe + $gap}]
@@ -113,17 +129,23 @@ proc floorplan::arrayGeometry {leaves sizes role} {
     return $array
 }
 
-# Stripes cover the columns, and in the PMOS also the gate and tie bars at VOUT. In the NMOS
-# the top stripe stops 0.32 um short of the gate bar, whose Metal2 carries the gate. Returns
-# the span of the stripes across a row and the net of the first stripe.
-proc floorplan::stripeSpan {pmos} {
+# Stripes cover the columns, and in the diode-connected PMOS also the gate and tie bars at
+# VOUT. Where the gate is driven, the top stripe stops 0.32 um short of the gate bar, whose
+# Metal2 carries the gate, and a PMOS well tie joins the first stripe, a source stripe.
+# Returns the span of the stripes across a row, the net of the first stripe and the bars
+# that the stripes of each net take a via1 on.
+proc floorplan::stripeSpan {pmos hookup} {
     variable column
     variable gateBar
     variable tieBar
-    if {$pmos} {
-        return [list [list [lindex $tieBar 0] [lindex $gateBar 1]] drain]
+    if {$pmos && $hookup eq "diode"} {
+        return [list [list [lindex $tieBar 0] [lindex $gateBar 1]] drain {gateBar drain tieBar drain}]
     }
-    return [list [list [lindex $column 0] [expr {[lindex $column 1] - 0.08}]] source]
+    set top [expr {[lindex $column 1] - 0.08}]
+    if {$pmos} {
+        return [list [list [lindex $tieBar 0] $top] source {tieBar source}]
+    }
+    return [list [list [lindex $column 0] $top] source {}]
 }
 
 # the ring's tap inner edge around an array box, in whole straight pieces
@@ -253,13 +275,378 @@ proc floorplan::plan {sizes leaves} {
     dict set plan pins VOUT [list metal3 $centre $voutMiddle 3]
     dict set plan pins VSS [list metal3 $centre [expr {$bus / 2.0}] 4]
 
+    # limiters beside the bridge
+    if {[dict exists $sizes limiter]} {
+        lassign [placeLimiters $plan $sizes $leaves [dict create leftEdge $leftEdge rightEdge $rightEdge \
+            bus $bus rfBottom $rfBottom rfTop $rfTop voutTop $voutTop]] limiters straps
+        dict set plan limiters $limiters
+        dict set plan straps $straps
+    }
+
     dict set plan bbox [bbox $plan]
+    return $plan
+}
+
+# the fewest rows of a shunt that keep each row within the longest row
+proc floorplan::shuntRows {fingers pitch} {
+    variable shuntRow
+    for {set rows 1} {$rows <= $fingers} {incr rows} {
+        if {$fingers % $rows == 0 && $fingers / $rows * $pitch <= $shuntRow + 1e-9} {
+            return $rows
+        }
+    }
+    error "floorplan: a shunt of $fingers fingers has no row within $shuntRow um"
+}
+
+# a Metal2 wire of the wire width between two points on a vertical or horizontal line, with
+# half a wire width beyond each end
+proc floorplan::wire {x1 y1 x2 y2 {width ""}} {
+    variable wireWidth
+    if {$width eq ""} {
+        set width $wireWidth
+    }
+    set half [expr {$width / 2.0}]
+    return [list metal2 [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
+}
+
+proc floorplan::cut {layer x y} {
+    return [list $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
+}
+
+# One limiter in its own coordinates: the ground rail along the bottom, the rail of its high
+# side along the top, the shunt array in its n+ ring at the lower left, the sense leaf to its
+# right, and above them the resistor chain and the stack. The shunt's gate and the sense
+# drain meet the resistor chain on the lower Metal2 track, the sense gate meets the stack on
+# the upper one; the sense leaf is mirrored so that the two tracks never cross.
+proc floorplan::limiterBlock {leaves limiter prefix} {
+    variable limiterStrap
+    variable shuntStripes
+    variable feedGap
+    variable columnHalf
+    variable gateBar
+    variable stripeOverhang
+    variable wellGap
+    variable trackWidth
+
+    set s $limiterStrap
+    set stackCount [dict get $limiter stack]
+    set segments [dict get $limiter segments]
+    set fingers [dict get $limiter shunt]
+    set finger [dict get $leaves pmos_finger]
+    set stack [dict get $leaves limiter_stack]
+    set sense [dict get $leaves limiter_sense]
+    set resistor [dict get $leaves limiter_resistor]
+    set rects {}
+    set labels {}
+
+    # shunt array, its feeds as wide as the row allows up to the strap
+    set pitch [dict get $finger pitch]
+    set rows [shuntRows $fingers $pitch]
+    set perRow [expr {$fingers / $rows}]
+    set feed [expr {min($s, floor(($perRow * $pitch - $feedGap) / 2.0 * 10) / 10.0)}]
+    if {$feed < 0.5} {
+        error "floorplan: limiter [string range $prefix 1 end-1]: a row of $perRow shunt fingers leaves no room for its feeds"
+    }
+    lassign $shuntStripes stripes stripe
+    set sizes [dict create transistor [dict create limiter_shunt [dict create \
+        model [dict get $finger device] leaf pmos_finger width [dict get $finger width] \
+        length [dict get $finger length] fingers $fingers rows $rows stripes $stripes stripe $stripe feed $feed]]]
+    set shape [arrayGeometry $leaves $sizes limiter_shunt]
+
+    # its ring, the tap 1 um into the ground rail
+    set piece [dict get $leaves ntap_ring_straight length]
+    set ringWidth [dict get $leaves ntap_ring_straight width]
+    set margin [ringMargin $leaves n]
+    lassign [ringBox [dict get $shape box] n $piece] l b r t nx ny
+    set ax [grid [expr {$margin + $ringWidth - $l}]]
+    set ay [grid [expr {$s - 1.0 + $ringWidth - $b}]]
+    lassign [lmap value [list [expr {$l + $ax}] [expr {$b + $ay}] [expr {$r + $ax}] [expr {$t + $ay}]] {grid $value}] l b r t
+    set ring [dict create tap n straight ntap_ring_straight corner ntap_ring_corner piece $piece width $ringWidth \
+        inner [list $l $b $r $t $nx $ny] \
+        outer [list [expr {$l - $ringWidth}] [expr {$b - $ringWidth}] [expr {$r + $ringWidth}] [expr {$t + $ringWidth}]] \
+        margin $margin]
+    set shuntRight [expr {$r + $ringWidth + $margin}]
+    set xm [expr {$ax + [dict get $shape middle]}]
+    set sourceFeed [list [expr {$xm - $feedGap / 2 - $feed}] [expr {$xm - $feedGap / 2}]]
+
+    # the shunt gate bars join right of the rows and rise out of the ring
+    set join [expr {$ax + [lindex [dict get $shape columns] 1] + $columnHalf + 0.8}]
+    set joinMiddle [expr {$join + 0.2}]
+
+    # Metal2 tracks above the ring's tie to the source feed
+    set shuntTrack [expr {$t + 1.6 + 0.4 + $trackWidth / 2.0}]
+    set gateTrack [expr {$shuntTrack + $trackWidth + 0.4}]
+    set upper [expr {$gateTrack + $trackWidth / 2.0 + 1.0}]
+
+    # resistor chain, node k between segments k and k + 1, each joined at the far end
+    set resistorPitch [dict get $resistor pitch]
+    lassign [dict get $resistor bbox] rx1 ry1 rx2 ry2
+    lassign [dict get $resistor top] topX topY
+    lassign [dict get $resistor bottom] bottomX bottomY
+    set rx [expr {0.5 - $rx1}]
+    set ry [expr {$upper - $ry1}]
+    set leafList {}
+    for {set i 0} {$i < $segments} {incr i} {
+        lappend leafList [list limiter_resistor 0 [expr {$rx + $i * $resistorPitch}] $ry]
+    }
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set y [expr {$i % 2 == 0 ? $ry + $bottomY : $ry + $topY}]
+        set x1 [expr {$rx + $i * $resistorPitch + $bottomX}]
+        set x2 [expr {$x1 + $resistorPitch}]
+        lappend rects [list metal1 [expr {$x1 - 0.23}] [expr {$y - 0.13}] [expr {$x2 + 0.23}] [expr {$y + 0.13}]]
+    }
+    set highX [expr {$rx + $topX}]
+    set highY [expr {$ry + $topY}]
+    set endX [expr {$rx + ($segments - 1) * $resistorPitch + $topX}]
+    set endY [expr {$segments % 2 == 1 ? $ry + $bottomY : $ry + $topY}]
+    set resistorRight [expr {$rx + ($segments - 1) * $resistorPitch + $rx2}]
+
+    # sense leaf mirrored, right of the shunt and clear of the chain's last drop
+    lassign [dict get $sense ring] sx1 sy1 sx2 sy2
+    lassign [dict get $sense gate] senseGateX senseGateY
+    lassign [dict get $sense shunt] senseShuntX senseShuntY
+    set sx [expr {max($shuntRight + 1.0 + $sx2, $endX + 1.0 + $senseShuntX)}]
+    set sy [expr {$s - 1.0 - $sy1}]
+    lappend leafList [list limiter_sense h $sx $sy]
+    set senseTie [list [expr {$sx - $sx2 + $ringWidth}] [expr {$sx - $sx1 - $ringWidth}] [expr {$sy + $sy1 + $ringWidth}] -1]
+    set senseRight [expr {$sx - $sx1}]
+    set gateRiser $sx
+    set shuntRiser [expr {$sx - $senseShuntX}]
+
+    # stack devices from the top down, the last drain dropping to the gate track
+    lassign [dict get $stack bbox] tx1 ty1 tx2 ty2
+    lassign [dict get $stack source] sourceX sourceY
+    lassign [dict get $stack drain] drainX drainY
+    set stackPitch [expr {$ty2 - $ty1 + $wellGap}]
+    set tx [expr {max($gateRiser + 0.8 - $drainX, $resistorRight + 1.0 - $tx1)}]
+    set bottomStack [expr {$upper - $ty1}]
+    set ty [expr {$bottomStack + ($stackCount - 1) * $stackPitch}]
+    for {set k 0} {$k < $stackCount} {incr k} {
+        lappend leafList [list limiter_stack 0 $tx [expr {$ty - $k * $stackPitch}]]
+    }
+    set gateDrop [expr {$tx + $drainX}]
+
+    # high rail over the chain and the stack
+    set railBottom [grid [expr {max($ry + $ry2, $ty + $ty2) + 1.0}]]
+    set railMiddle [expr {$railBottom + $s / 2.0}]
+    set height [grid [expr {$railBottom + $s}]]
+    set width [grid [expr {max($shuntRight, $senseRight, $tx + $tx2, $resistorRight)}]]
+
+    # high side: the first segment and the first stack device rise to the rail
+    foreach {x y} [list $highX $highY [expr {$tx + $sourceX}] [expr {$ty + $sourceY}]] {
+        lappend rects [cut via1 $x $y] [wire $x $y $x $railMiddle] [cut via2 $x $railMiddle]
+    }
+
+    # stack links, each labelled
+    for {set k 0} {$k < $stackCount - 1} {incr k} {
+        set x [expr {$tx + $drainX}]
+        set y1 [expr {$ty - $k * $stackPitch + $drainY}]
+        set y2 [expr {$ty - ($k + 1) * $stackPitch + $sourceY}]
+        set link [wire $x $y1 $x $y2]
+        lappend rects [cut via1 $x $y1] $link [cut via1 $x $y2]
+        lappend labels [list ${prefix}stack[expr {$k + 1}] {*}$link]
+    }
+
+    # gate: the last stack drain and the sense gate on the upper track
+    set lastDrain [expr {$bottomStack + $drainY}]
+    set senseGate [expr {$sy + $senseGateY}]
+    set gateWire [wire $gateRiser $gateTrack $gateDrop $gateTrack $trackWidth]
+    lappend rects [cut via1 $gateDrop $lastDrain] [wire $gateDrop $lastDrain $gateDrop $gateTrack] \
+        [cut via1 $gateRiser $senseGate] [wire $gateRiser $senseGate $gateRiser $gateTrack] $gateWire
+    lappend labels [list ${prefix}gate {*}$gateWire]
+
+    # shunt node: the chain's end, the shunt gate join and the sense drain on the lower track
+    set senseShunt [expr {$sy + $senseShuntY}]
+    set shuntWire [wire [expr {min($joinMiddle, $endX)}] $shuntTrack $shuntRiser $shuntTrack $trackWidth]
+    set lowBar [expr {$ay + [lindex $gateBar 0]}]
+    lappend rects [cut via1 $endX $endY] [wire $endX $endY $endX $shuntTrack] \
+        [list metal2 $join $lowBar [expr {$join + 0.4}] [expr {$shuntTrack + $trackWidth / 2.0}]] \
+        [cut via1 $shuntRiser $senseShunt] [wire $shuntRiser $senseShunt $shuntRiser $shuntTrack] $shuntWire
+    lappend labels [list ${prefix}shunt {*}$shuntWire]
+
+    # shunt gate bars on Metal2 with a via1 at every column
+    set columnLeft [expr {$ax + [lindex [dict get $shape columns] 0] - $stripeOverhang}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set b1 [expr {$ay + $row * [dict get $shape rowPitch] + [lindex $gateBar 0]}]
+        set b2 [expr {$ay + $row * [dict get $shape rowPitch] + [lindex $gateBar 1]}]
+        lappend rects [list metal2 $columnLeft $b1 [expr {$join + 0.4}] $b2]
+        for {set c 0} {$c <= $perRow} {incr c} {
+            lappend rects [cut via1 [expr {$ax + [dict get $shape sourceX] + $c * $pitch}] [expr {($b1 + $b2) / 2.0}]]
+        }
+    }
+
+    dict set block width $width
+    dict set block height $height
+    dict set block shunt [dict create geometry $shape x $ax y $ay ring $ring \
+        ends [dict create source $railMiddle drain [expr {$s / 2.0}]] \
+        tie [list {*}$sourceFeed $t 1]]
+    dict set block ties [list $senseTie]
+    dict set block leaves $leafList
+    dict set block rects $rects
+    dict set block labels $labels
+    dict set block rails [dict create VSS [list 0.0 0.0 $width $s] HIGH [list 0.0 $railBottom $width $height]]
+    dict set block bbox [list 0.0 0.0 $width $height]
+    return $block
+}
+
+# a limiter block moved by dx, dy
+proc floorplan::moveBlock {block dx dy} {
+    set move {{box dx dy} {
+        lassign $box x1 y1 x2 y2
+        list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    }}
+    set shunt [dict get $block shunt]
+    dict set shunt x [expr {[dict get $shunt x] + $dx}]
+    dict set shunt y [expr {[dict get $shunt y] + $dy}]
+    lassign [dict get $shunt ring inner] l b r t nx ny
+    dict set shunt ring inner [list {*}[apply $move [list $l $b $r $t] $dx $dy] $nx $ny]
+    dict set shunt ring outer [apply $move [dict get $shunt ring outer] $dx $dy]
+    dict set shunt ends source [expr {[dict get $shunt ends source] + $dy}]
+    dict set shunt ends drain [expr {[dict get $shunt ends drain] + $dy}]
+    lassign [dict get $shunt tie] x1 x2 edge side
+    dict set shunt tie [list [expr {$x1 + $dx}] [expr {$x2 + $dx}] [expr {$edge + $dy}] $side]
+    dict set block shunt $shunt
+    dict set block ties [lmap tie [dict get $block ties] {
+        lassign $tie x1 x2 edge side
+        list [expr {$x1 + $dx}] [expr {$x2 + $dx}] [expr {$edge + $dy}] $side
+    }]
+    dict set block leaves [lmap leaf [dict get $block leaves] {
+        lassign $leaf name orientation x y
+        list $name $orientation [expr {$x + $dx}] [expr {$y + $dy}]
+    }]
+    dict set block rects [lmap item [dict get $block rects] {
+        list [lindex $item 0] {*}[apply $move [lrange $item 1 4] $dx $dy]
+    }]
+    dict set block labels [lmap item [dict get $block labels] {
+        list {*}[lrange $item 0 1] {*}[apply $move [lrange $item 2 5] $dx $dy]
+    }]
+    dict for {name rail} [dict get $block rails] {
+        dict set block rails $name [apply $move $rail $dx $dy]
+    }
+    dict set block bbox [apply $move [dict get $block bbox] $dx $dy]
+    return $block
+}
+
+# The limiters of a size table beside the bridge, each with its high side on its rail at the
+# top and its ground rail on the VSS bus. The limiter on RFP stands left of the bridge, those
+# on RFN and VOUT right of it, the one on VOUT under the VOUT bus. A lane beside the bridge
+# carries each RF rail to its bus, and a lane at the outer edge the ground of the one on VOUT.
+proc floorplan::placeLimiters {plan sizes leaves edges} {
+    variable limiterStrap
+    variable limiterGap
+    set s $limiterStrap
+    set gap $limiterGap
+    dict with edges {}
+    if {$bus < $s - 1e-6} {
+        error "floorplan: the buses of $bus um are narrower than the limiter rails of $s um"
+    }
+
+    set ports {dc VOUT rfp RFP rfn RFN}
+    dict for {name limiter} [dict get $sizes limiter] {
+        if {![dict exists $ports $name]} {
+            error "floorplan: limiter $name is not one of [dict keys $ports]"
+        }
+        if {[dict get $limiter high] ne [dict get $ports $name]} {
+            error "floorplan: limiter $name: field high: '[dict get $limiter high]' is not [dict get $ports $name]"
+        }
+        set block($name) [limiterBlock $leaves $limiter l${name}_]
+    }
+    lassign [bbox $plan] bx1 by1 bx2 by2
+    set straps {}
+    set placed {}
+
+    # left column
+    if {[info exists block(rfp)]} {
+        set laneX2 [expr {$bx1 - $gap}]
+        set laneX1 [expr {$laneX2 - $s}]
+        set width [dict get $block(rfp) width]
+        set height [dict get $block(rfp) height]
+        set x0 [grid [expr {$laneX1 - $gap - $width}]]
+        set laneBottom [expr {min($height - $s, $rfBottom)}]
+        if {$laneBottom < $s + $gap - 1e-6} {
+            error "floorplan: limiter rfp: its lane to the RFP bus would meet the VSS rail"
+        }
+        lappend straps [list metal3 $laneX1 $laneBottom $laneX2 [expr {max($height, $rfTop)}]] \
+            [list metal3 [expr {$x0 + $width}] [expr {$height - $s}] $laneX2 $height] \
+            [list metal3 $laneX1 $rfBottom $leftEdge $rfTop] \
+            [list metal3 $x0 0.0 $leftEdge $s]
+        dict set placed rfp [moveBlock $block(rfp) $x0 0.0]
+    }
+
+    # right column, the limiter on RFN at the bottom and the one on VOUT at the top
+    set right [expr {$bx2 + $gap}]
+    set x0 [expr {[info exists block(rfn)] ? $right + $s + $gap : $right}]
+    set outer $x0
+    set rfnTop 0.0
+    if {[info exists block(rfn)]} {
+        set width [dict get $block(rfn) width]
+        set height [dict get $block(rfn) height]
+        set laneBottom [expr {min($height - $s, $rfBottom)}]
+        set laneTop [expr {max($height, $rfTop)}]
+        if {$laneBottom < $s + $gap - 1e-6} {
+            error "floorplan: limiter rfn: its lane to the RFN bus would meet the VSS rail"
+        }
+        if {$laneTop > $voutTop - $s - $gap + 1e-6} {
+            error "floorplan: limiter rfn: its lane to the RFN bus would meet the VOUT rail"
+        }
+        lappend straps [list metal3 $right $laneBottom [expr {$right + $s}] $laneTop] \
+            [list metal3 $right [expr {$height - $s}] $x0 $height] \
+            [list metal3 $rightEdge $rfBottom [expr {$right + $s}] $rfTop]
+        dict set placed rfn [moveBlock $block(rfn) $x0 0.0]
+        set outer [expr {$x0 + $width}]
+        set rfnTop $height
+    }
+    if {[info exists block(dc)]} {
+        set width [dict get $block(dc) width]
+        set height [dict get $block(dc) height]
+        set y0 [grid [expr {$voutTop - $height}]]
+        if {$y0 < $rfnTop + $gap - 1e-6 || $y0 < $s + $gap - 1e-6} {
+            error "floorplan: limiter dc needs [format %.2f [expr {$height + $rfnTop + $gap}]] um beside the bridge, which is [format %.2f $voutTop] um high"
+        }
+        set outer [expr {max($outer, $x0 + $width) + $gap}]
+        lappend straps [list metal3 $rightEdge [expr {$voutTop - $s}] $x0 $voutTop] \
+            [list metal3 $outer 0.0 [expr {$outer + $s}] [expr {$y0 + $s}]] \
+            [list metal3 [expr {$x0 + $width}] $y0 $outer [expr {$y0 + $s}]]
+        dict set placed dc [moveBlock $block(dc) $x0 $y0]
+        set outer [expr {$outer + $s}]
+    }
+    if {$outer > $right} {
+        lappend straps [list metal3 $rightEdge 0.0 $outer $s]
+    }
+    return [list $placed $straps]
+}
+
+# A cell of one limiter alone, its rails the ports HIGH and VSS, for signing the limiter off
+# apart from the rectifier.
+proc floorplan::limiterCell {leaves limiter prefix cell} {
+    variable rules
+    set block [limiterBlock $leaves $limiter $prefix]
+    dict set plan cell $cell
+    foreach name $rules {
+        dict set plan rules $name [set [namespace current]::$name]
+    }
+    dict set plan limiters [dict create [string trimright [string range $prefix 1 end] _] $block]
+    dict set plan straps {}
+    lassign [dict get $block rails HIGH] x1 y1 x2 y2
+    dict set plan pins HIGH [list metal3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] 1]
+    lassign [dict get $block rails VSS] x1 y1 x2 y2
+    dict set plan pins VSS [list metal3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] 2]
+    dict set plan bbox [dict get $block bbox]
     return $plan
 }
 
 # the union of everything the drawing puts down, in um
 proc floorplan::bbox {plan} {
     set boxes [dict values [dict get $plan buses]]
+    if {[dict exists $plan limiters]} {
+        dict for {name block} [dict get $plan limiters] {
+            lappend boxes [dict get $block bbox]
+        }
+        foreach strap [dict get $plan straps] {
+            lappend boxes [lrange $strap 1 4]
+        }
+    }
     dict for {name array} [dict get $plan arrays] {
         dict with array {}
         set margin [dict get $ring margin]
@@ -304,10 +691,16 @@ proc floorplan::area {plan} {
 proc floorplan::literal {plan} {
     set lines {}
     dict for {key value} $plan {
-        if {$key in {arrays buses stacks gateStraps pins}} {
+        if {$key in {arrays buses stacks gateStraps pins limiters}} {
             lappend lines "    $key \{"
             dict for {name entry} $value {
                 lappend lines "        [list $name $entry]"
+            }
+            lappend lines "    \}"
+        } elseif {$key eq "straps"} {
+            lappend lines "    $key \{"
+            foreach entry $value {
+                lappend lines "        [list $entry]"
             }
             lappend lines "    \}"
         } else {

@@ -3,9 +3,17 @@ namespace eval leaf_table {
         finger   {device width length pitch bbox source drain gate}
         straight {tap length width bbox start end}
         corner   {tap length width bbox start end}
+        stack    {device width length bbox ring source drain}
+        sense    {device width length mirrorWidth mirrorLength bbox ring gate shunt}
+        resistor {device width length bends pitch bbox top bottom}
     }
-    variable optional {finger {tie} straight {} corner {}}
-    variable devices {sg13_hv_nmos sg13_hv_pmos}
+    variable optional {finger {tie} straight {} corner {} stack {} sense {} resistor {}}
+    variable devices {
+        finger   {sg13_hv_nmos sg13_hv_pmos}
+        stack    {sg13_hv_pmos}
+        sense    {sg13_hv_nmos}
+        resistor {rppd}
+    }
     variable entries
 }
 
@@ -61,7 +69,7 @@ proc leaf_table::Check {name body folder} {
     }
     set kind [dict get $body kind]
     if {![dict exists $required $kind]} {
-        error "leaf table: $name: field kind: '$kind' is not finger, straight or corner"
+        error "leaf table: $name: field kind: '$kind' is not one of [dict keys $required]"
     }
     set known [list kind {*}[dict get $required $kind] {*}[dict get $optional $kind]]
     foreach field [dict get $required $kind] {
@@ -74,12 +82,18 @@ proc leaf_table::Check {name body folder} {
             error "leaf table: $name: field $field is not a field of a $kind"
         }
         switch -- $field {
-            width - length - pitch { Positive $name $field $value }
-            bbox { Box $name $value }
-            source - drain - gate - tie - start - end { Point $name $field $value }
+            width - length - pitch - mirrorWidth - mirrorLength { Positive $name $field $value }
+            bends {
+                if {![string is integer -strict $value] || $value < 0} {
+                    error "leaf table: $name: field bends: expected a whole number, got '$value'"
+                }
+            }
+            bbox - ring { Box $name $field $value }
+            source - drain - gate - tie - start - end - shunt - top - bottom { Point $name $field $value }
             device {
-                if {$value ni $devices} {
-                    error "leaf table: $name: field device: '$value' is not one of $devices"
+                set allowed [dict get $devices $kind]
+                if {$value ni $allowed} {
+                    error "leaf table: $name: field device: '$value' is not one of $allowed"
                 }
             }
             tap {
@@ -118,17 +132,17 @@ proc leaf_table::Point {name field value} {
     }
 }
 
-proc leaf_table::Box {name value} {
+proc leaf_table::Box {name field value} {
     if {[catch {llength $value} count] || $count != 4} {
-        error "leaf table: $name: field bbox: expected four numbers, got '$value'"
+        error "leaf table: $name: field $field: expected four numbers, got '$value'"
     }
     foreach number $value {
         if {![string is double -strict $number]} {
-            error "leaf table: $name: field bbox: expected four numbers, got '$value'"
+            error "leaf table: $name: field $field: expected four numbers, got '$value'"
         }
     }
     lassign $value x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
-        error "leaf table: $name: field bbox: '$value' is not lower left then upper right"
+        error "leaf table: $name: field $field: '$value' is not lower left then upper right"
     }
 }

@@ -2,6 +2,7 @@ namespace eval netlist {
     variable here [file dirname [file normalize [info script]]]
 }
 source [file join $netlist::here sizes.tcl]
+source [file join $netlist::here limiter.tcl]
 
 # The four bridge transistors as instance, role, drain, gate, source and bulk. The PMOS
 # drain, gate and well all sit at VOUT, and the NMOS gates are cross-coupled.
@@ -27,6 +28,9 @@ proc netlist::text {table source} {
                 $instance $drain $gate $sourceNet $bulk $model \
                 [Number $width] [Number $length] $fingers]
         }
+    }
+    if {[dict exists $table limiter]} {
+        lappend lines {*}[limiter::netlist_lines $table]
     }
     lappend lines ".ends $cell"
     return "[join $lines \n]\n"

@@ -213,8 +213,12 @@ proc relations::path {process temp pmosFingers nmosFingers straps amplitude resi
 # Both are taken at the peak current, which depends on the angle, and the NMOS gate drive
 # depends on the output, so the three are iterated from the ideal bridge.
 proc relations::bridge {operating sizes corner} {
+    return [bridge_at $operating $sizes {*}[corner $corner]]
+}
+
+# the bridge at a process and temperature of the device tables
+proc relations::bridge_at {operating sizes process temp} {
     variable pi
-    lassign [corner $corner] process temp
     dict with operating {}
     set np [dict get $sizes pmos_fingers]
     set nn [dict get $sizes nmos_fingers]

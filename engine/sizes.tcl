@@ -6,11 +6,16 @@ namespace eval sizes {
         strap      {width}
     }
     variable integers {fingers rows stripes}
+
+    # the three limiters with the node that each holds, and their counts
+    variable limiters {dc VOUT rfp RFP rfn RFN}
+    variable limiterCounts {stack segments shunt}
     variable entries
 }
 
 proc sizes::load {path} {
     variable entries
+    variable limiters
     variable transistors
     variable straps
     if {[catch {open $path} channel]} {
@@ -22,7 +27,7 @@ proc sizes::load {path} {
     # the table is run in a safe interpreter that knows only its own commands
     set entries {}
     set sandbox [interp create -safe]
-    foreach command {cell transistor strap} {
+    foreach command {cell transistor strap limiter} {
         interp alias $sandbox $command {} ::sizes::Collect $command
     }
     set status [catch {$sandbox eval $text} message]
@@ -50,6 +55,22 @@ proc sizes::load {path} {
                     error "size table: $path: $kind $name is given twice"
                 }
                 dict set table $kind $name [Check $path $kind $name $body]
+            }
+            limiter {
+                lassign $arguments name body
+                if {[dict exists $table limiter $name]} {
+                    error "size table: $path: limiter $name is given twice"
+                }
+                dict set table limiter $name [Limiter $path $name $body]
+            }
+        }
+    }
+
+    # A bare bridge has no limiter, and a bridge with limiters has all three.
+    if {[dict exists $table limiter]} {
+        foreach name [dict keys $limiters] {
+            if {![dict exists $table limiter $name]} {
+                error "size table: $path: limiter $name is missing"
             }
         }
     }
@@ -126,6 +147,39 @@ proc sizes::Check {path kind name body} {
         }
         if {[dict get $body stripes] < 2} {
             error "$where: field stripes: a row needs a stripe for each of source and drain"
+        }
+    }
+    return $body
+}
+
+proc sizes::Limiter {path name body} {
+    variable limiters
+    variable limiterCounts
+    set where "size table: $path: limiter $name"
+    if {![dict exists $limiters $name]} {
+        error "$where is not one of [dict keys $limiters]"
+    }
+    if {[catch {dict size $body}]} {
+        error "$where: the body is not a list of field and value pairs"
+    }
+    set known [list high {*}$limiterCounts]
+    dict for {field value} $body {
+        if {$field ni $known} {
+            error "$where: field $field is not a field of a limiter"
+        }
+    }
+    foreach field $known {
+        if {![dict exists $body $field]} {
+            error "$where: field $field is missing"
+        }
+    }
+    if {[dict get $body high] ne [dict get $limiters $name]} {
+        error "$where: field high: '[dict get $body high]' is not [dict get $limiters $name]"
+    }
+    foreach field $limiterCounts {
+        set value [dict get $body $field]
+        if {![string is integer -strict $value] || $value <= 0} {
+            error "$where: field $field: expected a positive whole number, got '$value'"
         }
     }
     return $body

@@ -438,7 +438,7 @@ proc straps::Number {value} {
 # width is stepped down until the floorplan's own test of the gap passes, since a gap of
 # exactly 0.30 um can come out a rounding error short.
 proc straps::stripeWidth {role count} {
-    lassign [lindex [floorplan::stripeSpan [expr {$role eq "pmos_diode"}]] 0] s1 s2
+    lassign [lindex [floorplan::stripeSpan [expr {$role eq "pmos_diode"}] [dict get $floorplan::hookups $role]] 0] s1 s2
     set width [expr {($s2 - $s1 - $floorplan::stripeGap * ($count - 1)) / $count}]
     set width [expr {floor($width / 0.05 + 1e-6) * 0.05}]
     while {($s2 - $s1 - $count * [Number $width]) / ($count - 1) < $floorplan::stripeGap} {

@@ -6,15 +6,22 @@ namespace eval tables {
     variable folder [file join $root build tables]
     variable temperatures {-40 27 85}
 
-    # device: sweep deck, leaf cell, axes from outer to inner
+    # device: sweep deck, leaf cell, axes from outer to inner, and the leaf's fields of width
+    # and length where they are not width and length
     variable devices {
-        nmos_switch {deck benches/devices/nmos_switch.sp leaf nmos_finger axes {vgs vds}}
-        pmos_diode  {deck benches/devices/pmos_diode.sp  leaf pmos_finger axes {vsd}}
-        pmos_stack  {deck benches/devices/pmos_stack.sp  leaf pmos_finger axes {vsd}}
+        nmos_switch    {deck benches/devices/nmos_switch.sp    leaf nmos_finger    axes {vgs vds}}
+        pmos_diode     {deck benches/devices/pmos_diode.sp     leaf pmos_finger    axes {vsd}}
+        pmos_stack     {deck benches/devices/pmos_stack.sp     leaf pmos_finger    axes {vsd}}
+        limiter_stack  {deck benches/devices/limiter_stack.sp  leaf limiter_stack  axes {vsd}}
+        limiter_mirror {deck benches/devices/limiter_mirror.sp leaf limiter_sense  axes {vgs} fields {mirrorWidth mirrorLength}}
+        limiter_sense  {deck benches/devices/limiter_sense.sp  leaf limiter_sense  axes {vgs}}
     }
     variable capacitances {cgg_f cjd_0v_f cjd_3v_f}
     variable modelHashes {}
     variable loaded {}
+
+    # tables whose forward current has been found to rise, by path
+    variable rising {}
 }
 
 proc tables::device {name} {
@@ -54,12 +61,24 @@ proc tables::Stem {name process temp} {
     return $name-$process-[string map {- m} $temp]
 }
 
+# model, width and length in um of a device, from its leaf
+proc tables::size {name} {
+    variable root
+    set definition [device $name]
+    set leaf [dict get [leaf_table::load [file join $root layout leaf leaves.tcl]] [dict get $definition leaf]]
+    set fields {width length}
+    if {[dict exists $definition fields]} {
+        set fields [dict get $definition fields]
+    }
+    return [dict create model [dict get $leaf device] \
+        width [dict get $leaf [lindex $fields 0]] length [dict get $leaf [lindex $fields 1]]]
+}
+
 # sweep deck
 proc tables::deck {name process temp} {
     variable root
     set definition [device $name]
-    set leaf [dict get [leaf_table::load [file join $root layout leaf leaves.tcl]] [dict get $definition leaf]]
-    set size ".param w=[dict get $leaf width]u l=[dict get $leaf length]u"
+    set size ".param w=[dict get [size $name] width]u l=[dict get [size $name] length]u"
     set lines [list "* $name at $process, $temp C" [corners::library process $process] ".temp $temp" $size]
     lappend lines {*}[spice::body [file join $root [dict get $definition deck]]] $size ".end"
     return "[join $lines \n]\n"
@@ -339,6 +358,13 @@ proc tables::Cores {} {
 # table for lookups
 proc tables::load {name process temp} {
     variable loaded
+    variable rising
+
+    # A path already loaded was checked on its first load.
+    set path [path $name $process $temp]
+    if {[dict exists $loaded $path]} {
+        return [dict get $loaded $path]
+    }
     device $name
     process $process
     set temp [temperature $temp]
@@ -350,6 +376,7 @@ proc tables::load {name process temp} {
         error "tables: no table for $name at $process, $temp C; run bin/rectgen tables"
     }
     set table [read_file $path]
+    dict unset rising $path
     foreach field {device process temp} value [list $name $process $temp] {
         if {[dict get $table $field] ne $value} {
             error "tables: [file tail $path] holds $field [dict get $table $field], expected $value"
@@ -382,6 +409,22 @@ proc tables::Weights {axis value start step count} {
 proc tables::current {name process temp point} {
     set table [load $name $process $temp]
     set axes [dict get $table axes]
+
+    # one axis, given alone
+    if {[dict size $axes] == 1 && [dict size $point] == 1} {
+        lassign $point axis value
+        if {[dict exists $axes $axis] && [number::finite $value]} {
+            lassign [dict get $axes $axis] start step count
+            lassign [Weights $axis $value $start $step $count] first weights
+            set values [dict get $table values]
+            set sum 0.0
+            foreach weight $weights offset {0 1 2 3} {
+                set sum [expr {$sum + $weight * [lindex $values [expr {$first + $offset}]]}]
+            }
+            return $sum
+        }
+    }
+
     foreach axis [dict keys $point] {
         if {![dict exists $axes $axis]} {
             error "tables: $name has no axis $axis, its axes are [join [dict keys $axes] {, }]"
@@ -434,41 +477,104 @@ proc tables::figure {name process temp figure} {
     return [dict get [load $name $process $temp] $figure]
 }
 
+# the devices swept along one voltage, whose drop at a current is found
+proc tables::diodes {} {
+    variable devices
+    set names {}
+    dict for {name definition} $devices {
+        if {[llength [dict get $definition axes]] == 1} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+proc tables::Either {words} {
+    if {[llength $words] < 2} {
+        return [lindex $words 0]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# the forward sweep of a single-axis table: axis, start, step, count, the index of the first
+# point above 0 V and the currents from there
+proc tables::Forward {name process temp} {
+    set table [load $name $process $temp]
+    set axis [lindex [dict get [device $name] axes] 0]
+    lassign [dict get $table axes $axis] start step count
+    set first [expr {max(0, int(floor(-$start / $step + 1e-6)) + 1)}]
+    set forward [lrange [dict get $table values] $first end]
+    if {[llength $forward] < 2} {
+        error "tables: $name: [file tail [path $name $process $temp]] holds less than two points above 0 V"
+    }
+    return [list $axis $start $step $count $first $forward]
+}
+
+# the least and greatest forward currents that a drop is found for
+proc tables::span {name process temp} {
+    if {$name ni [diodes]} {
+        error "tables: a drop is found for [Either [diodes]] only, not for '$name'"
+    }
+    set forward [lindex [Forward $name $process $temp] end]
+    return [list [lindex $forward 0] [lindex $forward end]]
+}
+
+# the top of the sweep of one axis
+proc tables::top {name process temp axis} {
+    set axes [dict get [load $name $process $temp] axes]
+    if {![dict exists $axes $axis]} {
+        error "tables: $name has no axis $axis, its axes are [join [dict keys $axes] {, }]"
+    }
+    lassign [dict get $axes $axis] start step count
+    return [expr {$start + ($count - 1) * $step}]
+}
+
 # Between 0 V and the first sweep point above it the current is leakage of either sign, so the
 # forward range starts at that point. The bisection needs the current to rise over the range.
 proc tables::drop {name process temp current} {
-    if {$name ni {pmos_diode pmos_stack}} {
-        error "tables: a drop is found for pmos_diode and pmos_stack only, not for '$name'"
+    variable rising
+    if {$name ni [diodes]} {
+        error "tables: a drop is found for [Either [diodes]] only, not for '$name'"
     }
     if {![number::finite $current] || $current <= 0} {
         error "tables: $name: the forward current must be a positive number, got '$current'"
     }
-    set table [load $name $process $temp]
+    lassign [Forward $name $process $temp] axis start step count first forward
     set file [file tail [path $name $process $temp]]
-    lassign [dict get $table axes vsd] start step count
-    set first [expr {max(0, int(floor(-$start / $step + 1e-6)) + 1)}]
-    set forward [lrange [dict get $table values] $first end]
-    if {[llength $forward] < 2} {
-        error "tables: $name: $file holds less than two points above 0 V"
-    }
-    for {set i 1} {$i < [llength $forward]} {incr i} {
-        if {[lindex $forward $i] <= [lindex $forward $i-1]} {
-            set vsd [expr {$start + ($first + $i) * $step}]
-            error [format "tables: %s: the forward current of %s falls to %s A at %g V" $name $file [lindex $forward $i] $vsd]
+    set path [path $name $process $temp]
+    if {![dict exists $rising $path]} {
+        for {set i 1} {$i < [llength $forward]} {incr i} {
+            if {[lindex $forward $i] <= [lindex $forward $i-1]} {
+                set voltage [expr {$start + ($first + $i) * $step}]
+                error [format "tables: %s: the forward current of %s falls to %s A at %g V" $name $file [lindex $forward $i] $voltage]
+            }
         }
+        dict set rising $path 1
     }
 
-    set low [expr {$start + $first * $step}]
-    set high [expr {$start + ($count - 1) * $step}]
     set least [lindex $forward 0]
     set most [lindex $forward end]
     if {$current < $least || $current > $most} {
         error [format "tables: %s: %s A is outside the table %s, which holds %.4g A at %g V to %.4g A at %g V" \
-            $name $current $file $least $low $most $high]
+            $name $current $file $least [expr {$start + $first * $step}] $most [expr {$start + ($count - 1) * $step}]]
     }
-    for {set i 0} {$i < 60} {incr i} {
+
+    # the sweep step that holds the current, then bisection inside it
+    set below 0
+    set above [expr {[llength $forward] - 1}]
+    while {$above - $below > 1} {
+        set middle [expr {($below + $above) / 2}]
+        if {[lindex $forward $middle] < $current} {
+            set below $middle
+        } else {
+            set above $middle
+        }
+    }
+    set low [expr {$start + ($first + $below) * $step}]
+    set high [expr {$start + ($first + $above) * $step}]
+    for {set i 0} {$i < 40} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        if {[current $name $process $temp [list vsd $middle]] < $current} {
+        if {[current $name $process $temp [list $axis $middle]] < $current} {
             set low $middle
         } else {
             set high $middle

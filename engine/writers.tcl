@@ -1,12 +1,13 @@
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] limiter.tcl]
 
 namespace eval writers {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable figures {vout_v V pce_pct % ripple_mv mV t90_us us}
 
     # the benches that every configuration runs, and the cell name that they instantiate
-    variable benches {steady.sp settle.sp steady_search.inc cpu_time.inc}
+    variable benches {steady.sp settle.sp limit.sp clamp.sp inputs.sp steady_search.inc cpu_time.inc}
     variable benchCell rectifier_implant_6m78
 }
 
@@ -18,13 +19,19 @@ proc writers::Number {value} {
     return [format %.6g $value]
 }
 
-# predicted.csv: each figure at each corner, then the feasibility bounds
-proc writers::predicted {source predictions bounds} {
+# predicted.csv: each figure at each corner, the DC limiter's clamp and knee as the clamp bench
+# gives them, then the feasibility bounds
+proc writers::predicted {source predictions bounds {clamps {}}} {
     variable figures
     set lines [list "# written by bin/rectgen from $source" "corner,figure,value,unit"]
     dict for {corner values} $predictions {
         dict for {figure unit} $figures {
             lappend lines "$corner,$figure,[Number [dict get $values $figure]],$unit"
+        }
+    }
+    dict for {corner values} $clamps {
+        foreach figure {vout_v vknee_v} {
+            lappend lines "$corner,clamp.$figure,[Number [dict get $values $figure]],V"
         }
     }
     lappend lines "all,ideal_bound_v,[Number [dict get $bounds ideal_bound_v]],V"
@@ -33,11 +40,15 @@ proc writers::predicted {source predictions bounds} {
     return "[join $lines \n]\n"
 }
 
-# the figures of a size table at every corner
-proc writers::predictions {operating sizes} {
+# the figures of a size table at every corner, with the leakage of its limiters where it has them
+proc writers::predictions {operating sizes {limiters {}}} {
     set predictions {}
     foreach corner [dict keys $relations::corners] {
-        dict set predictions $corner [relations::predict $operating $sizes $corner]
+        set figures [relations::predict $operating $sizes $corner]
+        if {[dict size $limiters]} {
+            set figures [limiter::leakage $figures $limiters $corner]
+        }
+        dict set predictions $corner $figures
     }
     return $predictions
 }
@@ -55,7 +66,7 @@ proc writers::window {config predictions rippleLimit settleLimit} {
     return [list [expr {$reservoir * $ripple / $rippleLimit}] [expr {$reservoir * $settleLimit / $settle}]]
 }
 
-proc writers::report {name source result predictions bounds switch window} {
+proc writers::report {name source result predictions bounds switch window {limiters {}}} {
     set config [dict get $result config]
     set target [dict get $config target_output]
     set lines [list "[cell $name], written by bin/rectgen size from $source" ""]
@@ -90,6 +101,10 @@ proc writers::report {name source result predictions bounds switch window} {
     lappend lines [format "  reservoir window: %s for the ripple row to %s for the settling row" \
         [config::engineering $least F] [config::engineering $most F]]
     lappend lines ""
+
+    if {[llength $limiters]} {
+        lappend lines {*}$limiters ""
+    }
 
     lappend lines "Predicted figures"
     lappend lines [format "  %-8s %8s %8s %10s %8s" corner vout_v pce_pct ripple_mv t90_us]
@@ -155,37 +170,52 @@ proc writers::size {config source out} {
     set operating [sizing::operating $config]
     set bounds [relations::bounds [dict get $config amplitude] [dict get $config source_resistance] \
         [dict get $config load] [dict get $config target_output]]
+    set sizes [dict create pmos_fingers [dict get $result pmos_fingers] \
+        nmos_fingers [dict get $result nmos_fingers] path_ohm [dict get $result path_ohm]]
+
+    # The limiters are chosen before anything is written, so that a configuration without a
+    # window leaves no files.
+    set iclamp [limiter::iclamp [dict get $limits source]]
+    set choice [limiter::choose $config $sizes $iclamp]
 
     # size table and netlist, from the sizes alone
     set sizesPath [file join $out sizes.tcl]
-    Write $sizesPath [straps::table [dict get $result sizes] $cell]
+    Write $sizesPath "[straps::table [dict get $result sizes] $cell][limiter::blocks $choice]"
     set table [sizes::load $sizesPath]
     Write [file join $out $cell.spice] [netlist::text $table $sizesPath]
 
     # predicted figures, from the table as written
-    set sizes [dict create pmos_fingers [dict get $result pmos_fingers] \
-        nmos_fingers [dict get $result nmos_fingers] path_ohm [dict get $result path_ohm]]
-    set predictions [predictions $operating $sizes]
-    Write [file join $out predicted.csv] [predicted $source $predictions $bounds]
+    set predictions [predictions $operating $sizes [dict get $table limiter]]
+    set clamps {}
+    foreach corner [dict keys $relations::corners] {
+        dict set clamps $corner [limiter::clamp [dict get $table limiter dc] $corner $iclamp]
+    }
+    Write [file join $out predicted.csv] [predicted $source $predictions $bounds $clamps]
 
     Write [file join $out $cell.layout.tcl] [floorplan::script $sizesPath]
     decks $cell [file join $out benches]
 
     set switch [sizing::switch_bound $config $sizes [dict get $predictions ss_cold] ss_cold]
     set window [window $config $predictions [dict get $limits ripple_mv] [dict get $limits t90_us]]
-    set text [report $name $source $result $predictions $bounds $switch $window]
+    set limiterLines [limiter::report $config $sizes $choice]
+    set text [report $name $source $result $predictions $bounds $switch $window $limiterLines]
     Write [file join $out report.txt] $text
 
     set lines [lrange [split $text \n] 2 [expr {[lsearch [split $text \n] Sizes] + 2}]]
-    return [join [concat [list "$cell written to $out"] $lines] \n]
+    return [join [concat [list "$cell written to $out"] $lines [list ""] $limiterLines] \n]
 }
 
 # bin/rectgen predict: CORNER FIGURE = VALUE lines of a size table
 proc writers::predict {config sizesPath} {
     variable figures
     sizing::spec_limits [dict get $config name]
-    set facts [sizing::facts [sizes::load $sizesPath]]
-    set predictions [predictions [sizing::operating $config] $facts]
+    set table [sizes::load $sizesPath]
+    set facts [sizing::facts $table]
+    set limiters {}
+    if {[dict exists $table limiter]} {
+        set limiters [dict get $table limiter]
+    }
+    set predictions [predictions [sizing::operating $config] $facts $limiters]
     set lines {}
     dict for {corner values} $predictions {
         foreach figure [dict keys $figures] {

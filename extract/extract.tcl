@@ -18,7 +18,12 @@ expand
 flatten $flat
 load $flat
 select top cell
-port makeall
+
+# The pins of the GDS come back as ports. Other labels, such as the limiters' gate and shunt
+# nets, only name their nets, so ports are made of every label only where the GDS has no pin.
+if {[port first] < 0} {
+    port makeall
+}
 
 file mkdir $work
 cd $work

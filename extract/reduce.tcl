@@ -3,9 +3,9 @@ source [file join [file dirname [file normalize [info script]]] .. engine struct
 source [file join [file dirname [file normalize [info script]]] .. engine checksum.tcl]
 
 namespace eval reduce {
-    variable models {sg13_hv_nmos sg13_hv_pmos}
+    variable models {msubckt {sg13_hv_nmos sg13_hv_pmos} rsubckt {rppd}}
     variable extKeywords {timestamp version tech style scale resistclasses parameters port node substrate cap device}
-    variable resKeywords {scale rnode resist device}
+    variable resKeywords {scale rnode resist device killnode}
 }
 
 proc reduce::slurp {path} {
@@ -66,12 +66,14 @@ proc reduce::scale_of {fields path number} {
     return [lrange $fields 1 end]
 }
 
-# one device line
+# One device line, a transistor or a resistor segment. The field in the gate's place of a
+# resistor names the net of its own body, which is no terminal.
 proc reduce::device_record {fields path number} {
     variable models
+    set kind [lindex $fields 1]
     set model [lindex $fields 2]
-    if {[lindex $fields 1] ne "msubckt" || $model ni $models} {
-        error "reduce: $path:$number: device '[lrange $fields 1 2]' is not an msubckt of [join $models { or }]"
+    if {![dict exists $models $kind] || $model ni [dict get $models $kind]} {
+        error "reduce: $path:$number: device '[lrange $fields 1 2]' is not an msubckt of [join [dict get $models msubckt] { or }] nor an rsubckt of [join [dict get $models rsubckt] { or }]"
     }
     foreach value [lrange $fields 3 6] {
         if {![string is integer -strict $value]} {
@@ -85,7 +87,7 @@ proc reduce::device_record {fields path number} {
         set rest [lrange $rest 1 end]
     }
     if {[llength $rest] != 10} {
-        error "reduce: $path:$number: device $model at [lrange $fields 3 4] has [llength $rest] terminal fields, a MOS needs 10"
+        error "reduce: $path:$number: device $model at [lrange $fields 3 4] has [llength $rest] terminal fields, [expr {$kind eq "msubckt" ? "a MOS" : "a resistor"}] needs 10"
     }
     lassign $rest substrate gate - - first - firstAttributes second - secondAttributes
     set terminals {}
@@ -96,13 +98,14 @@ proc reduce::device_record {fields path number} {
         lappend terminals [dict create node $node area [number $area $path $number area] \
             perimeter [number $perimeter $path $number perimeter]]
     }
-    return [dict create model $model x [lindex $fields 3] y [lindex $fields 4] \
+    return [dict create model $model kind [expr {$kind eq "msubckt" ? "transistor" : "resistor"}] \
+        x [lindex $fields 3] y [lindex $fields 4] \
         parameters $parameters bulk $substrate gate $gate terminals $terminals line $number]
 }
 
 proc reduce::parse_ext {text path} {
     variable extKeywords
-    set result [dict create path $path ports {} nets {} substrate "" couplings {} devices {}]
+    set result [dict create path $path ports {} nets {} places {} substrate "" couplings {} devices {}]
     foreach {number fields} [records $text $path $extKeywords] {
         switch -- [lindex $fields 0] {
             scale {
@@ -116,6 +119,8 @@ proc reduce::parse_ext {text path} {
                     error "reduce: $path:$number: cannot read node '$fields'"
                 }
                 dict set result nets [lindex $fields 1] [number [lindex $fields 3] $path $number capacitance]
+                dict set result places [lindex $fields 1] [list [number [lindex $fields 4] $path $number x] \
+                    [number [lindex $fields 5] $path $number y]]
             }
             substrate {
                 dict set result substrate [lindex $fields 1]
@@ -144,7 +149,7 @@ proc reduce::parse_ext {text path} {
 
 proc reduce::parse_res {text path} {
     variable resKeywords
-    set result [dict create path $path rnodes {} resistors {} devices {}]
+    set result [dict create path $path rnodes {} resistors {} devices {} killed {}]
     foreach {number fields} [records $text $path $resKeywords] {
         switch -- [lindex $fields 0] {
             scale {
@@ -175,6 +180,12 @@ proc reduce::parse_res {text path} {
             }
             device {
                 dict lappend result devices [device_record $fields $path $number]
+            }
+            killnode {
+                if {[llength $fields] != 2} {
+                    error "reduce: $path:$number: cannot read killnode '$fields'"
+                }
+                dict set result killed [lindex $fields 1] {}
             }
         }
     }
@@ -242,16 +253,21 @@ proc reduce::parse_spice {text path} {
     error "reduce: $path: no subcircuit with an .ends"
 }
 
-# extresist names each piece of a net by the net's name, a dot and a suffix. A net name may
-# itself hold a dot, so the longest one that matches is taken.
+# extresist names each piece of a net by the net's name, a dot and a suffix, and leaves off
+# the # that ends the name Magic makes for an unlabelled net. A net name may itself hold a dot,
+# so the longest one that matches is taken.
 proc reduce::net_of {nets node} {
     set best ""
     foreach net $nets {
-        if {($node eq $net || [string first $net. $node] == 0) && [string length $net] > [string length $best]} {
+        if {($node eq $net || [string first [stem $net]. $node] == 0) && [string length $net] > [string length $best]} {
             set best $net
         }
     }
     return $best
+}
+
+proc reduce::stem {net} {
+    return [expr {[string index $net end] eq "#" ? [string range $net 0 end-1] : $net}]
 }
 
 # fingers in um
@@ -281,9 +297,9 @@ proc reduce::fingers {ext res} {
             error "reduce: $resPath:[dict get $device line]: device [dict get $device model] at [lrange $key 1 2] is not in [dict get $ext path]"
         }
         lassign [dict get $sizes $key] length width
-        set finger [dict create model [dict get $device model] x [dict get $device x] y [dict get $device y] \
-            l $length w $width line [dict get $device line]]
-        foreach role {gate bulk} {
+        set finger [dict create model [dict get $device model] kind [dict get $device kind] \
+            x [dict get $device x] y [dict get $device y] l $length w $width line [dict get $device line]]
+        foreach role [expr {[dict get $device kind] eq "transistor" ? {gate bulk} : {bulk}}] {
             set node [dict get $device $role]
             set net [net_of $nets $node]
             if {$net eq ""} {
@@ -319,6 +335,9 @@ proc reduce::orientation {gateNet bulkNet first second} {
     if {$first eq $bulkNet && $second ne $bulkNet} {
         return [list $second $first]
     }
+    if {$second eq $bulkNet && $first ne $bulkNet} {
+        return [list $first $second]
+    }
     return [list $second $first]
 }
 
@@ -328,7 +347,12 @@ proc reduce::group {fingers k} {
         error "reduce: fingers a group must be a whole number of at least 1, not '$k'"
     }
     set arrays {}
+    set segments {}
     foreach finger $fingers {
+        if {[dict get $finger kind] eq "resistor"} {
+            lappend segments [list [dict get $finger x] [dict get $finger y] $finger]
+            continue
+        }
         set channel [lsort [lmap terminal [dict get $finger channel] {dict get $terminal net}]]
         set key [list [dict get $finger model] [dict get $finger l] [dict get $finger w] \
             [dict get $finger gate net] $channel [dict get $finger bulk net]]
@@ -380,11 +404,23 @@ proc reduce::group {fingers k} {
             }
         }
     }
+
+    # each resistor segment a device of its own
+    set index 0
+    foreach item [lsort -integer -index 1 [lsort -integer -index 0 $segments]] {
+        set finger [lindex $item 2]
+        set key [list [dict get $finger model] [dict get $finger l] [dict get $finger w]]
+        lappend groups [dict create name s[incr index] key $key fingers [list $finger]]
+    }
     return $groups
 }
 
 proc reduce::roles {finger} {
-    set roles [list gate [dict get $finger gate] bulk [dict get $finger bulk]]
+    set roles {}
+    if {[dict get $finger kind] eq "transistor"} {
+        lappend roles gate [dict get $finger gate]
+    }
+    lappend roles bulk [dict get $finger bulk]
     foreach terminal [dict get $finger channel] {
         lappend roles channel $terminal
     }
@@ -405,7 +441,7 @@ proc reduce::terminals {groups ports} {
                 if {$node in $ports} {
                     set id $node
                 } else {
-                    set id ${net}_${name}_$role
+                    set id [stem $net]_${name}_$role
                 }
                 dict set owner $node $id
                 dict lappend merged $id $node
@@ -422,7 +458,7 @@ proc reduce::terminals {groups ports} {
             foreach {role terminal} [roles $finger] {
                 set net [dict get $terminal net]
                 set id [dict get $owner [dict get $terminal node]]
-                if {$id eq "${net}_${name}_$role"} {
+                if {$id eq "[stem $net]_${name}_$role"} {
                     dict set owned $role $net $id
                 } elseif {![dict exists $touched $role $net]} {
                     dict set touched $role $net $id
@@ -434,6 +470,14 @@ proc reduce::terminals {groups ports} {
             dict for {net id} $byNet {
                 dict set nodes $role $net $id
             }
+        }
+        set first [lindex [dict get $group fingers] 0]
+        if {[dict get $first kind] eq "resistor"} {
+            lassign [dict get $group key] model length width
+            set ends [lmap terminal [dict get $first channel] {dict get $nodes channel [dict get $terminal net]}]
+            lappend devices [dict create name X$name model $model kind resistor l $length w $width \
+                ends $ends bulk [dict get $nodes bulk [dict get $first bulk net]]]
+            continue
         }
         lassign [dict get $group key] model length width gateNet channel bulkNet
         lassign [orientation $gateNet $bulkNet {*}[lmap terminal [dict get [lindex [dict get $group fingers] 0] channel] {dict get $terminal net}]] drainNet sourceNet
@@ -455,7 +499,7 @@ proc reduce::terminals {groups ports} {
             dict set sums pd [expr {[dict get $sums pd] + [dict get $drain perimeter]}]
         }
         set count [llength [dict get $group fingers]]
-        lappend devices [dict create name X$name model $model l $length w [expr {$width * $count}] ng $count \
+        lappend devices [dict create name X$name model $model kind transistor l $length w [expr {$width * $count}] ng $count \
             drain [dict get $nodes channel $drainNet] gate [dict get $nodes gate $gateNet] \
             source [dict get $nodes channel $sourceNet] bulk [dict get $nodes bulk $bulkNet] {*}$sums]
     }
@@ -505,8 +549,37 @@ proc reduce::network {ext res plan} {
             }
         }
     }
+
+    # Where extresist killed the node of an unlabelled net, such as the net between two resistor
+    # segments, the net keeps the nodes of its terminals. A net without an rnode, such as the
+    # body of a segment, is kept as one node at its place in the .ext.
+    set pieces {}
+    dict for {name net} $netOf {
+        dict lappend pieces $net $name
+    }
+    set starts {}
+    set lone {}
     foreach net $nets {
-        if {![dict exists $kept $net]} {
+        if {[dict exists $kept $net]} {
+            dict set starts $net $net
+        } elseif {[dict exists $res killed $net] && [dict exists $pieces $net]} {
+            set names [lsort [dict get $pieces $net]]
+            set start [lindex $names 0]
+            foreach name $names {
+                if {[dict exists $kept $name]} {
+                    set start $name
+                    break
+                }
+            }
+            dict set kept $start {}
+            dict set starts $net $start
+        } elseif {![dict exists $pieces $net] && ![dict exists $res killed $net]} {
+            dict set id $net $net
+            dict set netOf $net $net
+            dict set kept $net {}
+            dict set starts $net $net
+            lappend lone $net
+        } else {
             error "reduce: [dict get $res path]: net $net has no node at its port"
         }
     }
@@ -557,6 +630,14 @@ proc reduce::network {ext res plan} {
             dict set place $name [list $x $y 1]
         }
     }
+    foreach net $lone {
+        set adjacent($net) {}
+        dict set weight $net 0.0
+        if {![dict exists $ext places $net]} {
+            error "reduce: [dict get $ext path]: net $net has no place"
+        }
+        dict set place $net [list {*}[dict get $ext places $net] 1]
+    }
     foreach resistor $resistors {
         lassign $resistor a b ohms
         if {$ohms == 0} continue
@@ -576,12 +657,13 @@ proc reduce::network {ext res plan} {
 
     star_mesh::eliminate adjacent $kept weight
 
-    # every kept node reaches its port
+    # every kept node reaches its port, or the first node of a net without one
     set edges {}
     set reached {}
-    foreach net $nets {
-        set front [list $net]
-        dict set reached $net {}
+    dict for {net start} $starts {
+        set start [find alias $start]
+        set front [list $start]
+        dict set reached $start {}
         while {[llength $front]} {
             set next {}
             foreach node $front {
@@ -598,7 +680,11 @@ proc reduce::network {ext res plan} {
     }
     dict for {node -} $kept {
         if {![dict exists $reached $node]} {
-            error "reduce: [dict get $res path]: node $node of net [dict get $netOf $node] reaches no port through the wiring"
+            set net [dict get $netOf $node]
+            if {[dict get $starts $net] eq $net} {
+                error "reduce: [dict get $res path]: node $node of net $net reaches no port through the wiring"
+            }
+            error "reduce: [dict get $res path]: node $node of net $net is joined to no other node of its net through the wiring"
         }
         if {![info exists adjacent($node)]} continue
         dict for {n g} $adjacent($node) {
@@ -682,12 +768,17 @@ proc reduce::check_capacitance {ext res spice base} {
     set nets [dict keys [dict get $ext nets]]
     set substrate [dict get $ext substrate]
 
+    # ext2spice writes no capacitance of the .ext for a net whose node extresist killed, since
+    # that node is gone, so the comparison leaves it out while the reduction keeps it
+    set killed [dict get $res killed]
     set extracted {}
     dict for {net attoFarads} [dict get $ext nets] {
+        if {[dict exists $killed $net]} continue
         dict lappend extracted [lsort [list $net $substrate]] $attoFarads
     }
     foreach coupling [dict get $ext couplings] {
         lassign $coupling a b attoFarads
+        if {[dict exists $killed $a] || [dict exists $killed $b]} continue
         dict lappend extracted [lsort [list $a $b]] $attoFarads
     }
 
@@ -755,16 +846,24 @@ proc reduce::hold {design text base} {
     set differences [structure::compare $design $reduced]
     if {[llength $differences]} {
         set counts {}
+        set segments 0
         foreach netlist [list $reduced $design] {
-            set count 0
+            set count {transistor 0 resistor 0}
             foreach device [dict get $netlist devices] {
-                incr count [dict get $device fingers]
+                dict incr count [dict get $device kind] [dict get $device fingers]
             }
             lappend counts $count
+            incr segments [dict get $count resistor]
         }
         lassign $counts have want
-        error "reduce: the reduction of $base holds $have fingers, the schematic [dict get $design path]\
-            holds $want: [join $differences {; }]"
+        set ours "[dict get $have transistor] fingers"
+        set theirs [dict get $want transistor]
+        if {$segments} {
+            append ours " and [dict get $have resistor] rppd segments"
+            append theirs " and [dict get $want resistor]"
+        }
+        error "reduce: the reduction of $base holds $ours, the schematic [dict get $design path]\
+            holds $theirs: [join $differences {; }]"
     }
 }
 
@@ -806,6 +905,14 @@ proc reduce::netlist {base schematic k} {
             ".subckt $cell [join $ports]"]
         foreach device [dict get $plan devices] {
             set name [dict get $device name]
+            if {[dict get $device kind] eq "resistor"} {
+                set nodes [lmap node [concat [dict get $device ends] [list [dict get $device bulk]]] {
+                    string map {. _} [find alias $node]
+                }]
+                set values [lmap key {w l} {format %.6g [written [dict get $device $key] "$name $key" $base]}]
+                lappend lines [format "%s %s %s w=%su l=%su b=0" $name [join $nodes] [dict get $device model] {*}$values]
+                continue
+            }
             set nodes [lmap role {drain gate source bulk} {find alias [dict get $device $role]}]
             set values [lmap key {w l as ad ps pd} {
                 format %.6g [written [dict get $device $key] "$name $key" $base]
@@ -837,9 +944,10 @@ proc reduce::netlist {base schematic k} {
     }
     set text "[join $lines \n]\n"
     hold $design $text $base
+    set segments [llength [lsearch -all -exact -index 1 [lmap finger $fingers {list - [dict get $finger kind]}] resistor]]
     return [dict create text [checksum::seal $text] devices [llength [dict get $plan devices]] \
         resistors [llength [dict get $network edges]] capacitors [llength $capacitors] \
-        fingers [llength $fingers]]
+        fingers [expr {[llength $fingers] - $segments}] segments $segments]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -857,6 +965,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set channel [open $out w]
     puts -nonewline $channel [dict get $result text]
     close $channel
-    puts "reduce: $out, [dict get $result fingers] fingers in [dict get $result devices] devices,\
+    set segments [expr {[dict get $result segments] ? ", [dict get $result segments] rppd segments" : ""}]
+    puts "reduce: $out, [dict get $result fingers] fingers$segments in [dict get $result devices] devices,\
         [dict get $result resistors] resistors, [dict get $result capacitors] capacitors"
 }

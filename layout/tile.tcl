@@ -108,14 +108,14 @@ proc tile::fingers {array x0 y0} {
                 via via1 $columnRect $bar
             }
 
-            # the PMOS gate and tie bars join the drain stripes at every column
-            if {$pmos && $net eq "drain"} {
-                foreach barSpan [list $gateBar $tieBar] {
-                    set b1 [expr {$y + [lindex $barSpan 0]}]
-                    set b2 [expr {$y + [lindex $barSpan 1]}]
-                    set mid [expr {($b1 + $b2) / 2.0}]
-                    rect via1 [expr {$cx - 0.10}] [expr {$mid - 0.10}] [expr {$cx + 0.10}] [expr {$mid + 0.10}]
-                }
+            # bars that join the stripes of this net at every column
+            foreach {barName barNet} $bars {
+                if {$barNet ne $net} continue
+                set barSpan [set $barName]
+                set b1 [expr {$y + [lindex $barSpan 0]}]
+                set b2 [expr {$y + [lindex $barSpan 1]}]
+                set mid [expr {($b1 + $b2) / 2.0}]
+                rect via1 [expr {$cx - 0.10}] [expr {$mid - 0.10}] [expr {$cx + 0.10}] [expr {$mid + 0.10}]
             }
         }
     }
@@ -197,6 +197,34 @@ proc tile::draw {plan} {
     load $cell
     snap internal
 
+    if {[dict exists $plan arrays]} {
+        bridge $plan
+    }
+
+    # limiters and their straps to the buses
+    if {[dict exists $plan limiters]} {
+        dict for {name block} [dict get $plan limiters] {
+            limiter $block
+        }
+        foreach strap [dict get $plan straps] {
+            rect {*}$strap
+        }
+    }
+
+    # pins
+    dict for {name pin} [dict get $plan pins] {
+        pin $name {*}$pin
+    }
+
+    select top cell
+    set instances [llength [instance list children]]
+    if {$instances != $placements} {
+        error "$placements leaves were placed, but $cell holds $instances"
+    }
+    return $cell
+}
+
+proc tile::bridge {plan} {
     # fingers, stripes, rings, feeds and ties
     foreach name {MP1 MP2 MN1 MN2} {
         set array [dict get $plan arrays $name]
@@ -223,18 +251,35 @@ proc tile::draw {plan} {
     foreach name {MN1 MN2} {
         gateStrap [dict get $plan arrays $name] [dict get $plan gateStraps $name]
     }
+}
 
-    # pins
-    dict for {name pin} [dict get $plan pins] {
-        pin $name {*}$pin
+# One limiter block of the plan: the shunt array with its ring, feeds and tie, the leaves,
+# the wiring and rails, and the names of its inner nets on Metal2.
+proc tile::limiter {block} {
+    set shunt [dict get $block shunt]
+    set geometry [dict get $shunt geometry]
+    set x [dict get $shunt x]
+    set stripesOf [fingers $geometry $x [dict get $shunt y]]
+    ring [dict get $shunt ring]
+    feeds $geometry $stripesOf $x [dict get $shunt ends source] [dict get $shunt ends drain]
+    tie {*}[dict get $shunt tie]
+    foreach item [dict get $block ties] {
+        tie {*}$item
     }
-
-    select top cell
-    set instances [llength [instance list children]]
-    if {$instances != $placements} {
-        error "$placements leaves were placed, but $cell holds $instances"
+    foreach item [dict get $block leaves] {
+        place {*}$item
     }
-    return $cell
+    foreach item [dict get $block rects] {
+        rect {*}$item
+    }
+    dict for {name rail} [dict get $block rails] {
+        rect metal3 {*}$rail
+    }
+    foreach item [dict get $block labels] {
+        lassign $item name layer x1 y1 x2 y2
+        box [format %.2fum [grid $x1]] [format %.2fum [grid $y1]] [format %.2fum [grid $x2]] [format %.2fum [grid $y2]]
+        label $name c $layer
+    }
 }
 
 # The gate bar of every NMOS row is joined on Metal2 at the row's outer end, carried out of
@@ -323,11 +368,17 @@ proc tile::fail {message} {
     exit 1
 }
 
-# command: the plan of the size table in SIZES. A generated layout script sets tile::library
-# and sources this file for its procs alone.
+# command: the plan of the size table in SIZES, or with LIMITER, a dict of stack, segments and
+# shunt, the test cell CELL of one limiter whose nets take PREFIX. A generated layout script
+# sets tile::library and sources this file for its procs alone.
 if {![info exists tile::library]} {
     if {[catch {
-        floorplan::plan [sizes::load $env(SIZES)] [leaf_table::load [file join $root layout leaf leaves.tcl]]
+        set leaves [leaf_table::load [file join $root layout leaf leaves.tcl]]
+        if {[info exists env(LIMITER)]} {
+            floorplan::limiterCell $leaves $env(LIMITER) $env(PREFIX) $env(CELL)
+        } else {
+            floorplan::plan [sizes::load $env(SIZES)] $leaves
+        }
     } plan]} {
         tile::fail $plan
     }

@@ -274,4 +274,45 @@ test guard_ring-8.3 {a device in an open ring is counted among the transistors o
     guard_ring::verify $flat $nmos_schematic
 } -returnCodes error -match glob -result {*1 of 1 NMOS transistors lie in no closed p+ ring*}
 
+# limiters: every transistor of the test limiter in a ring of its own tap type
+set limiter [file join $root layout test test_limiter.mag]
+set limiter_schematic [file join $root layout test test_limiter.spice]
+
+test guard_ring-9.1 {the test limiter holds its 41 PMOS and 2 NMOS transistors inside closed rings} -body {
+    guard_ring::verify [magic::flatten $limiter [file join $work limiter]] $limiter_schematic $limiter
+} -result {NMOS 2 PMOS 41}
+
+test guard_ring-9.2 {a stack device whose ring lacks its top side fails} -body {
+    set flat [magic::flatten [file join $cases limiter_open_stack.mag] [file join $work limiter_open_stack] \
+        [list [file join $root layout leaf] $cases]]
+    guard_ring::verify $flat $limiter_schematic
+} -returnCodes error -match glob -result {guard ring: *limiter_open_stack_flat.mag:
+1 of 41 PMOS transistors lie in no closed n+ ring
+PMOS diffusion at * has no closed n+ ring*}
+
+test guard_ring-9.3 {a sense leaf whose ring lacks its right side fails for both its NMOS} -body {
+    set flat [magic::flatten [file join $cases limiter_open_sense.mag] [file join $work limiter_open_sense] \
+        [list [file join $root layout leaf] $cases]]
+    guard_ring::verify $flat $limiter_schematic
+} -returnCodes error -match glob -result {guard ring: *limiter_open_sense_flat.mag:
+2 of 2 NMOS transistors lie in no closed p+ ring
+NMOS diffusion at * has no closed p+ ring*}
+
+# the flood of each connected wall region alone against the flood of the whole layout
+test guard_ring-9.4 {two rings side by side each enclose their own device, one open ring does not} -body {
+    set left {{0 0 100 10} {0 90 100 100} {0 10 10 90} {90 10 100 90}}
+    set right {{200 0 300 10} {200 90 300 100} {200 10 210 90} {290 10 300 49} {290 50 300 90}}
+    guard_ring::open_targets [concat $left $right] {{40 40 60 60} {240 40 260 60} {120 40 140 60}}
+} -result {{240 40 260 60} {120 40 140 60}}
+
+test guard_ring-9.5 {a device inside an open ring that lies inside a closed one is enclosed} -body {
+    set outer {{0 0 300 10} {0 290 300 300} {0 10 10 290} {290 10 300 290}}
+    set inner {{100 100 200 110} {100 190 200 200} {100 110 110 190} {190 110 200 149} {190 150 200 190}}
+    guard_ring::open_targets [concat $inner $outer] {{140 140 160 160} {50 50 60 60}}
+} -result {}
+
+test guard_ring-9.6 {a device that reaches past its ring is open} -body {
+    guard_ring::open_targets $ring {{40 40 120 60}}
+} -result {{40 40 120 60}}
+
 cleanupTests

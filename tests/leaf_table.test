@@ -7,7 +7,7 @@ set cases [file join $root tests cases leaf_table]
 
 test leaf_table-1.1 {the committed table loads with every leaf} -body {
     lsort [dict keys [leaf_table::load [file join $root layout leaf leaves.tcl]]]
-} -result {nmos_finger ntap_ring_corner ntap_ring_straight pmos_finger ptap_ring_corner ptap_ring_straight}
+} -result {limiter_resistor limiter_sense limiter_stack nmos_finger ntap_ring_corner ntap_ring_straight pmos_finger ptap_ring_corner ptap_ring_straight}
 
 test leaf_table-1.2 {finger sizes of the committed table} -body {
     set table [leaf_table::load [file join $root layout leaf leaves.tcl]]

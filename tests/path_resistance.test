@@ -240,7 +240,7 @@ foreach {number file pattern} {
     4.7 r_extra_field.spice    {*r_extra_field.spice:7: cannot read resistor R4*}
     4.8 unknown_element.spice  {*unknown_element.spice:7: unknown element letter 'L'*}
     4.9 device_nodes.spice     {*device_nodes.spice:7: device X1 has 3 nodes*}
-    4.10 other_model.spice     {*other_model.spice:78: device X10 has model 'rppd'*}
+    4.10 other_model.spice     {*other_model.spice:78: device X10 has model 'rsil', not sg13_hv_nmos, sg13_hv_pmos or rppd}
     4.11 negative.spice        {*negative.spice:51: resistor Rs2 has a negative value -0.2}
     4.12 ports_joined.spice    {*ports_joined.spice: ports VOUT and VSS are joined through resistors}
     4.14 r_nan.spice           {path resistance: *r_nan.spice:7: resistor R4: 'nan' is not a number}
@@ -494,7 +494,7 @@ test path_resistance-7.19 {a schematic that is not there fails} -body {
 test path_resistance-7.20 {a schematic cut off inside a device line fails with its line} -body {
     set path [plant $built cut.spice {XMN1 RFP RFN.*} "XMN1 RFP RFN"]
     run -limit 2 -schematic $path $full
-} -match glob -result {1 {path resistance: */cut.spice:5: device XMN1 has model 'RFN', not sg13_hv_nmos or sg13_hv_pmos}}
+} -match glob -result {1 {path resistance: */cut.spice:5: device XMN1 has model 'RFN', not sg13_hv_nmos, sg13_hv_pmos or rppd}}
 
 test path_resistance-7.21 {a schematic cut off after a device line fails} -body {
     set path [plant $built cut_line.spice {(\nXMN1 [^\n]*\n).*} "\\1"]

@@ -107,7 +107,7 @@ test rectgen-1.5 {--help after other options and values prints the command's usa
 
 test rectgen-1.6 {the usage of lookup lists the devices, corners and temperatures of the tables} -body {
     lassign [run help lookup] status output
-    list [regexp {\-\-device NAME  nmos_switch, pmos_diode or pmos_stack\n} $output] \
+    list [regexp {\-\-device NAME  nmos_switch, pmos_diode, pmos_stack, limiter_stack, limiter_mirror or limiter_sense\n} $output] \
         [regexp {\-\-corner C     the process corner, tt, ss, ff, sf or fs\n} $output] \
         [regexp {\-\-temp T       -40, 27 or 85, in degrees Celsius without a unit\n} $output]
 } -result {1 1 1}
@@ -133,8 +133,9 @@ usage: rectgen tables ?--jobs N? ?--kit NAME?}} {2 {} {rectgen: stray argument '
 usage: rectgen config FILE}} {2 {} {rectgen: stray argument 'extra' to help
 usage: rectgen help ?COMMAND?}} {2 {} {rectgen: stray argument '0.7' to lookup
 usage: rectgen lookup --device nmos_switch --corner C --temp T --vgs V --vds V ?--kit NAME?
-       rectgen lookup --device pmos_diode|pmos_stack --corner C --temp T --vsd V ?--kit NAME?
-       rectgen lookup --device pmos_diode|pmos_stack --corner C --temp T --id A ?--kit NAME?}}}
+       rectgen lookup --device pmos_diode|pmos_stack|limiter_stack --corner C --temp T --vsd V ?--kit NAME?
+       rectgen lookup --device limiter_mirror|limiter_sense --corner C --temp T --vgs V ?--kit NAME?
+       rectgen lookup --device pmos_diode|pmos_stack|limiter_stack|limiter_mirror|limiter_sense --corner C --temp T --id A ?--kit NAME?}}}
 
 test rectgen-2.4 {an option without its value is named as such and exits 2} -body {
     lmap words {{tables --jobs} {tables --jobs --kit ihp-sg13g2} {lookup --device pmos_diode --corner tt --temp}} {
@@ -197,7 +198,7 @@ test rectgen-4.4 {a current of inf, nan or zero is refused naming the value} -bo
 test rectgen-4.5 {an unknown device and an unknown corner are refused by name} -body {
     list [planted lookup --device nmos_diode --corner tt --temp 27 --vsd 0.6] \
         [planted lookup --device pmos_diode --corner typical --temp 27 --vsd 0.6]
-} -result {{1 {} {rectgen: tables: unknown device 'nmos_diode', expected one of nmos_switch, pmos_diode, pmos_stack}} {1 {} {rectgen: tables: unknown process corner 'typical', expected one of tt, ss, ff, sf, fs}}}
+} -result {{1 {} {rectgen: tables: unknown device 'nmos_diode', expected one of nmos_switch, pmos_diode, pmos_stack, limiter_stack, limiter_mirror, limiter_sense}} {1 {} {rectgen: tables: unknown process corner 'typical', expected one of tt, ss, ff, sf, fs}}}
 
 test rectgen-4.6 {a lookup left without --temp is refused} -body {
     planted lookup --device pmos_diode --corner tt --vsd 0.6

@@ -101,7 +101,7 @@ test reduce-1.4 {diffusion area and perimeter are summed by terminal} -body {
 # PMOS fingers of one array at the given places in x, all at one y
 proc row_of {xs} {
     lmap x $xs {
-        dict create model sg13_hv_pmos l 0.4 w 10.0 x $x y 0 \
+        dict create model sg13_hv_pmos kind transistor l 0.4 w 10.0 x $x y 0 \
             gate [list node g$x net VOUT] bulk {node b net VOUT} \
             channel [list [dict create node a$x net RFP] [dict create node d$x net VOUT]]
     }
@@ -481,7 +481,7 @@ test reduce-7.2 {a half-length schematic fails with its file and line} -body {
     puts -nonewline $channel [string range $text 0 [expr {[string length $text] / 2 - 1}]]
     close $channel
     reduce_planted $folder
-} -returnCodes error -match glob -result {reduce: *half/rectifier_implant_6m78.spice:4: device XMP2 has model 'V', not sg13_hv_nmos or sg13_hv_pmos}
+} -returnCodes error -match glob -result {reduce: *half/rectifier_implant_6m78.spice:4: device XMP2 has model 'V', not sg13_hv_nmos, sg13_hv_pmos or rppd}
 
 test reduce-7.3 {a garbled schematic fails with its file and line} -body {
     set folder [planted garbled]
@@ -490,7 +490,7 @@ test reduce-7.3 {a garbled schematic fails with its file and line} -body {
         expr {[string match XMN1* $line] ? "XMN1 RFP RFN VSS &%#\u00a7 ~~~ w=?u" : $line}
     }]
     reduce_planted $folder
-} -returnCodes error -match glob -result {reduce: *garbled/rectifier_implant_6m78.spice:5: device XMN1 has model '~~~', not sg13_hv_nmos or sg13_hv_pmos}
+} -returnCodes error -match glob -result {reduce: *garbled/rectifier_implant_6m78.spice:5: device XMN1 has model '~~~', not sg13_hv_nmos, sg13_hv_pmos or rppd}
 
 test reduce-7.4 {a schematic without XMN1 fails with 250 fingers against 225} -body {
     set folder [planted no_nmos]
@@ -579,6 +579,141 @@ test reduce-8.11 {a resistance too small to invert fails with its file and line}
     catch {reduce_planted $folder} message
     string equal $message "reduce: $path:$line: resistance 1e-320 is too small to invert"
 } -result 1
+
+# the limiter probe: one stack PMOS, the mirror and sense NMOS, two rppd segments and three
+# shunt fingers, drawn and extracted with extract/extract.tcl for these tests
+set limiterBase [file join $cases limiter]
+set limiterSchematic [file join $cases limiter_schematic.spice]
+
+proc limiter_reduced {k {base ""}} {
+    global limiterBase limiterSchematic work
+    if {$base eq ""} {
+        set base $limiterBase
+    }
+    set result [reduce::netlist $base $limiterSchematic $k]
+    set path [file join $work limiter_k$k.spice]
+    write_lines $path [list [dict get $result text]]
+    return $path
+}
+
+# device lines up to ng, or whole for a resistor segment
+proc limiter_devices {path} {
+    lmap line [lsearch -all -inline -regexp [lines_of $path] {^X}] {
+        lrange $line 0 [expr {[lsearch $line ng=*] < 0 ? "end" : [lsearch $line ng=*]}]
+    }
+}
+
+# a copy of the probe's files, each line that matches a pattern of its file dropped or replaced
+proc limiter_variant {name edits} {
+    global limiterBase work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach ending {.ext .res.ext .spice} {
+        set lines [lines_of $limiterBase$ending]
+        if {[dict exists $edits $ending]} {
+            foreach {pattern replacement} [dict get $edits $ending] {
+                set index [lsearch -regexp $lines $pattern]
+                if {$index < 0} {
+                    error "no line '$pattern' in $limiterBase$ending"
+                }
+                set lines [expr {$replacement eq "" ? [lreplace $lines $index $index] \
+                    : [lreplace $lines $index $index [regsub $pattern [lindex $lines $index] $replacement]]}]
+            }
+        }
+        write_lines [file join $folder limiter$ending] $lines
+    }
+    return [file join $folder limiter]
+}
+
+# resistance from a port to one node through the wiring of its net
+proc node_resistance {path port node} {
+    set netlist [path_resistance::read $path]
+    set edges {}
+    foreach index [dict get $netlist members $port] {
+        lassign [lindex [dict get $netlist resistors] $index] a b ohms
+        lappend edges $a $b [expr {1.0 / $ohms}]
+    }
+    path_resistance::effective $edges [string tolower $port] [list [string tolower $node]]
+}
+
+test reduce-9.1 {the shunt fingers of the limiter form one group, every other transistor and each rppd segment stay one device} -body {
+    limiter_devices [limiter_reduced 25]
+} -result {{Xa1r1g1 ldc_shunt_a1r1g1_channel ldc_gate_a1r1g1_gate VSS_a1r1g1_channel VSS_a1r1g1_bulk sg13_hv_nmos w=4u l=1u ng=1} {Xa2r1g1 ldc_gate_a2r1g1_channel ldc_gate_a2r1g1_gate VSS_a2r1g1_channel VSS_a2r1g1_bulk sg13_hv_nmos w=0.5u l=4u ng=1} {Xa3r1g1 VSS_a3r1g1_channel ldc_shunt_a3r1g1_gate VOUT_a3r1g1_channel VOUT_a3r1g1_bulk sg13_hv_pmos w=30u l=0.4u ng=3} {Xa4r1g1 ldc_gate_a4r1g1_channel ldc_gate_a4r1g1_gate VOUT_a4r1g1_channel VOUT_a4r1g1_bulk sg13_hv_pmos w=0.5u l=10u ng=1} {Xs1 VOUT_s1_channel a_8950_n2586_s1_channel VSS_s1_bulk rppd w=0.5u l=25u b=0} {Xs2 a_8950_n2586_s2_channel ldc_shunt_s2_channel VSS_s2_bulk rppd w=0.5u l=25u b=0}}
+
+test reduce-9.2 {two fingers a group split the three shunt fingers as the bridge's, one and two} -body {
+    lmap line [limiter_devices [limiter_reduced 2]] {lindex $line end}
+} -result {ng=1 ng=1 ng=1 ng=2 ng=1 b=0 b=0}
+
+test reduce-9.3 {one finger a group keeps all eight devices} -body {
+    llength [limiter_devices [limiter_reduced 1]]
+} -result 8
+
+# The shunt group ties its VOUT terminals, which bypasses a little of the bus before the first
+# segment, 6 mohm of 46.5 ohm.
+test reduce-9.4 {the segments lie between the nodes of the reduced network, with Magic's resistances} -body {
+    set reduced [limiter_reduced 25]
+    set magic $limiterBase.spice
+    list [lsearch -inline -regexp [lines_of $reduced] {^R\d+ a_8950_n2586_s1_channel a_8950_n2586_s2_channel }] \
+        [within [node_resistance $reduced VOUT VOUT_s1_channel] [node_resistance $magic VOUT VOUT.t6] 2e-4] \
+        [within [node_resistance $reduced VSS VSS_s1_bulk] [node_resistance $magic VSS VSS.t7] 1e-6]
+} -result {{R59 a_8950_n2586_s1_channel a_8950_n2586_s2_channel 84.4241} ok ok}
+
+test reduce-9.5 {all of the .ext's 80.85 fF is kept, the bodies of the segments as nodes of their own} -body {
+    set total 0.0
+    set bodies {}
+    foreach line [lines_of [limiter_reduced 25]] {
+        if {![string match C* $line]} continue
+        set total [expr {$total + [lindex $line 3]}]
+        if {[regexp {^C\d+ (a_\d+_n2500#) VSS_s\d_bulk (\S+)$} $line -> body farads]} {
+            lappend bodies $body [format %.6g $farads]
+        }
+    }
+    list [within $total 80.8519e-15 1e-6] $bodies
+} -result {ok {a_9950_n2500# 3.23013e-15 a_8950_n2500# 3.214e-15}}
+
+test reduce-9.6 {the reduced probe matches its schematic and signoff's full netlist of the same layout} -body {
+    set reduced [structure::read [limiter_reduced 25]]
+    list [structure::compare [structure::read $limiterSchematic] $reduced] \
+        [structure::compare [structure::read [file join $root tests fixtures limiter_probe_full.spice]] $reduced]
+} -result {{} {}}
+
+test reduce-9.7 {a segment missing from all three files fails} -body {
+    limiter_reduced 25 [limiter_variant no_segment {
+        .ext {{^device rsubckt rppd 9950 } ""}
+        .res.ext {{^device rsubckt rppd 9950 } ""}
+        .spice {{^X7 } ""}
+    }]
+} -returnCodes error -match glob -result {reduce: the reduction of *no_segment/limiter:*: the end of Xs1 reaches no port, only net a_8950_n2586_s1_channel}
+
+test reduce-9.8 {the sense NMOS missing from all three files fails naming both counts} -body {
+    limiter_reduced 25 [limiter_variant no_sense {
+        .ext {{^device msubckt sg13_hv_nmos 5900 } ""}
+        .res.ext {{^device msubckt sg13_hv_nmos 5900 } ""}
+        .spice {{^X0 .* w=4u l=1u$} ""}
+    }]
+} -returnCodes error -match glob -result {reduce: the reduction of *no_sense/limiter holds 5 fingers and 2 rppd segments, the schematic *limiter_schematic.spice holds 6 and 2: no sg13_hv_nmos l=1u between LDC_SHUNT and VSS, gate LDC_GATE, bulk VSS in *, * has 1 fingers}
+
+test reduce-9.9 {a resistor of another model fails naming it} -body {
+    limiter_reduced 25 [limiter_variant rhigh {.res.ext {{rsubckt rppd 9950 } {rsubckt rhigh 9950 }}}]
+} -returnCodes error -match glob -result {reduce: *rhigh/limiter.res.ext:*: device 'rsubckt rhigh' is not an msubckt of sg13_hv_nmos or sg13_hv_pmos nor an rsubckt of rppd}
+
+test reduce-9.10 {a killnode line that cannot be read fails with its line} -body {
+    limiter_reduced 25 [limiter_variant killnode {.res.ext {{^killnode } {killnode "x" }}}]
+} -returnCodes error -match glob -result {reduce: *killnode/limiter.res.ext:*: cannot read killnode 'killnode "x" "a_8950_n2586#"'}
+
+test reduce-9.11 {a non-finite width of a segment fails with its file and line} -body {
+    set base [limiter_variant segment_nan {.ext {{(rsubckt rppd 9950 \S+ \S+ \S+) w=100 } {\1 w=nan }}}]
+    set line [expr {[lsearch -regexp [lines_of $base.ext] {rsubckt rppd 9950 }] + 1}]
+    catch {limiter_reduced 25 $base} message
+    expr {$message eq "reduce: $base.ext:$line: parameter w 'nan' is not a finite number" ? "ok" : $message}
+} -result ok
+
+# Magic's netlist leaves out the .ext's capacitance of the net between the segments, whose node
+# extresist killed, and still writes its rnodes' capacitance, which is held.
+test reduce-9.12 {a capacitor of the net between the segments raised in Magic's netlist fails} -body {
+    limiter_reduced 25 [limiter_variant raised {.spice {{^(C\d+ a_8950_n2586.t0 VSS) \S+} {\1 2.5f}}}]
+} -returnCodes error -match glob -result {reduce: capacitance differs, 4.37548 fF between VSS and a_8950_n2586# in *raised/limiter.spice against 3.86746 fF in *}
 
 file delete -force $work
 cleanupTests

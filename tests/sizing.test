@@ -105,15 +105,34 @@ test sizing-3.3 {the reservoir window of bench-1m starts above 20 nF} -body {
     list [expr {$least > 20e-9 && $least < 33e-9}] [expr {$most > 33e-9}]
 } -result {1 1}
 
-# The engine's tag-13m56 netlist on the schematic steady bench at ss_cold, built by make.
+# The engine's bridge of tag-13m56 on the schematic steady bench at ss_cold. tag-13m56 has no
+# limiter window, so bin/rectgen size refuses it, and the bridge that its search chooses is
+# written here with its netlist and benches, without limiters.
 # implant-6m78 lost 5.3 mV at ss_cold from its schematic (1.35727 V) to its reduced extraction
 # (1.35197 V), which doc/sizing.rst gives with its runs, and that is the allowance for extraction.
 set extraction_allowance 5.3e-3
+proc tag_bridge {} {
+    global tag work
+    if {![info exists ::tag_sizes]} {
+        sizing::spec_limits tag-13m56
+        set best [sizing::search $tag sizing::layout]
+        set folder [file join $work tag_bridge]
+        file mkdir $folder
+        set ::tag_sizes [file join $folder sizes.tcl]
+        set channel [open $::tag_sizes w]
+        puts -nonewline $channel [straps::table [dict get $best sizes] rectifier_tag_13m56]
+        close $channel
+        netlist::write $::tag_sizes [file join $folder rectifier_tag_13m56.spice]
+        writers::decks rectifier_tag_13m56 [file join $folder benches]
+        sizing::spec_limits implant-6m78
+    }
+    return $::tag_sizes
+}
+
 proc tag_steady {} {
     global root work
     if {![info exists ::tag_figures]} {
-        set folder [file join $root build tag-13m56]
-        exec make -C $root --no-print-directory [file join build tag-13m56 rectifier_tag_13m56.spice] 2>@1
+        set folder [file dirname [tag_bridge]]
         set limits [file join $root signoff tag-13m56.limits.toml]
         set ::tag_figures [spice::run [file join $folder benches steady.sp] \
             [file join $folder rectifier_tag_13m56.spice] ss_cold [file join $work tag_steady] \
@@ -132,13 +151,13 @@ test sizing-4.1 {the engine's tag-13m56 reaches 2.0 V and the allowance for extr
 test sizing-4.2 {the predicted loss of tag-13m56 at ss_cold lies within 10 % of the simulated one} -body {
     set figures [tag_steady]
     set simulated [expr {[dict get $figures vout_v] * 0.5e-3 * (100.0 / [dict get $figures pce_pct] - 1)}]
-    set facts [sizing::facts [sizes::load [file join $root build tag-13m56 sizes.tcl]]]
+    set facts [sizing::facts [sizes::load [tag_bridge]]]
     set predicted [dict get [relations::bridge [sizing::operating $tag] $facts ss_cold] loss_w]
     near $predicted $simulated 0.10
 } -result 1
 
 test sizing-4.3 {the predicted output of tag-13m56 at ss_cold lies within 10 % of the schematic} -body {
-    set facts [sizing::facts [sizes::load [file join $root build tag-13m56 sizes.tcl]]]
+    set facts [sizing::facts [sizes::load [tag_bridge]]]
     near [dict get [relations::bridge [sizing::operating $tag] $facts ss_cold] vout_v] [dict get [tag_steady] vout_v] 0.10
 } -result 1
 
@@ -168,20 +187,33 @@ test sizing-5.3 {predict with a missing size table fails naming it} -body {
 } -match glob -result {1 {rectgen: size table: cannot read */none.tcl}}
 
 test sizing-5.4 {size writes every file of the configuration} -body {
-    set out [file join $work tag]
-    lassign [rectgen size [file join $root configs tag-13m56] --out $out] status output
+    set out [file join $work bench]
+    lassign [rectgen size [file join $root configs bench-1m] --out $out] status output
     list $status [lsort [glob -tails -directory $out *]] [lsort [glob -tails -directory [file join $out benches] *]]
-} -result {0 {benches predicted.csv rectifier_tag_13m56.layout.tcl rectifier_tag_13m56.spice report.txt sizes.tcl} {cpu_time.inc settle.sp steady.sp steady_search.inc}}
+} -result {0 {benches predicted.csv rectifier_bench_1m.layout.tcl rectifier_bench_1m.spice report.txt sizes.tcl} {cpu_time.inc settle.sp steady.sp steady_search.inc}}
 
-test sizing-5.5 {the benches written for tag-13m56 instantiate its cell and include their own copies} -body {
-    set channel [open [file join $work tag benches steady_search.inc]]
+test sizing-5.5 {the benches written for bench-1m instantiate its cell and include their own copies} -body {
+    set channel [open [file join $work bench benches steady_search.inc]]
     set text [read $channel]
     close $channel
-    set channel [open [file join $work tag benches steady.sp]]
+    set channel [open [file join $work bench benches steady.sp]]
     set deck [read $channel]
     close $channel
-    list [regexp -line {^Xdut RFP RFN VOUT 0 rectifier_tag_13m56$} $text] [regexp {implant} $text] \
-        [regexp -line "^\\.include [writers::Relative [file join $work tag benches]]/steady_search.inc\$" $deck]
+    list [regexp -line {^Xdut RFP RFN VOUT 0 rectifier_bench_1m$} $text] [regexp {implant} $text] \
+        [regexp -line "^\\.include [writers::Relative [file join $work bench benches]]/steady_search.inc\$" $deck]
 } -result {1 0 1}
+
+test sizing-5.6 {size prints the limiters and writes them into the size table and the netlist} -body {
+    set out [file join $work bench]
+    set channel [open [file join $out report.txt]]
+    set report [read $channel]
+    close $channel
+    set channel [open [file join $out rectifier_bench_1m.spice]]
+    set netlist [read $channel]
+    close $channel
+    list [regexp -line {^  ss_cold_bcs +[0-9.]+} $report] [regexp -line {^    DC stress +[0-9.]+ V at } $report] \
+        [lsort [dict keys [dict get [sizes::load [file join $out sizes.tcl]] limiter]]] \
+        [regexp -all -line {^XL(DC|RFP|RFN)_SH } $netlist]
+} -result {1 1 {dc rfn rfp} 3}
 
 cleanupTests

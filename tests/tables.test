@@ -263,9 +263,9 @@ test tables-6.1 {rectgen lookup prints the current of one finger} -body {
 test tables-6.2 {rectgen lookup refuses an unknown device, a missing voltage and a point outside} -body {
     list [rectgen lookup --device nmos_diode --corner tt --temp 27 --vsd 0.6] \
         [rectgen lookup --device nmos_switch --corner tt --temp 27 --vgs 3.0] \
-        [rectgen lookup --device pmos_stack --corner tt --temp 27 --vsd 2.0] \
+        [rectgen lookup --device pmos_stack --corner tt --temp 27 --vsd 4.6] \
         [rectgen lookup --device pmos_diode --corner tt --temp 27 --vgs 0.6]
-} -result {{1 {rectgen: tables: unknown device 'nmos_diode', expected one of nmos_switch, pmos_diode, pmos_stack}} {1 {rectgen: tables: nmos_switch needs a value of vds}} {1 {rectgen: tables: vsd 2.0 V is outside the table, which runs from -4.5 to 1.5 V}} {1 {rectgen: tables: pmos_diode has no axis vgs, its axes are vsd}}}
+} -result {{1 {rectgen: tables: unknown device 'nmos_diode', expected one of nmos_switch, pmos_diode, pmos_stack, limiter_stack, limiter_mirror, limiter_sense}} {1 {rectgen: tables: nmos_switch needs a value of vds}} {1 {rectgen: tables: vsd 4.6 V is outside the table, which runs from -4.5 to 4.5 V}} {1 {rectgen: tables: pmos_diode has no axis vgs, its axes are vsd}}}
 
 test tables-6.3 {rectgen lookup refuses a voltage that is not a number} -body {
     rectgen lookup --device pmos_diode --corner tt --temp 27 --vsd 0.6V
@@ -318,7 +318,7 @@ test tables-8.3 {a current beyond the table, a current that is not forward and a
         catch {tables::drop $device tt 27 $current} message
         set message
     }
-} -match regexp -result {^\{tables: pmos_diode: 1.0 A is outside the table pmos_diode-tt-27\.table, which holds \S+ A at 0\.005 V to 0\.002\d+ A at 1\.5 V\} \{tables: pmos_stack: the forward current must be a positive number, got '0'\} \{tables: pmos_diode: the forward current must be a positive number, got '-1e-6'\} \{tables: a drop is found for pmos_diode and pmos_stack only, not for 'nmos_switch'\}$}
+} -match regexp -result {^\{tables: pmos_diode: 1.0 A is outside the table pmos_diode-tt-27\.table, which holds \S+ A at 0\.005 V to 0\.002\d+ A at 1\.5 V\} \{tables: pmos_stack: the forward current must be a positive number, got '0'\} \{tables: pmos_diode: the forward current must be a positive number, got '-1e-6'\} \{tables: a drop is found for pmos_diode, pmos_stack, limiter_stack, limiter_mirror and limiter_sense only, not for 'nmos_switch'\}$}
 
 test tables-8.4 {rectgen lookup refuses a current written with a prefix} -body {
     rectgen lookup --device pmos_stack --corner tt --temp 27 --id 10u
@@ -360,7 +360,8 @@ test tables-8.8 {currents just inside each end give drops just inside the sweep}
         lassign [forward_range $device $process $temp] least most
         set low [tables::drop $device $process $temp [expr {1.001 * $least}]]
         set high [tables::drop $device $process $temp [expr {0.999 * $most}]]
-        lappend drops [expr {$low > 0.005 && $low < 0.006}] [expr {$high > 1.49 && $high < 1.5}]
+        set top [tables::top $device $process $temp vsd]
+        lappend drops [expr {$low > 0.005 && $low < 0.006}] [expr {$high > $top - 0.01 && $high < $top}]
     }
     set drops
 } -result {1 1 1 1}

@@ -61,4 +61,76 @@ foreach {number name pattern} {
     } -match glob -result [list 1 0 $pattern]
 }
 
+# the test limiter: the tiler on one limiter of the DC form, and the committed cell
+proc tile_limiter {name limiter} {
+    global root work
+    set folder [file join $work $name]
+    file mkdir $folder
+    set status [catch {
+        exec env LIMITER=$limiter PREFIX=ldc_ CELL=test_limiter GDS=[file join $folder test_limiter.gds] \
+            MAG=[file join $folder mag] magic -dnull -noconsole -rcfile [magic::rcfile] \
+            [file join $root layout tile.tcl] </dev/null 2>@1
+    } output]
+    return [list $status $output]
+}
+
+# a .mag file without its timestamps, check paint and the folders of its leaves
+proc mag_body {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept {}
+    set skip 0
+    foreach line $lines {
+        if {[string match "<< checkpaint >>" $line]} {
+            set skip 1
+            continue
+        }
+        if {$skip && [string match "<< *" $line]} {
+            set skip 0
+        }
+        if {$skip || [string match "timestamp *" $line]} continue
+        if {[regexp {^use (\S+) +(\S+)} $line -> leaf instance]} {
+            set line "use $leaf $instance"
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
+test tile-3.1 {the tiler draws the committed test limiter} -body {
+    lassign [tile_limiter limiter {stack 1 segments 8 shunt 40}] status output
+    list $status [regexp {tile: test_limiter ->} $output] \
+        [expr {[mag_body [file join $work limiter mag test_limiter.mag]] eq [mag_body [file join $root layout test test_limiter.mag]]}]
+} -result {0 1 1}
+
+# every device of the committed test limiter on its nets, with its model and size
+test tile-3.2 {Magic extracts every device of the test limiter on its nets} -body {
+    set folder [file join $work limiter extract]
+    set out [file join $folder test_limiter.spice]
+    magic::run $folder [join [list \
+        "addpath [file join $root layout leaf]" "load [file join $root layout test test_limiter]" "select top cell" \
+        "extract path $folder" "extract all" "ext2spice lvs" "ext2spice hierarchy off" "ext2spice subcircuit top on" \
+        "ext2spice -p $folder -o $out"] \n]
+    set channel [open $out]
+    set text [read $channel]
+    close $channel
+    set count {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sg13_hv_\w+) .*w=([0-9.]+)u l=([0-9.]+)u} $line \
+                -> drain gate source bulk model w l]} {
+            dict incr count [list $model $w $l [lsort [list $drain $source]] $gate $bulk]
+        } elseif {[regexp {^X\S+ (\S+) (\S+) (\S+) rppd .*l=([0-9.]+)u w=([0-9.]+)u} $line -> a b bulk l w]} {
+            dict incr count [list rppd $w $l $bulk]
+        }
+    }
+    regexp -line {^\.subckt test_limiter (.*)$} $text -> ports
+    list [lsort -stride 2 $count] [lsort $ports]
+} -result {{{rppd 0.5 25 VSS} 8 {sg13_hv_nmos 0.5 4 {VSS ldc_gate} ldc_gate VSS} 1 {sg13_hv_nmos 4 1 {VSS ldc_shunt} ldc_gate VSS} 1 {sg13_hv_pmos 0.5 10 {HIGH ldc_gate} ldc_gate HIGH} 1 {sg13_hv_pmos 10 0.4 {HIGH VSS} ldc_shunt HIGH} 40} {HIGH VSS}}
+
+test tile-3.3 {the tiler refuses a limiter whose shunt rows leave no room for the feeds} -body {
+    lassign [tile_limiter narrow {stack 1 segments 8 shunt 1}] status output
+    list $status [file exists [file join $work narrow test_limiter.gds]] $output
+} -match glob -result {1 0 {*tile: floorplan: limiter dc: a row of 1 shunt fingers leaves no room for its feeds*}}
+
 cleanupTests

@@ -75,6 +75,6 @@ C0 x0d x0s 6.389e-16
 C1 x4d x4s 5.7887e-16
 C2 VOUT VSS 1.2e-13
 Rfloat0 untied_substrate 0 1e15
-X10 VOUT lim0 rppd w=0.5u l=2u
+X10 VOUT lim0 rsil w=0.5u l=2u
 Rsubstrate untied_substrate 0 1m
 .ends rectifier

@@ -1,0 +1,8 @@
+# no iclamp at ss_cold
+[[corner]]
+name = "tt"
+params = {iload = 0.5e-3, iclamp = 2.8e-3}
+
+[[corner]]
+name = "ss_cold"
+params = {iload = 0.5e-3}

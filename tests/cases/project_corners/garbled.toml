@@ -1,0 +1,8 @@
+include = "tests/cases/project_corners/locked.limits.toml"
+
+[[corner]]
+name = "ss_cold_bcs"
+process = "ss"
+temp = -40
+vdd = 3.0 volts
+params = {fcarrier = 6.78e6, iload = 2e-3}
