@@ -1,8 +1,8 @@
 Benches
 =======
 
-The rectifier is signed off with two ngspice decks, ``benches/steady.sp`` and
-``benches/settle.sp``. Both include ``benches/steady_search.inc``, which holds the source, the
+The rectifier is signed off with the ngspice decks ``benches/steady.sp`` and
+``benches/settle.sp`` and the three limiter decks of the last section. The first two include ``benches/steady_search.inc``, which holds the source, the
 load, the reservoir, the block and the search for the periodic steady state, and
 ``benches/cpu_time.inc``, which prints the CPU time of the run. signoff runs each deck at every
 corner on the reduced extraction of ``doc/extraction.rst`` and supplies the models, the temperature and the parameters of
@@ -314,6 +314,11 @@ runs the rectifier in its periodic steady state at the amplitude of the limit ro
 mismatch sample. The limit rows set vdd to 5.0 V through their ``at``, at no load and at
 full load. The DC decks read iclamp from the corner's parameters, and a deck run without it
 fails on the undefined parameter.
+
+The bodies of the rppd segments are nets of their own in an extraction and reach only
+capacitors, which leaves the operating point singular. The limiter decks and
+``benches/steady_search.inc`` therefore set ``.options rshunt = 1e12``, 1 Tohm from every
+node to ground, which draws less than 20 nA over the whole extracted netlist.
 
 .. list-table::
    :header-rows: 1

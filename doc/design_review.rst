@@ -2,12 +2,14 @@ Design review
 =============
 
 This table holds the findings of the design review of the rectifier (R1 to R11), the case
-from a second review of the architecture that held (S1), and R14 of the second review round,
-on the reduced extraction. Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. In this release
-the leaf cells, the sizing engine and the bridge of implant-6m78 are built. Where a part is not built yet, the
-last column names its row on ``signoff/pending`` and the run that will close it. Figures in the
-failing cases come from schematic runs of the design review that are not kept in the
+from a second review of the architecture that held (S1), R12 to R14 of the second review round,
+on the limiter window and the reduced extraction, and R15 to R24 of the review of the changed
+limiter, in which a diode-connected NMOS mirror takes the place of the rppd pull-down at the
+sense gate (``doc/limiters.rst``). Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. In this release the leaf cells, the
+sizing engine, the limiters and the bridge of implant-6m78 are built. Where a part is not built
+yet, the last column names its row on ``signoff/pending`` and the run that will close it.
+Figures in the failing cases come from schematic runs of the reviews that are not kept in the
 repository, or from arithmetic where this is said.
 
 Severity is high where a row of the specification would pass or fail wrongly. It is medium where
@@ -98,10 +100,13 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - An RF limiter made from the limiter cell sits on each input. device_stress holds every
        device at or below 3.3 V, with one run per corner at SWSOA=1, and the device tables
        reach 4.5 V.
-     - ``rectgen:limiter:rf`` and ``implant-6m78:spec``, closed by the limit bench at 5.0 V at
-       three corners, no load and full load, printing vstress_max_v at or below 3.3 V.
-       ``tag-13m56:spec`` adds the RF limiter current at the normal input peak at ff_hot, under
-       1 % of the load. The device tables sweep every device to 4.5 V
+     - device_stress in ``signoff run signoff/implant-6m78.toml``: the limit bench at 5.0 V at
+       tt, ss_cold, ff_hot and ss_cold_bcs, no load and full load, on the reduced extraction. In
+       the signoff run of commit fa0fbf3 the worst was 3.0738 V at ss_cold_bcs and no load.
+       The RF limiter current at the normal input peak of tag-13m56 waits on
+       ``rectgen:limiter:tag_rf``, since the engine refuses tag-13m56 (R24). For implant-6m78 the
+       engine puts it at 2.9 to 7.0 uA against the 20 uA that is 1 % of its load
+       (``doc/limiters.rst``). The device tables sweep every device to 4.5 V
        (``doc/device_tables.rst``), and tables-3.2 of ``tests/tables.test`` refuses a point
        just outside each axis.
    * - R7
@@ -120,8 +125,9 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - medium
      - limiter_clamp_mismatch runs 30 samples at tt and at ss_cold, and the one-off ss crossing
        runs 30 samples of the clamp bench too.
-     - ``rectgen:limiter:dc`` and ``implant-6m78:spec``, closed when signoff shows 30 samples at
-       ss_cold with the worst at or below 3.4 V. ``rectgen:study:crossings`` for the ss crossing.
+     - limiter_clamp_mismatch in ``signoff run signoff/implant-6m78.toml``, 30 samples at tt and
+       at ss_cold. In the signoff run of commit fa0fbf3 the worst sample read 2.3559 V at
+       ss_cold. ``rectgen:study:crossings`` for the other crossings of the range.
    * - R9
      - Tables swept with the PMOS well at its source give a drop of 0.74 V at 2.2 mA, against
        0.49 V with the well at the drain as in the bridge. The engine would then predict 1.05 V
@@ -137,12 +143,16 @@ a figure or a fault check would be weakened without any row being judged wrongly
        efficiency near 41 % in the review's runs). With every stack well at VOUT, a stack of
        three held 4.41 V at ss_cold, against 3.42 V with a well of its own for each device.
      - high
-     - A poly resistor pulls the sense gate down to the limiter's low terminal, and each stack
-       PMOS sits in its own n-well tied to its source. Neither is built yet. The limiter cell,
-       its sizes, its netlist and the threshold relation are to carry both.
-     - ``rectgen:limiter:dc`` and ``rectgen:limiter:rf``, closed by the clamp bench at every
-       corner, drawing at most 5 uA at 2.19 V at ff_hot and holding at most 3.4 V with iclamp
-       at ss_cold.
+     - A diode-connected NMOS mirror holds the sense gate at the limiter's low terminal until the
+       stack conducts, in place of the poly resistor of the first fix (R12), and each stack PMOS
+       sits in its own n-well tied to its source. The limiter cell, its sizes, its netlist and
+       the engine's relations carry both.
+     - The engine holds each limiter's current at the normal output or input peak within 1 %
+       of the load at all 45 pairings of process, temperature and passives
+       (``doc/limiters.rst``), and limiter-13.3 of ``tests/limiter.test`` compares its DC
+       current with an operating point (listed miss at ff_hot, ``rectgen:test:limiter-13.3``).
+       limiter_clamp_mismatch holds the clamp with iclamp at ss_cold. The stack wells are held
+       by LVS of the limiter test cell and of implant-6m78.
    * - R11
      - A gate-charge loss term counts power that is not spent after the source resistance,
        since the coil drives the NMOS gates. It predicts 63 % for tag-13m56 against the review's
@@ -161,14 +171,43 @@ a figure or a fault check would be weakened without any row being judged wrongly
        of limiters exceed 3.3 V. That is about 9 of 30 samples, and about half of all chips,
        which carry two limiters each. The ss crossing uses the clamp bench and misses it too.
      - high
-     - Not built yet. The rule for the RF limiter: a mismatch-sampled DC bench forces
-       (5.0 - 3.3) V / 200 ohm = 8.5 mA into each input with VOUT at its clamped value, at tt and
-       ss_cold with 30 samples, and every sample must hold the input at or below 3.3 V. The
-       one-off ss crossing runs it too. All 30 samples of the case above would stay under 3.3 V
-       with a chance of about 2e-5. The worst of 30 lies about 2 sigma above the mean, so the
-       nominal input peak must sit near 3.26 V or lower at ss_cold.
-     - ``rectgen:limiter:rf``, whose row carries the rule, closed when that bench passes every
-       sample at tt and ss_cold. ``rectgen:study:crossings`` for the ss crossing.
+     - The inputs bench, benches/inputs.sp, forces (5.0 - 3.3) V / 200 ohm = 8.5 mA into each
+       input with VOUT held at its clamped value, and the project's row input_clamp holds the
+       higher input at or below 3.3 V over 30 samples at tt and at ss_cold. All 30 samples of
+       the case above would stay under 3.3 V with a chance of about 2e-5. The worst of 30 lies
+       about 2 sigma above the mean, so the nominal input must sit near 3.26 V or lower at
+       ss_cold.
+     - input_clamp in ``signoff run signoff/implant-6m78.toml``. In the signoff run of commit
+       fa0fbf3 the worst sample read 2.9545 V at ss_cold. The bench holds the other input at
+       VSS and so leaves out the drop of its NMOS (R17), which the limit bench measures.
+   * - R12
+     - The DC clamp was placed at the CI corner ss_cold only, which pairs ss with wcs passives.
+       With the sense point set by an rppd pull-down against the stack current, the clamp at
+       2.8 mA rose from 2.602 V to 2.736 V at ss, -40 C with bcs passives, a pairing that the
+       range allows, and the input reached 3.36 V at 5.0 V and no load. device_stress would fail
+       where no run measures it.
+     - high
+     - The engine checks the window at every pairing of process, temperature and passives, 45
+       in all, with the stress side counted from VOUT, the PMOS drop and the opposite NMOS drop
+       at the 5.0 V peak current. The sense gate is held by a diode-connected NMOS mirror of the
+       stack current, a ratio of devices, instead of a pull-down resistor. The signoff
+       configuration adds the corner ss_cold_bcs (ss, -40 C, bcs passives, the locked supply
+       and parameters), at which every row runs.
+     - device_stress and limiter_clamp at ss_cold_bcs in ``signoff run
+       signoff/implant-6m78.toml``: 3.0738 V and 2.4394 V at no load in the signoff run of
+       commit fa0fbf3. The engine's least margins over the 45 pairings are in report.txt
+       (``doc/limiters.rst``).
+   * - R13
+     - With the clamp near 2.6 V and 10 mV of sigma, limiter_clamp_mismatch (at most 3.4 V) sits
+       about 80 sigma from its limit and cannot fail, and the bound that matters, device_stress,
+       is never sampled.
+     - medium
+     - The engine reports the clamp bound that 3.3 V of stress implies at each corner. The
+       project's row clamp_bound holds clamp.vout_v to the engine's bound at ss_cold, 2.667 V,
+       with 30 samples at ss_cold.
+     - clamp_bound in ``signoff run signoff/implant-6m78.toml``: worst sample 2.3559 V in the
+       signoff run of commit fa0fbf3. limiter-13.2 of ``tests/limiter.test`` holds the row's
+       limit to the engine's report.
    * - R14
      - The reduction claimed exact merging of parallel fingers while keeping every strap
        resistance. Magic's extresist gives each device terminal its own node, so nothing
@@ -189,6 +228,94 @@ a figure or a fault check would be weakened without any row being judged wrongly
        points and 10 %. On the engine-sized bridge of 1150 fingers the CI run of commit 49c833a
        passed the same check, and the wiring of the MN drains stands on signoff/pending
        (``doc/extraction.rst``).
-       The time of the whole CI run on two cores is in ``doc/budget.rst``. ``rectgen:limiter:rf`` for the
-       limit bench at 5.0 V within 10 mV of stress, and ``tag-13m56:spec`` for the comparison
-       on tag-13m56, once each exists.
+       The time of the whole CI run on two cores is in ``doc/budget.rst``. The limit bench at
+       ss_cold, 5.0 V and no load joins the second simulation, within 10 mV of vstress_max_v:
+       2.99289 against 2.99335 V in ``make reduction`` at commit fa0fbf3. ``tag-13m56:spec``
+       for the comparison on tag-13m56, once it exists.
+   * - R15
+     - The corner added for the crossing of R12 took the amplitude of the stress rows, 5.0 V, as
+       its supply. Every locked row runs at every corner, so dc_output, efficiency and the rest
+       would have been judged at 5.0 V there.
+     - high
+     - ss_cold_bcs keeps the locked supply of 3.0 V and the locked parameters. The stress rows
+       reach 5.0 V through their own conditions.
+     - ``checks/project_corners.tcl`` in ``make check`` fails on a corner added beside the
+       locked ones whose supply or parameters differ from theirs (``tests/project_corners.test``).
+   * - R16
+     - Counting the stress from the normal operating point understates it. At 5.0 V the bridge
+       carries about 3.5 mA on average and 9.40 mA at the peak into a clamp of 2.36 V, and VOUT
+       sits 23 mV above an estimate taken at the load current.
+     - medium
+     - The engine solves the conduction relation at the 5.0 V peak over a grid of peak currents
+       and interpolates the clamp bound at the clamp.
+     - limiter-5.1 of ``tests/limiter.test`` against a hand reading at a peak of 4 mA. At
+       ss_cold_bcs the engine's margin of 0.276 V puts the stress near 3.024 V against the
+       3.0738 V of the signoff run of commit fa0fbf3.
+   * - R17
+     - The DC case S1 leaves out the drop of the opposite NMOS, so the worst pair is always
+       RFP to RFN (3.119 V at ss, -40 C with bcs passives on the review's smaller bridge), and it
+       credits the RF limiter with its DC current, while a one-device RF limiter sank only
+       1.03 mA at the peak at 6.78 MHz and 0.27 mA at 13.56 MHz.
+     - high
+     - The DC limiter alone is sized to hold the stress, its bound counting both drops. The
+       limit bench measures every pair of terminals, RFP to RFN among them, over the last
+       periods, and device_stress is the row that binds. input_clamp stays as the mismatch case
+       of S1.
+     - device_stress at the four corners of ``signoff run signoff/implant-6m78.toml``.
+       limiter_benches-1.2 and limiter_benches-1.3 of ``tests/limiter_benches.test`` hold the
+       stress figure to a hand reading of the node voltages and to each pair alone.
+   * - R18
+     - RF limiters of two stack devices are inactive at ss, reaching 100 uA only at 3.31 to
+       3.41 V, so a claim that they hold the input is false.
+     - medium
+     - The engine reports the input that the forced current reaches at each corner and makes
+       no claim for the RF limiters beyond that figure. implant-6m78 has RF limiters of one
+       stack device.
+     - The forced_v column of report.txt (``doc/limiters.rst``), and input_clamp.
+   * - R19
+     - The clamp's sigma is about 18.8 mV at 2.8 mA and 18 mV at the 20 uA point, set by the
+       mirror and sense pair. The review suggested four times their area and margins of 4
+       sigma.
+     - medium
+     - Sizes kept, since the margins exceed 4 sigma. The sigma at ss_cold on the extraction is
+       about 15 mV and the worst of 30 samples lies 0.31 V under the clamp bound.
+     - clamp_bound and limiter_clamp_mismatch, 30 samples, in ``signoff run
+       signoff/implant-6m78.toml`` at commit fa0fbf3.
+   * - R20
+     - The clamp moves 76.5 mV between bcs and wcs passives at ss, -40 C, since the pull-up's
+       sheet resistance still sets the shunt's drive. An earlier figure of 51 mV came from a
+       different design.
+     - medium
+     - The move is taken into the window by the 45 pairings and measured at ss_cold_bcs.
+     - limiter_clamp at ss_cold and ss_cold_bcs at no load, 2.3578 and 2.4394 V, 82 mV apart, in
+       the signoff run of commit fa0fbf3. The engine puts them 83 mV apart.
+   * - R21
+     - The worst stress pairing, ss at -40 C with bcs passives, lies only 3 mV above ss at 27 C
+       with bcs passives, so a run at one crossing does not show that it is the worst.
+     - medium
+     - The engine prints the least margin of each side with its pairing.
+     - The least-margin lines of report.txt (``doc/limiters.rst``).
+   * - R22
+     - The wells of the RF limiters follow RFP and RFN, which go to about -0.41 V at start-up,
+       and forward-bias the well to substrate junction. The runs have no model of that junction.
+     - medium
+     - Each limiter PMOS lies inside an n+ ring of its own well and each limiter NMOS inside a
+       p+ ring. The injected current is not simulated.
+     - ``make check`` holds every limiter transistor inside a closed ring of its own tap type.
+       No run measures the injection.
+   * - R23
+     - The stress list held only the terminals of the limiter, not the nodes inside a stack.
+     - medium
+     - Each stack device is diode-connected and carries the stack current in one sense, so its
+       gate-source and drain-source voltage are parts of HIGH to GATE, which the list holds.
+       implant-6m78 has one stack device in each limiter.
+     - limiter_benches-1.3 of ``tests/limiter_benches.test``, each pair of the list alone.
+   * - R24
+     - tag-13m56 has a leakage share of 5 uA, 1 % of its 0.5 mA load, and no option of the
+       limiter cell meets it and the clamp bound together. The failing side depends on the stack
+       count.
+     - high
+     - The engine refuses tag-13m56, naming the side, the pairing and the margin of the best
+       option, and the Makefile leaves it out of the configurations it sizes.
+     - limiter-7.1 and limiter-7.3 of ``tests/limiter.test``. ``tag-13m56:spec`` on
+       ``signoff/pending`` holds the margins of the best options.

@@ -214,8 +214,17 @@ full netlist and prints both sets of figures side by side. It fails where the re
 lies more than 2 mV from the full one, pce_pct more than 0.3 points, or ripple_mv more than
 10 %, where the drift_mv of either run misses the steady_state row of
 ``signoff/CONFIG.limits.toml``, or where a figure is missing or not a finite number. CI runs
-it on every configuration that is laid out. The limit bench
-at 5.0 V and no load joins it, within 10 mV of vstress_max_v, once that bench exists.
+it on every configuration that is laid out. Where the schematic holds limiters, the check also
+runs the limit bench at ss_cold, at the amplitude of the device_stress row and no load, on both
+netlists, and fails where vstress_max_v differs by more than 10 mV. In ``make reduction`` at
+commit fa0fbf3 it read 2.99289 V on the reduced and 2.99335 V on the full netlist of
+implant-6m78.
+
+The rppd segments of the limiters are kept one device each, with the nets between them as
+extresist leaves them. The body of each segment is a net of its own in Magic's extraction that
+reaches only capacitors, and the reduced netlist keeps it so, as the full netlist does. The
+benches give every node 1 Tohm to ground so that such a net does not leave the operating point
+singular (``doc/benches.rst``).
 
 Conduction path
 ---------------

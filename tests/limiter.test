@@ -472,4 +472,17 @@ test limiter-13.2 {clamp_bound of signoff/implant-6m78.toml is the engine's clam
     expr {abs([dict get $row max] - $bound) <= 0.0005 ? "same" : "[dict get $row max] against $bound"}
 } -result same
 
+# With the inputs at VSS the bridge PMOS are off, and draw about 0.13 uA at ff_hot and 1.5 V.
+test limiter-13.3 {the engine's DC limiter current of implant-6m78 within 10 % of an operating point, at 2.0 V at ss_cold and 1.5 V at ff_hot} -body {
+    set table [sizes::load [implant_file sizes.tcl]]
+    set netlistPath [implant_file rectifier_implant_6m78.spice]
+    lmap {corner voltage} {ss_cold 2.0 ff_hot 1.5} {
+        set predicted [limiter::total [dict get $table limiter dc] [limiter::corner $corner] $voltage]
+        set run [spice::run [file join $cases leakage.sp] $netlistPath $corner [file join $work leakage_$corner] \
+            -params [list vheld $voltage] -require {leakage_a}]
+        set ratio [expr {$predicted / [dict get $run leakage_a]}]
+        list $corner [expr {abs($ratio - 1) <= 0.1 ? "within" : [format %.3f $ratio]}]
+    }
+} -result {{ss_cold within} {ff_hot within}}
+
 cleanupTests

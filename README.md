@@ -1,6 +1,6 @@
 # rectgen
 
-rectgen generates the power front end of an inductively powered implant receiver on IHP SG13G2, built from sg13_hv devices only. The block is a full-wave rectifier in which two NMOS switches, gate cross-coupled, connect each coil terminal to ground, and two diode-connected PMOS transistors carry each terminal to the output. The reservoir capacitor is off chip. The sizing engine chooses the finger counts of each configuration and writes its netlist, its predicted figures and the Magic script of its layout. The bridge of implant-6m78 is built from the engine's sizes: its netlist, its layout tiled in Magic from hand-drawn leaf cells, its reduced extraction and its sign-off at three corners. tag-13m56 and bench-1m are sized and simulated on their schematics, and are not laid out yet. The RF limiters on both inputs, which are to hold every device at or below the 3.3 V drain-source rating of the hv devices, and the DC limiter across VOUT are not built yet. signoff/pending lists them with every other figure, view and fault that is still open.
+rectgen generates the power front end of an inductively powered implant receiver on IHP SG13G2, built from sg13_hv devices only. The block is a full-wave rectifier in which two NMOS switches, gate cross-coupled, connect each coil terminal to ground, and two diode-connected PMOS transistors carry each terminal to the output. A DC limiter across VOUT and an RF limiter from each input to VSS, all three from one hand-drawn limiter cell, keep every device at or below the 3.3 V rating of the hv devices at the top of the input range (doc/limiters.rst). The reservoir capacitor is off chip. The sizing engine chooses the finger counts and the limiters of each configuration and writes its netlist, its predicted figures and the Magic script of its layout. implant-6m78 is built from the engine's sizes: its netlist, its layout tiled in Magic from hand-drawn leaf cells, its reduced extraction and its sign-off at the three corners of the specification and one crossing of process, temperature and passives. bench-1m is sized and simulated on its schematic and is not laid out yet. The engine refuses tag-13m56, since no option of the limiter cell keeps both its leakage and its clamp within their bounds. signoff/pending lists every figure, view and fault that is still open.
 
 | port | direction | description |
 |---|---|---|
@@ -11,9 +11,9 @@ rectgen generates the power front end of an inductively powered implant receiver
 
 ## What is built
 
-The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. `bin/rectgen size configs/NAME` sizes a configuration (doc/sizing.rst). It derives the feasibility bounds, searches the finger counts for the highest efficiency that meets the target output at the worst corner within the area limit and a simulation budget, or for the highest output where none does, and writes build/NAME/sizes.tcl, the netlist written from those sizes alone, predicted.csv, report.txt, the benches with the configuration's cell, and the Magic script from which the layout is tiled through `layout/tile.tcl` (doc/rectifier_layout.rst). implant-6m78 is the configuration that is laid out. `signoff/implant-6m78.toml` signs it off at tt, ss_cold and ff_hot with the benches `benches/steady.sp` and `benches/settle.sp`. The benches run on the project's reduced extraction, which `extract/extract.tcl` and `extract/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The project's own checks hold the guard rings, the conduction-path resistance and the reduced extraction to the layout and the schematic, and a corner summary gives the least and greatest value of each row of a signoff run with its margin.
+The leaf cells and their test cells are signed off alone by `signoff/leaves.toml`. `bin/rectgen size configs/NAME` sizes a configuration (doc/sizing.rst). It derives the feasibility bounds, searches the finger counts for the highest efficiency that meets the target output at the worst corner within the area limit and a simulation budget, or for the highest output where none does, and writes build/NAME/sizes.tcl, the netlist written from those sizes alone, predicted.csv, report.txt, the benches with the configuration's cell, and the Magic script from which the layout is tiled through `layout/tile.tcl` (doc/rectifier_layout.rst). implant-6m78 is the configuration that is laid out. `signoff/implant-6m78.toml` signs it off at tt, ss_cold, ff_hot and ss_cold_bcs (ss, -40 C, bcs passives) with the benches `benches/steady.sp` and `benches/settle.sp` and the limiter benches `benches/limit.sp`, `benches/clamp.sp` and `benches/inputs.sp` (doc/benches.rst). Beside the rows of the specification it holds the project's own rows clamp_bound, input_clamp and limit_steady_state. The benches run on the project's reduced extraction, which `extract/extract.tcl` and `extract/reduce.tcl` make from Magic's R and C extraction of the layout (doc/extraction.rst), and a second simulation holds it against Magic's full netlist. The project's own checks hold the guard rings, the conduction-path resistance and the reduced extraction to the layout and the schematic, and the corners that a signoff configuration adds to the locked ones, and a corner summary gives the least and greatest value of each row of a signoff run with its margin.
 
-The configurations in `configs/` are read in engineering units, and the device tables are swept in ngspice from one hv finger of each kind, connected as the block connects it, at every process corner of the kit and at -40, 27 and 85 C (doc/device_tables.rst). `signoff/tag-13m56.toml` names the engine's schematic of tag-13m56 and no layout, so that `signoff sim signoff/tag-13m56.toml steady --schematic --corner ss_cold` runs its benches.
+The configurations in `configs/` are read in engineering units, and the device tables are swept in ngspice from one hv finger of each kind, connected as the block connects it, at every process corner of the kit and at -40, 27 and 85 C (doc/device_tables.rst). `signoff/tag-13m56.toml` names the engine's schematic of tag-13m56 and no layout. Since the engine refuses tag-13m56, that schematic is not written and the configuration stands on signoff/pending.
 
 ## Results
 
@@ -35,12 +35,12 @@ The kit ihp-sg13g2 is read from $PDK_ROOT, which defaults to /opt/pdk.
 
 | command | action |
 |---|---|
-| `make` | builds the device tables, sizes every configuration, builds the layout and reduced extraction of implant-6m78 and the GDS of every test cell, then signs off implant-6m78 |
+| `make` | builds the device tables, sizes every configuration that the engine does not refuse, builds the layout and reduced extraction of implant-6m78 and the GDS of every test cell, then signs off implant-6m78 |
 | `make tables` | sweeps the device tables that are missing or out of date into build/tables |
-| `make test` | builds the device tables, the leaf signoff run and the test bridge that the tests read, then runs the tcltest suite, which closes with the line `N passed, N failed`; `tclsh tests/all.tcl -only NAME.test` runs one file |
-| `make check` | runs the guard-ring check on every test cell and rectifier, with Magic's flattened copies in build/check |
+| `make test` | builds the device tables, the netlists of the sized configurations, the leaf signoff run and the test bridge that the tests read, then runs the tcltest suite, which closes with the line `N passed, N failed`; `tclsh tests/all.tcl -only NAME.test` runs one file |
+| `make check` | runs the guard-ring check on every test cell and rectifier, with Magic's flattened copies in build/check, and holds each corner that a signoff configuration adds to the locked supply and parameters |
 | `make gds` | builds the GDS of every test cell and rectifier only, with Magic's logs in build/log |
-| `make netlists` | runs `bin/rectgen size` on every configuration, which writes its files under build/CONFIG |
+| `make netlists` | runs `bin/rectgen size` on implant-6m78 and bench-1m, the configurations that the engine does not refuse, which writes its files under build/CONFIG |
 | `make bridge` | builds the test bridge under build/bridge, the hand-sized first bridge of 2 x 100 PMOS and 2 x 25 NMOS fingers of tests/cases/sizes/bridge_100_25.tcl, on which the tests of the layout checks run |
 | `make extracted` | extracts every rectifier with Magic and writes its reduced netlist to build/extracted |
 | `make signoff` | runs `signoff run signoff/$(CONFIG).toml`, CONFIG being implant-6m78 unless given, and prints its corner table |
@@ -57,8 +57,10 @@ The generator's command is `bin/rectgen`.
 |---|---|
 | `bin/rectgen tables [--jobs N]` | sweeps the device tables, N runs at a time, the number of cores unless given |
 | `bin/rectgen lookup --device nmos_switch --corner C --temp T --vgs V --vds V` | prints `id_a = VALUE`, the drain current of one NMOS finger |
-| `bin/rectgen lookup --device pmos_diode --corner C --temp T --vsd V` | prints `id_a = VALUE`, the source current of one PMOS finger, and likewise for pmos_stack |
-| `bin/rectgen lookup --device pmos_diode --corner C --temp T --id A` | prints `vsd_v = VALUE`, the forward drop of one PMOS finger at that current |
+| `bin/rectgen lookup --device pmos_diode --corner C --temp T --vsd V` | prints `id_a = VALUE`, the source current of one PMOS finger, and likewise for pmos_stack and limiter_stack |
+| `bin/rectgen lookup --device pmos_diode --corner C --temp T --id A` | prints `vsd_v = VALUE`, the forward drop of one PMOS finger at that current, and likewise for pmos_stack and limiter_stack |
+| `bin/rectgen lookup --device limiter_sense --corner C --temp T --vgs V` | prints `id_a = VALUE`, the drain current of the limiter's sense NMOS, and likewise for limiter_mirror |
+| `bin/rectgen lookup --device limiter_mirror --corner C --temp T --id A` | prints `vgs_v = VALUE`, the gate voltage of the diode-connected mirror NMOS at that current, and likewise for limiter_sense |
 | `bin/rectgen size FILE ?--out FOLDER?` | sizes a configuration, writes its files into build/NAME or FOLDER and prints the verdict |
 | `bin/rectgen predict FILE --sizes FILE` | prints `CORNER FIGURE = VALUE` for vout_v, pce_pct, ripple_mv and t90_us of a size table at tt, ss_cold and ff_hot |
 | `bin/rectgen config FILE` | reads a configuration and prints its fields with their units in engineering form, as `carrier = 6.78 MHz` |
@@ -77,17 +79,17 @@ CI runs `bash .ci/run`, which installs the Debian packages that the project uses
 | folder | contents |
 |---|---|
 | layout/leaf | the hand-drawn Magic leaf cells |
-| layout/test | the test cells that hold each finger inside its guard ring, with their schematics |
+| layout/test | the test cells that hold each finger and the limiter inside their guard rings, with their schematics |
 | layout | the tiler tile.tcl and the GDS writer of the test cells |
 | extract | Magic's R and C extraction script extract.tcl, the reducer reduce.tcl, and the star-mesh eliminator and SPICE line joiner that the reducer shares with the checks |
 | configs | one file for each configuration, with carrier, load, amplitude, source resistance, reservoir and target output in engineering units |
 | bin | the command rectgen |
 | benches | ngspice decks, with the sweep decks of the device tables under benches/devices |
 | engine | the generator's Tcl code: the configuration, corner, leaf, size table and limits readers, the device tables, the sizing relations, search and writers, the strap model and floorplan, the netlist writer, the ngspice and Magic runners |
-| checks | the project's own checks: the guard-ring check, the conduction-path resistance, the second simulation of the reduced extraction, the corner summary and the prediction check |
+| checks | the project's own checks: the guard-ring check, the check of added corners, the conduction-path resistance, the second simulation of the reduced extraction, the corner summary and the prediction check |
 | signoff | the signoff configurations, the locked limits and the pending list |
 | tests | tcltest files, with the inputs written for them under tests/cases, the files taken from signoff runs under tests/fixtures and the planted faults under tests/faults |
-| doc | the leaf cells, the rectifier layout, the sizing engine, the benches, the reduced extraction, the corner summary, the device tables, the simulation budget and the design review |
+| doc | the leaf cells, the rectifier layout, the sizing engine, the limiters, the benches, the reduced extraction, the corner summary, the device tables, the simulation budget and the design review |
 
 Everything that is built goes under build/, which `make clean` removes.
 
