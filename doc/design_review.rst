@@ -104,7 +104,7 @@ a figure or a fault check would be weakened without any row being judged wrongly
        tt, ss_cold, ff_hot and ss_cold_bcs, no load and full load, on the reduced extraction. In
        the signoff run of commit fa0fbf3 the worst was 3.0738 V at ss_cold_bcs and no load.
        The RF limiter current at the normal input peak of tag-13m56 waits on
-       ``rectgen:limiter:tag_rf``, since the engine refuses tag-13m56 (R24). For implant-6m78 the
+       ``tag-13m56:spec``, since the engine refuses tag-13m56 (R24). For implant-6m78 the
        engine puts it at 2.9 to 7.0 uA against the 20 uA that is 1 % of its load
        (``doc/limiters.rst``). The device tables sweep every device to 4.5 V
        (``doc/device_tables.rst``), and tables-3.2 of ``tests/tables.test`` refuses a point

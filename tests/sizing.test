@@ -190,7 +190,7 @@ test sizing-5.4 {size writes every file of the configuration} -body {
     set out [file join $work bench]
     lassign [rectgen size [file join $root configs bench-1m] --out $out] status output
     list $status [lsort [glob -tails -directory $out *]] [lsort [glob -tails -directory [file join $out benches] *]]
-} -result {0 {benches predicted.csv rectifier_bench_1m.layout.tcl rectifier_bench_1m.spice report.txt sizes.tcl} {cpu_time.inc settle.sp steady.sp steady_search.inc}}
+} -result {0 {benches predicted.csv rectifier_bench_1m.layout.tcl rectifier_bench_1m.spice report.txt sizes.tcl} {clamp.sp cpu_time.inc inputs.sp limit.sp settle.sp steady.sp steady_search.inc}}
 
 test sizing-5.5 {the benches written for bench-1m instantiate its cell and include their own copies} -body {
     set channel [open [file join $work bench benches steady_search.inc]]
