@@ -485,4 +485,18 @@ test limiter-13.3 {the engine's DC limiter current of implant-6m78 within 10 % o
     }
 } -result {{ss_cold within} {ff_hot within}}
 
+# The engine's stress at the clamp: the clamp at iclamp plus the rating less the clamp bound there.
+test limiter-13.4 {the engine's device stress of implant-6m78 at 5.0 V within 20 mV of the limit bench on its netlist at ss_cold, no load} -body {
+    set table [sizes::load [implant_file sizes.tcl]]
+    set config [config::read [file join $root configs implant-6m78]]
+    set clamp [limiter::voltage [dict get $table limiter dc] [limiter::corner ss_cold] 2.8e-3]
+    set curve [limiter::stress_curve $config [sizing::facts $table] ss -40]
+    set predicted [expr {$clamp + 3.3 - [limiter::bound $curve $clamp]}]
+    set params [dict merge [limits::corner_params [limits::read $implantLimits] ss_cold $implantLimits] {vdd 5.0 iload 0}]
+    set run [spice::run [file join $root benches limit.sp] [implant_file rectifier_implant_6m78.spice] ss_cold \
+        [file join $work limit_ss_cold] -params $params -require {vstress_max_v vout_max_v}]
+    set difference [expr {$predicted - [dict get $run vstress_max_v]}]
+    expr {abs($difference) <= 0.02 ? "within" : [format "%.4f against %.4f" $predicted [dict get $run vstress_max_v]]}
+} -result within
+
 cleanupTests
