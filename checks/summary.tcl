@@ -1,6 +1,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] engine limits.tcl]
 
 namespace eval summary {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable header {row where value unit netlist}
     variable columns {
         row figure unit least least_at greatest greatest_at typical min max worse_at margin values stretch
@@ -85,16 +86,31 @@ proc summary::corner {where corners} {
     return ""
 }
 
-# One summary row for each [[spec]] row of the limits, in their order. A row measured
-# nowhere keeps empty values; a value under a row that the limits lack is an error.
+# The tables of one kind in a configuration, those of the file that it includes first. An
+# include is taken from the project's root, as signoff takes it.
+proc summary::tables {path kind} {
+    variable root
+    set document [limits::read $path]
+    set tables {}
+    if {[dict exists $document include]} {
+        set included [dict get $document include]
+        if {[file pathtype $included] ne "absolute"} {
+            set included [file join $root $included]
+        }
+        set tables [tables $included $kind]
+    }
+    return [concat $tables [limits::tables $document $kind $path]]
+}
+
+# One summary row for each [[spec]] row of the configuration or limits file, in their order. A
+# row measured nowhere keeps empty values; a value under a row that the file lacks is an error.
 proc summary::rows {limitsPath valuesPath} {
-    set document [limits::read $limitsPath]
+    set corners [lmap table [tables $limitsPath corner] {dict get $table name}]
     set values [values $valuesPath]
-    set corners [lmap table [limits::tables $document corner] {dict get $table name}]
 
     set rows {}
     set named {}
-    foreach table [limits::tables $document spec] {
+    foreach table [tables $limitsPath spec] {
         foreach key {name figure} {
             if {![dict exists $table $key]} {
                 error "summary: $limitsPath:[dict get $table @line]: a spec row without $key"
@@ -274,7 +290,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     exit 2
                 }
                 lappend jobs [list $word \
-                    [file join $root signoff $word.limits.toml] \
+                    [file join $root signoff $word.toml] \
                     [file join $root build signoff $word spec values.csv] \
                     [file join $root build summary $word.csv]]
             }

@@ -2,7 +2,8 @@ Corner summary
 ==============
 
 ``checks/summary.tcl`` condenses the figures of one signoff run into a line for each row of
-the specification. It reads the rows and corners of ``signoff/NAME.limits.toml`` and the values
+the specification and of the project. It reads the rows and corners of ``signoff/NAME.toml``,
+those of the locked limits file that it includes first and then its own, and the values
 that signoff wrote to ``build/signoff/NAME/spec/values.csv``, prints a table and writes the
 same rows to ``build/summary/NAME.csv``. The datasheets print this table. The summary judges
 nothing, and the verdict on each row stays signoff's.

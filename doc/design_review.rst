@@ -173,12 +173,13 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - high
      - The inputs bench, benches/inputs.sp, forces (5.0 - 3.3) V / 200 ohm = 8.5 mA into each
        input with VOUT held at its clamped value, and the project's row input_clamp holds the
-       higher input at or below 3.3 V over 30 samples at tt and at ss_cold. All 30 samples of
-       the case above would stay under 3.3 V with a chance of about 2e-5. The worst of 30 lies
-       about 2 sigma above the mean, so the nominal input must sit near 3.26 V or lower at
-       ss_cold.
+       higher input at or below 3.3 V over 30 samples at tt, ss_cold and ss_cold_bcs. All 30
+       samples of the case above would stay under 3.3 V with a chance of about 2e-5. The worst
+       of 30 lies about 2 sigma above the mean, so the nominal input must sit near 3.26 V or
+       lower at ss_cold.
      - input_clamp in ``signoff run signoff/implant-6m78.toml``. In the signoff run of commit
-       fa0fbf3 the worst sample read 2.9545 V at ss_cold. The bench holds the other input at
+       fa0fbf3 the worst sample read 2.9545 V at ss_cold, and in that of the CI run that
+       ``doc/budget.rst`` names 3.0412 V at ss_cold_bcs. The bench holds the other input at
        VSS and so leaves out the drop of its NMOS (R17), which the limit bench measures.
    * - R12
      - The DC clamp was placed at the CI corner ss_cold only, which pairs ss with wcs passives.
@@ -204,9 +205,10 @@ a figure or a fault check would be weakened without any row being judged wrongly
      - medium
      - The engine reports the clamp bound that 3.3 V of stress implies at each corner. The
        project's row clamp_bound holds clamp.vout_v to the engine's bound at ss_cold, 2.667 V,
-       with 30 samples at ss_cold.
-     - clamp_bound in ``signoff run signoff/implant-6m78.toml``: worst sample 2.3559 V in the
-       signoff run of commit fa0fbf3. limiter-13.2 of ``tests/limiter.test`` holds the row's
+       with 30 samples at ss_cold and at ss_cold_bcs.
+     - clamp_bound in ``signoff run signoff/implant-6m78.toml``: worst sample 2.3559 V at
+       ss_cold in the signoff run of commit fa0fbf3, and 2.4379 V at ss_cold_bcs in that of the
+       CI run that ``doc/budget.rst`` names. limiter-13.2 of ``tests/limiter.test`` holds the row's
        limit to the engine's report.
    * - R14
      - The reduction claimed exact merging of parallel fingers while keeping every strap

@@ -3,21 +3,23 @@ Rectifier layout
 
 The tiler ``layout/tile.tcl`` holds the Magic procedures that draw the top cell of a
 configuration: the leaf fingers in arrays, a closed guard ring of the right tap type around each
-array, the straps, feeds and buses, the cross-coupled gates and the four pins on Metal3. What
-they draw is a plan that ``engine/floorplan.tcl`` computes apart from Magic from the size table
-(``build/CONFIG/sizes.tcl``) and the leaf table (``layout/leaf/leaves.tcl``). ``bin/rectgen
-size`` writes the plan into the Magic script ``build/CONFIG/CELL.layout.tcl``, and make runs
-that script from the project's root, which writes ``build/gds/CELL.gds`` and the Magic
-hierarchy under ``build/CONFIG/mag``. The netlist ``build/CONFIG/CELL.spice`` is written by
-``engine/netlist.tcl`` from the same size table alone, apart from the layout. The tiler still
-runs alone with a size table in ``SIZES``, as the tests do.
+array, the straps, feeds and buses, the cross-coupled gates, the limiters beside the bridge and
+the four pins on Metal3. What they draw is a plan that ``engine/floorplan.tcl`` computes apart
+from Magic from the size table (``build/CONFIG/sizes.tcl``) and the leaf table
+(``layout/leaf/leaves.tcl``). ``bin/rectgen size`` writes the plan into the Magic script
+``build/CONFIG/CELL.layout.tcl``, and make runs that script from the project's root, which
+writes ``build/gds/CELL.gds`` and the Magic hierarchy under ``build/CONFIG/mag``. The netlist
+``build/CONFIG/CELL.spice`` is written by ``engine/netlist.tcl`` from the same size table alone,
+apart from the layout. The tiler still runs alone with a size table in ``SIZES``, as the tests
+do.
 
 Floorplan
 ---------
 
-The block is two columns. The left column holds MP1 above MN1 and the right column MP2 above
-MN2, each array centred in its column. Four Metal3 buses run across the block between and
-around the arrays.
+The bridge is two columns. The left column holds MP1 above MN1 and the right column MP2 above
+MN2, each array centred in its column. Four Metal3 buses run across the bridge between and
+around the arrays. Where the size table holds limiters, the one on RFP stands left of the
+bridge and those on RFN and VOUT right of it (Limiters below).
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +91,121 @@ tied to the VSS bus and the PMOS rings to the VOUT bus along one side each. The 
 of Metal1 joined to the ring's own Metal1 and run outwards past the tap, with via1, Metal2 and
 via2 beside the tap contacts rather than on them.
 
+Limiters
+--------
+
+Each limiter of the size table is drawn as a block of its own. ``floorplan::limiterBlock`` plans
+a block in its own coordinates from the leaf table and the limiter's counts of stack devices,
+segments and shunt fingers, and ``floorplan::placeLimiters`` sets the three blocks beside the
+bridge. The limiter's circuit and its sizes are described in ``doc/limiters.rst``, its leaves in
+``doc/leaf_cells.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of a block
+     - drawing
+   * - VSS rail
+     - Metal3 4.0 um wide along the bottom of the block
+   * - shunt
+     - PMOS finger leaves at the lower left, in the fewest rows of at most 16 um, inside an n+
+       ring of ring leaves whose bottom side lies under the top 1 um of the VSS rail. Each row
+       has four Metal2 stripes of 2.4 um. Two Metal3 feeds take the sources up to the HIGH rail
+       and the drains down to the VSS rail, and the ring is tied to the source feed. The gate
+       bars are carried on Metal2, with a via1 at every column, and joined right of the rows.
+   * - sense leaf
+     - mirrored, right of the shunt, its ring tied to the VSS rail
+   * - resistor leaves
+     - side by side at their pitch above the shunt, joined in Metal1 alternately at their
+       bottom and top heads, the first rising on Metal2 to the HIGH rail
+   * - stack leaves
+     - right of the resistors, one under another at the height of the leaf plus 1.8 um, the
+       first source rising on Metal2 to the HIGH rail and each drain joined on Metal2 to the
+       source of the next
+   * - Metal2 tracks
+     - two tracks 0.5 um wide above the shunt ring. The lower joins the end of the resistors,
+       the shunt gate bars and the sense drain, and the upper joins the last stack drain and the
+       sense gate.
+   * - HIGH rail
+     - Metal3 4.0 um wide along the top, above the resistors and the stack
+
+The sense leaf is mirrored so that the two tracks never cross. The 1.8 um between two stack
+leaves keeps a p-well between their n-wells (rule NW.b1), which sit at the sources of different
+devices. A row of shunt fingers that leaves less than 0.5 um for each of its two feeds is
+refused with the limiter's name.
+
+The tiler labels the inner nets of each block on Metal2 with the limiter's prefix, ``l`` and its
+name. The labels make them nets of the top cell, so that the benches can probe them in the
+extracted netlist. The nodes between resistor segments carry none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - label
+     - Metal2 shape
+   * - ldc_gate, lrfp_gate, lrfn_gate
+     - upper track
+   * - ldc_shunt, lrfp_shunt, lrfn_shunt
+     - lower track
+   * - ldc_stackK, lrfp_stackK, lrfn_stackK
+     - link from the drain of stack device K to the source of device K + 1, where there are two
+       or more
+
+The blocks stand 2.0 um from the bridge, from each other and from their lanes, and each lane
+and strap is Metal3 4.0 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limiter
+     - place
+     - HIGH
+     - VSS
+   * - rfp
+     - left of the bridge, on the bottom edge
+     - a lane up the left side of the bridge, from the block's HIGH rail to the RFP bus
+     - the block's VSS rail, carried along the bottom to the VSS bus
+   * - rfn
+     - right of the bridge beyond its lane, on the bottom edge
+     - a lane up the right side of the bridge, from the block's HIGH rail to the RFN bus
+     - a strap along the bottom edge to the VSS bus
+   * - dc
+     - right of the bridge beyond the rfn lane, its top level with the top of the VOUT bus
+     - its HIGH rail carried to the VOUT bus
+     - a lane down the outer edge to the strap along the bottom
+
+The bridge stays where the table without limiters puts it. The floorplan refuses a limiter
+other than dc, rfp and rfn, a limiter whose high side is not its port, buses narrower than the
+4.0 um rails, a lane that would meet the VSS or VOUT rail, and a VOUT bus too low for the dc
+block to stand 2.0 um above the rfn block.
+
+The engine's script ``build/implant-6m78/rectifier_implant_6m78.layout.tcl``, which
+``engine/floorplan.tcl`` writes again unchanged from the size table on the tree of commit
+d01b020, holds three blocks of 33.12 by 54.92 um. The rfp block spans x from -38.24 to -5.12 um,
+the rfn block x from 107.32 to 140.44 um at the bottom and the dc block the same x at y from
+121.28 to 176.2 um. The lane that takes the dc block's VSS down runs at x from 142.44 to 146.44
+um, and the cell's box is -38.24, 0 to 146.44, 176.2 um.
+
+Run with ``LIMITER``, ``PREFIX`` and ``CELL`` in place of ``SIZES``, the tiler draws one limiter
+block alone, its rails the pins HIGH and VSS, through ``floorplan::limiterCell``. That is how
+the test cell of the limiter is made (``doc/leaf_cells.rst``).
+
+``tests/floorplan.test`` holds the placement on ``tests/cases/sizes/limiters.tcl``, the bridge
+of implant-6m78 with a limiter of one stack device, 8 segments and 40 fingers on VOUT and one of
+two stack devices, 8 segments and 40 fingers on each input. floorplan-5.1 to floorplan-5.4 hold
+that the bridge does not move, that each block stands in its place, that the labels carry the
+prefix, and that Magic draws the bounding box of the plan, 32540.616 um2. floorplan-5.5 to
+floorplan-5.9 hold the refusals of a VOUT bus 0.01 um too low for the dc block, of buses of 3.99
+um, of a small bridge whose rfn lane would meet the VOUT rail and of a limiter on RFN whose high
+side is RFP, and that the VOUT bus 0.01 um higher and buses of 4.0 um are taken. floorplan-6.1
+to floorplan-6.4 hold the rows of the shunt (1, 3, 2 and 4 rows for 20, 21, 40 and 80 fingers),
+the refusal of a row of one finger, the shunt's gate bars and well ties on a block of one stack
+device, 8 segments and 40 fingers, which measures 33.12 by 66.92 um, and three stack devices
+5.69 um apart with each link labelled. tile-3.1 to tile-3.3 of ``tests/tile.test`` draw the test
+limiter, extract every one of its devices on its nets with its model and size, and refuse a
+shunt of one finger. In runs of ``tclsh tests/all.tcl -only`` on a copy of the tree of commit
+d01b020, floorplan.test passed 27 of 27 and tile.test 9 of 9.
+
 Conduction path
 ---------------
 
@@ -97,20 +214,23 @@ C netlist of the layout, as ``signoff extract -D reduced=`` writes it to
 ``build/full/CELL.spice``, and the schematic ``build/CONFIG/CELL.spice``. Every terminal of
 every finger, gate and bulk included, must reach its port through the wiring. The fingers are
 grouped into MP1, MP2, MN1 and MN2 as the schematic connects them, and each group must have
-the schematic's finger count and summed width. The check solves the wiring network for the
-resistance between the port and the shorted drain, source, gate and bulk terminals of each
-transistor and prints all four. The two conduction paths are the sums over the drain and
-source terminals that carry current in each half period, and ``make path-resistance`` fails
-where the worse path exceeds the budget in the Makefile, 2 ohm. The gate and bulk figures are
-printed only.
+the schematic's finger count and summed width. The limiter transistors, whose schematic
+instances begin with ``XLDC_``, ``XLRFP_`` or ``XLRFN_``, carry none of that current. The check
+lists them as not on a path and refuses one that is wired as a finger of the bridge. The check
+solves the wiring network for the resistance between the port and the shorted drain, source,
+gate and bulk terminals of each transistor and prints all four. The two conduction paths are
+the sums over the drain and source terminals that carry current in each half period, and
+``make path-resistance`` fails where the worse path exceeds the budget in the Makefile, 2 ohm.
+The gate and bulk figures are printed only.
 
 Straps
 ------
 
 The geometry of the cell is computed apart from Magic. ``engine/floorplan.tcl`` turns a size
 table and the leaf table into a plan, a dict that holds each array's geometry and origin, its
-ring, feeds and tie, the buses and their Metal4 and Metal5 stacks, the gate straps, the pins
-and the bounding box, with the few drawing rules the tiler needs. ``layout/tile.tcl`` only
+ring, feeds and tie, the buses and their Metal4 and Metal5 stacks, the gate straps, the limiter
+blocks and their Metal3 lanes and straps, the pins and the bounding box, with the few drawing
+rules the tiler needs. ``layout/tile.tcl`` only
 draws a plan. Run with ``SIZES`` it plans that table itself, and ``floorplan::script`` writes a
 Magic script that holds the plan as a dict literal and draws it through the tiler's procedures.
 The script sources ``layout/tile.tcl`` by a path relative to the project's root, so Magic runs
@@ -122,9 +242,10 @@ it from there, as make does.
    GDS=build/gds/CELL.gds MAG=build/CONFIG/mag magic -dnull -noconsole -rcfile $MAGICRC \
        build/CONFIG/CELL.layout.tcl </dev/null
 
-``floorplan::area`` gives the area of the bounding box, 6287.888 um2 for implant-6m78, which is
-signoff's figure. The box takes in the n-well of the n+ rings and the gate strap pads, which
-lie outside the buses where the NMOS column is the wider.
+``floorplan::area`` gives the area of the bounding box, which is signoff's figure. For
+implant-6m78 as the engine sizes it, limiters included, that is 184.68 by 176.2 um, or
+32540.616 um2. The box takes in the n-well of the n+ rings and the gate strap pads, which lie
+outside the buses where the NMOS column is the wider, and the limiter blocks with their lanes.
 
 ``engine/straps.tcl`` predicts the resistance from each drain and source terminal of each array
 to its pin, from the drawn geometry of a plan. Every finger is taken to carry an equal share of
@@ -277,22 +398,28 @@ Guard rings
 
 ``make check`` runs ``checks/guard_ring.tcl`` on every test cell and rectifier with its
 schematic. Magic flattens the layout into ``build/check``, and a log line in which Magic reports
-a cell that it could not read fails the check. The check floods the space outside each tap ring
+a cell that it could not read fails the check. The check floods the space outside the tap rings
 on a grid compressed to the rectangles' edges, and every hv transistor must lie inside a closed
-ring of its own tap type, p+ around NMOS and n+ around PMOS. It counts the transistors of each
-kind as connected regions of gate rectangles and holds each count to the fingers of that model
-in the schematic, 1000 PMOS and 150 NMOS for implant-6m78 as the engine sizes it. The check prints the time of the
-flattening and of the check for every layout. On implant-6m78 of 1150 fingers they were 0.34 to
-0.46 s and 0.95 to 1.63 s in three runs of ``tclsh checks/guard_ring.tcl
+ring of its own tap type, p+ around NMOS and n+ around PMOS. Each connected region of tap is
+flooded alone with the diffusion inside its bounding box, since a closed ring lies within one
+such region and a flood of the whole layout costs the product of all its distinct edges across
+and along. The check counts the transistors of each kind as connected regions of gate
+rectangles and holds each count to the fingers of that model in the schematic. For
+implant-6m78 as the engine sizes it, limiters included, that is 1063 PMOS and 156 NMOS.
+
+The check prints the time of the flattening and of the check for every layout. On implant-6m78
+of 1150 fingers, before the limiters and the flood by regions, they were 0.34 to 0.46 s and 0.95
+to 1.63 s in three runs of ``tclsh checks/guard_ring.tcl
 build/implant-6m78/mag/rectifier_implant_6m78.mag build/implant-6m78/rectifier_implant_6m78.spice``
 at commit 4fd807e with the tree built. On the first bridge of 250 fingers the check took 0.19 to
-0.22 s at commit 9a97014, so its time grows about in proportion to the fingers.
+0.22 s at commit 9a97014. In one run of ``make check`` on a copy of the tree of commit d01b020,
+on implant-6m78 with its limiters, they were 0.42 s and 2.14 s.
 
 The planted fault ``tests/faults/guard_ring_gap.patch`` makes the tiler leave out the second
 straight piece on the left side of the ring around MN1. The faults check of
 ``signoff/implant-6m78.toml`` rebuilds the layout under it and requires ``make check`` to fail.
-The check then reports that 75 of 150 NMOS transistors lie in no closed p+ ring and names the
-first three open diffusion rectangles.
+In the signoff run of commit fa0fbf3 the check then reported that 75 of 156 NMOS transistors lie
+in no closed p+ ring and named the first three open diffusion rectangles.
 
 Notes
 -----
@@ -304,12 +431,24 @@ written from the flattened interaction, and the kit's KLayout deck finds no viol
 Results
 -------
 
-In the CI run of commit 49c833a described in ``doc/budget.rst``, ``signoff run
-signoff/implant-6m78.toml`` found the engine-sized rectifier_implant_6m78 of 1150 fingers clean
-in the kit's DRC deck and matching its schematic in LVS, with an area of 16993 um2, which the
-floorplan predicted as 16992.7 um2. The planted faults ``tests/faults/open_gate_strap.patch``,
-which leaves out the via that lands the gate strap of MN1 on the RFN bus, and
-``tests/faults/guard_ring_gap.patch`` were caught by LVS and by ``make check``. ``make
-path-resistance`` in the same run gave 1.142381 ohm for the path while RFP is high and 1.335129
-ohm while RFN is high. The first bridge of 250 fingers, now the test bridge, gave 6287.9 um2 and
-1.408162 and 1.475979 ohm in the CI run of commit 50a9b3c.
+In the signoff run of commit fa0fbf3, ``signoff run signoff/implant-6m78.toml`` found the
+engine-sized rectifier_implant_6m78 with its three limiters clean in the kit's DRC deck and
+matching its schematic in LVS, 28 devices and 4 ports, with an area of 32541 um2, which the
+floorplan gives as 32540.616 um2. The planted faults ``tests/faults/limiter_short.patch``,
+``tests/faults/open_gate_strap.patch`` and ``tests/faults/guard_ring_gap.patch`` were caught.
+Under the first, LVS found the nets ldc_gate, lrfp_gate and lrfn_gate joined to VSS. The run as
+a whole failed on its spec check and on the missing LEF view, which the layout does not decide
+(``doc/limiters.rst``). ``checks/path_resistance.tcl -limit 2.0`` on Magic's full netlist of
+that layout in ``build/full``, run on a copy of the tree of commit d01b020, gave 1.143357 ohm
+for the path while RFP is high and 1.335073 ohm while RFN is high, and listed the stack, mirror,
+sense and shunt of each limiter as not on a path.
+
+Before the limiters, in the CI run of commit 49c833a described in ``doc/budget.rst``, ``signoff
+run signoff/implant-6m78.toml`` found the engine-sized rectifier_implant_6m78 of 1150 fingers
+clean in the kit's DRC deck and matching its schematic in LVS, with an area of 16993 um2, which
+the floorplan predicted as 16992.7 um2. The planted faults
+``tests/faults/open_gate_strap.patch``, which leaves out the via that lands the gate strap of
+MN1 on the RFN bus, and ``tests/faults/guard_ring_gap.patch`` were caught by LVS and by ``make
+check``. ``make path-resistance`` in the same run gave 1.142381 ohm for the path while RFP is
+high and 1.335129 ohm while RFN is high. The first bridge of 250 fingers, now the test bridge,
+gave 6287.9 um2 and 1.408162 and 1.475979 ohm in the CI run of commit 50a9b3c.

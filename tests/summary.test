@@ -151,7 +151,7 @@ test summary-6.2 {the command fails on a garbled file and writes nothing} -body 
 
 test summary-6.3 {a configuration without values fails with the path} -body {
     run no_such_configuration
-} -match glob -result {1 {limits: cannot read */signoff/no_such_configuration.limits.toml}}
+} -match glob -result {1 {limits: cannot read */signoff/no_such_configuration.toml}}
 
 test summary-6.4 {-limits without -values and -out is refused} -body {
     run -limits $limits
@@ -204,5 +204,10 @@ test summary-7.3 {the run's least and greatest lie at samples and points, not at
         [file join $root tests fixtures summary leaves_probe values.csv]]
     list [pick $rows nmos_finger_on_resistance {least_at greatest_at}] [pick $rows pmos_finger_on_resistance {least_at greatest_at worse_at}]
 } -result {{{ss_cold sample 2} {tt sample 1}} {{ff_hot vdd=3.0} {ss_cold vdd=2.5} {ss_cold vdd=2.5}}}
+
+test summary-5.10 {a configuration's own row follows the rows of the limits file that it includes} -body {
+    set rows [summary::rows [file join $cases own_rows.toml] [file join $cases extra_row.csv]]
+    list [lmap row $rows {dict get $row row}] [dict get [lindex $rows end] least]
+} -result {{dc_output ripple ldo_output limiter_clamp_mismatch limiter_knee area efficiency} 67.3}
 
 cleanupTests

@@ -1,4 +1,4 @@
-# the engine-sized bridge of implant-6m78 with the three limiters of the design
+# the engine-sized bridge of implant-6m78 with limiters of 8 segments and 40 shunt fingers, one stack device in the DC limiter and two in each RF limiter
 
 cell rectifier_implant_6m78
 
