@@ -380,6 +380,85 @@ proc limiter::bound {curve clamp} {
     return [expr {[lindex $bounds $k-1] + $t * ([lindex $bounds $k] - [lindex $bounds $k-1])}]
 }
 
+# The DC current that the bridge drives into an output at the top amplitude, as the conduction
+# relation gives it for a load at that output. Solved at a grid of loads, from 90 % of the most
+# that the source can deliver downwards until the NMOS gate leaves its table, as for the stress
+# curve, and interpolated at an output.
+proc limiter::drive_curve {config bridge process temp} {
+    variable stressAmplitude
+    variable stressPoints
+    set operating [dict merge [sizing::operating $config] [list amplitude $stressAmplitude]]
+    set highest [expr {0.9 * $stressAmplitude / ($relations::pi * [dict get $config source_resistance])}]
+    set least 1e-5
+    set outputs {}
+    set loads {}
+    for {set k $stressPoints} {$k >= 0} {incr k -1} {
+        set load [expr {$least * pow($highest / $least, double($k) / $stressPoints)}]
+        if {[catch {relations::bridge_at [dict set operating load $load] $bridge $process $temp} figures]} {
+            if {[string match "*vgs * V is outside the table*" $figures]} break
+            error $figures
+        }
+        set output [dict get $figures vout_v]
+        if {![number::finite $output]} {
+            error "limiter: the bridge at $stressAmplitude V gives no output for a load of $load A at $process, $temp C"
+        }
+        if {[llength $outputs] && $output <= [lindex $outputs 0]} {
+            error "limiter: the output of the bridge at $stressAmplitude V does not fall with the load at $process, $temp C"
+        }
+        set outputs [linsert $outputs 0 $output]
+        set loads [linsert $loads 0 $load]
+    }
+    if {[llength $outputs] < 2} {
+        error "limiter: no drive curve at $process, $temp C, the NMOS gate leaves its table at the first point"
+    }
+    return [dict create outputs $outputs loads $loads]
+}
+
+# the current that the drive curve gives at an output, or an error outside it
+proc limiter::drive {curve output} {
+    set outputs [dict get $curve outputs]
+    set loads [dict get $curve loads]
+    if {![number::finite $output] || $output > [lindex $outputs 0] || $output < [lindex $outputs end]} {
+        error [format "limiter: an output of %s V lies outside the drive curve, %.4g to %.4g V" \
+            $output [lindex $outputs end] [lindex $outputs 0]]
+    }
+    for {set k 1} {$k < [llength $outputs]} {incr k} {
+        if {[lindex $outputs $k] <= $output} break
+    }
+    set upper [lindex $outputs $k-1]
+    set lower [lindex $outputs $k]
+    set t [expr {($upper - $output) / ($upper - $lower)}]
+    return [expr {exp(log([lindex $loads $k-1]) + $t * (log([lindex $loads $k]) - log([lindex $loads $k-1])))}]
+}
+
+# The output at which a DC limiter takes all that the bridge drives at the top amplitude and no
+# load, as {voltage exact}, or as {top above} where the limiter takes less at the top of its
+# tables or of the drive curve.
+proc limiter::operating {option pairing curve} {
+    variable steps
+    lassign $pairing process temp
+    lassign [stack_span $process $temp [dict get $option stack]] low high
+    set outputs [dict get $curve outputs]
+    set high [expr {min($high, [tables::top pmos_stack $process $temp vsd], [lindex $outputs 0])}]
+    set low [expr {max($low, [lindex $outputs end])}]
+    if {[total $option $pairing $low] >= [drive $curve $low]} {
+        error [format "limiter: %s takes all that the bridge drives at %.4g V, the foot of the tables at %s" \
+            [Describe $option] $low [pairing_name $pairing]]
+    }
+    if {[total $option $pairing $high] < [drive $curve $high]} {
+        return [list $high above]
+    }
+    for {set i 0} {$i < $steps} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {[total $option $pairing $middle] < [drive $curve $middle]} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [list [expr {($low + $high) / 2}] exact]
+}
+
 # least and greatest
 
 # The item of least value of a list of {value ...}, the first of equals.
@@ -453,7 +532,8 @@ proc limiter::bridge_figures {config bridge} {
             set output [dict get $normal vout_v]
             dict set figures $process/$temp [dict create output_v $output \
                 input_v [expr {$output + [dict get $normal pmos_v]}] \
-                stress [stress_curve $config $bridge $process $temp]]
+                stress [stress_curve $config $bridge $process $temp] \
+                drive [drive_curve $config $bridge $process $temp]]
         }
     }
     return $figures
@@ -476,10 +556,11 @@ proc limiter::options {} {
 
 # Margins in volts of the DC limiter at each pairing, as {margin side pairing kind}: leakage
 # is the voltage at its share of the load less the normal output, stress the clamp bound less
-# the clamp. Where the current is not reached within the tables, the voltage lies above their
-# top, and the margin is known only to lie above (leakage) or below (stress) the figure given.
-# A clamp above the stress curve has a bound below the rating.
-proc limiter::dc_margins {config figures iclamp option} {
+# the output at which the limiter takes all that the bridge drives at the top amplitude and no
+# load. Where the current is not reached within the tables, the voltage lies above their top,
+# and the margin is known only to lie above (leakage) or below (stress) the figure given. An
+# output above the stress curve has a bound below the rating.
+proc limiter::dc_margins {config figures option} {
     variable leakageShare
     variable rating
     set leakage [expr {$leakageShare * [dict get $config load]}]
@@ -489,7 +570,7 @@ proc limiter::dc_margins {config figures iclamp option} {
         set normal [dict get $figures $process/$temp]
         lassign [reach $option $pairing $leakage] voltage kind
         lappend margins [list [expr {$voltage - [dict get $normal output_v]}] leakage $pairing $kind]
-        lassign [reach $option $pairing $iclamp] clamp kind
+        lassign [operating $option $pairing [dict get $normal drive]] clamp kind
         set stress [dict get $normal stress]
         if {$kind eq "above" || $clamp > [lindex [dict get $stress outputs] 0]} {
             lappend margins [list [expr {$rating - $clamp}] stress $pairing below]
@@ -594,7 +675,7 @@ proc limiter::Search {label name margins} {
 proc limiter::choose {config bridge iclamp} {
     set name [dict get $config name]
     set figures [bridge_figures $config $bridge]
-    set dc [Search "DC limiter" $name [list limiter::dc_margins $config $figures $iclamp]]
+    set dc [Search "DC limiter" $name [list limiter::dc_margins $config $figures]]
     set clamps {}
     foreach pairing [pairings] {
         dict set clamps $pairing [voltage [dict get $dc option] $pairing $iclamp]
@@ -609,14 +690,21 @@ proc limiter::choose {config bridge iclamp} {
 proc limiter::corner_figures {config bridge choice corner} {
     variable kneeCurrent
     variable rating
+    variable stressAmplitude
     set pairing [corner $corner]
     lassign $pairing process temp
     set normal [dict get $choice figures $process/$temp]
     set dc [dict get $choice dc option]
     set rf [dict get $choice rf option]
     set clamp [voltage $dc $pairing [dict get $choice iclamp]]
+    lassign [operating $dc $pairing [dict get $normal drive]] limit kind
+    if {$kind ne "exact"} {
+        error [format "limiter: the output at %.1f V and no load lies above %.4g V, the top of the tables at %s" \
+            $stressAmplitude $limit [pairing_name $pairing]]
+    }
+    set bound [bound [dict get $normal stress] $limit]
     return [dict create clamp_v $clamp knee_v [voltage $dc $pairing $kneeCurrent] \
-        bound_v [bound [dict get $normal stress] $clamp] \
+        limit_v $limit bound_v $bound stress_v [expr {$limit + $rating - $bound}] \
         output_v [dict get $normal output_v] input_v [dict get $normal input_v] \
         dc_leakage_a [total $dc $pairing [dict get $normal output_v]] \
         rf_leakage_a [total $rf $pairing [dict get $normal input_v]] \
@@ -670,21 +758,23 @@ proc limiter::report {config bridge choice} {
     variable reported
     variable leakageShare
     variable kneeCurrent
+    variable stressAmplitude
     set lines [list "Limiters"]
     foreach {label key} {"DC limiter" dc "RF limiters on RFP and RFN" rf} {
         set option [dict get $choice $key option]
         lappend lines [format "  %s: %s, %.2f kohm at typ" $label [Describe $option] \
             [expr {[dict get $option segments] * [segment_ohm typ] / 1e3}]]
     }
-    lappend lines [format "  clamp at %s, knee at %s, leakage within %s, %s forced into an input" \
-        [config::engineering [dict get $choice iclamp] A] [config::engineering $kneeCurrent A] \
+    lappend lines [format "  clamp at %s, knee at %s, limit and stress at %.1f V and no load, leakage within %s, %s forced into an input" \
+        [config::engineering [dict get $choice iclamp] A] [config::engineering $kneeCurrent A] $stressAmplitude \
         [config::engineering [expr {$leakageShare * [dict get $config load]}] A] [config::engineering [Force $config] A]]
-    lappend lines [format "  %-12s %8s %8s %8s %8s %10s %8s %10s %8s" corner clamp_v knee_v bound_v vout_v dc_leak_ua \
-        vin_v rf_leak_ua forced_v]
+    lappend lines [format "  %-12s %8s %8s %8s %8s %8s %8s %10s %8s %10s %8s" corner clamp_v knee_v limit_v bound_v \
+        stress_v vout_v dc_leak_ua vin_v rf_leak_ua forced_v]
     foreach corner $reported {
         set figures [corner_figures $config $bridge $choice $corner]
-        lappend lines [format "  %-12s %8.4f %8.4f %8.4f %8.4f %10.4f %8.4f %10.4f %8.4f" $corner \
-            [dict get $figures clamp_v] [dict get $figures knee_v] [dict get $figures bound_v] \
+        lappend lines [format "  %-12s %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %10.4f %8.4f %10.4f %8.4f" $corner \
+            [dict get $figures clamp_v] [dict get $figures knee_v] [dict get $figures limit_v] \
+            [dict get $figures bound_v] [dict get $figures stress_v] \
             [dict get $figures output_v] [expr {1e6 * [dict get $figures dc_leakage_a]}] \
             [dict get $figures input_v] [expr {1e6 * [dict get $figures rf_leakage_a]}] [dict get $figures forced_v]]
     }

@@ -460,8 +460,8 @@ test limiter-13.2 {clamp_bound of signoff/implant-6m78.toml is the engine's clam
     close $channel
     set bound ""
     foreach line $lines {
-        if {[lindex $line 0] eq "ss_cold" && [llength $line] == 9} {
-            set bound [lindex $line 3]
+        if {[lindex $line 0] eq "ss_cold" && [llength $line] == 11} {
+            set bound [lindex $line 4]
         }
     }
     if {![string is double -strict $bound]} {
@@ -485,18 +485,56 @@ test limiter-13.3 {the engine's DC limiter current of implant-6m78 within 10 % o
     }
 } -result {{ss_cold within} {ff_hot within}}
 
-# The engine's stress at the clamp: the clamp at iclamp plus the rating less the clamp bound there.
+# The engine's stress at 5.0 V and no load: the output at which the DC limiter takes all that
+# the bridge drives, plus the rating less the clamp bound there.
 test limiter-13.4 {the engine's device stress of implant-6m78 at 5.0 V within 20 mV of the limit bench on its netlist at ss_cold, no load} -body {
     set table [sizes::load [implant_file sizes.tcl]]
     set config [config::read [file join $root configs implant-6m78]]
-    set clamp [limiter::voltage [dict get $table limiter dc] [limiter::corner ss_cold] 2.8e-3]
-    set curve [limiter::stress_curve $config [sizing::facts $table] ss -40]
-    set predicted [expr {$clamp + 3.3 - [limiter::bound $curve $clamp]}]
+    set bridge [sizing::facts $table]
+    lassign [limiter::operating [dict get $table limiter dc] [limiter::corner ss_cold] \
+        [limiter::drive_curve $config $bridge ss -40]] limit kind
+    set curve [limiter::stress_curve $config $bridge ss -40]
+    set predicted [expr {$limit + 3.3 - [limiter::bound $curve $limit]}]
     set params [dict merge [limits::corner_params [limits::read $implantLimits] ss_cold $implantLimits] {vdd 5.0 iload 0}]
     set run [spice::run [file join $root benches limit.sp] [implant_file rectifier_implant_6m78.spice] ss_cold \
         [file join $work limit_ss_cold] -params $params -require {vstress_max_v vout_max_v}]
     set difference [expr {$predicted - [dict get $run vstress_max_v]}]
-    expr {abs($difference) <= 0.02 ? "within" : [format "%.4f against %.4f" $predicted [dict get $run vstress_max_v]]}
-} -result within
+    list $kind [expr {abs($difference) <= 0.02 ? "within" : [format "%.4f against %.4f" $predicted [dict get $run vstress_max_v]]}]
+} -result {exact within}
+
+# drive curve and the output at 5.0 V
+test limiter-14.1 {the drive curve gives back the load of the conduction relation at its output, and falls with it} -body {
+    set config [config::read [file join $root configs implant-6m78]]
+    set operating [dict merge [sizing::operating $config] {amplitude 5.0}]
+    set curve [limiter::drive_curve $config $implantBridge ss -40]
+    set outputs [dict get $curve outputs]
+    set falling [expr {[lsort -real -decreasing $outputs] eq $outputs}]
+    lmap load {3e-3 6e-3} {
+        set output [dict get [relations::bridge_at [dict set operating load $load] $implantBridge ss -40] vout_v]
+        list $falling [expr {abs([limiter::drive $curve $output] / $load - 1) < 0.01}]
+    }
+} -result {{1 1} {1 1}}
+
+test limiter-14.2 {an output outside the drive curve and one that is not a number are refused} -body {
+    set config [config::read [file join $root configs implant-6m78]]
+    set curve [limiter::drive_curve $config $implantBridge ss -40]
+    lmap output [list 4.9 -0.5 nan] {
+        list [catch {limiter::drive $curve $output} message] [string match "limiter: an output of * V lies outside the drive curve*" $message]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test limiter-14.3 {the output at 5.0 V carries what the bridge drives, above the clamp at iclamp} -body {
+    set config [config::read [file join $root configs implant-6m78]]
+    set curve [limiter::drive_curve $config $implantBridge ss -40]
+    set pairing {ss -40 wcs}
+    lassign [limiter::operating $one $pairing $curve] output kind
+    list $kind [expr {abs([limiter::total $one $pairing $output] / [limiter::drive $curve $output] - 1) < 1e-3}] \
+        [expr {$output > [limiter::voltage $one $pairing 2.8e-3]}]
+} -result {exact 1 1}
+
+test limiter-14.4 {a limiter that draws more at the foot of its tables than the bridge drives is refused} -body {
+    set curve {outputs {3.0 2.5} loads {1e-18 2e-18}}
+    limiter::operating $one {tt 27 typ} $curve
+} -returnCodes error -match glob -result {limiter: 1 stack device, 8 segments and 40 shunt fingers takes all that the bridge drives at * V, the foot of the tables at tt, 27 C, typ}
 
 cleanupTests
