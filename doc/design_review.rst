@@ -204,7 +204,7 @@ a figure or a fault check would be weakened without any row being judged wrongly
        is never sampled.
      - medium
      - The engine reports the clamp bound that 3.3 V of stress implies at each corner. The
-       project's row clamp_bound holds clamp.vout_v to the engine's bound at ss_cold, 2.667 V,
+       project's row clamp_bound holds clamp.vout_v to the engine's bound at ss_cold, 2.668 V,
        with 30 samples at ss_cold and at ss_cold_bcs.
      - clamp_bound in ``signoff run signoff/implant-6m78.toml``: worst sample 2.3559 V at
        ss_cold in the signoff run of commit fa0fbf3, and 2.4379 V at ss_cold_bcs in that of the
@@ -249,10 +249,13 @@ a figure or a fault check would be weakened without any row being judged wrongly
        sits 23 mV above an estimate taken at the load current.
      - medium
      - The engine solves the conduction relation at the 5.0 V peak over a grid of peak currents
-       and interpolates the clamp bound at the clamp.
-     - limiter-5.1 of ``tests/limiter.test`` against a hand reading at a peak of 4 mA. At
-       ss_cold_bcs the engine's margin of 0.276 V puts the stress near 3.024 V against the
-       3.0738 V of the signoff run of commit fa0fbf3.
+       for the clamp bound, and at 5.0 V over a grid of loads for the current that the bridge
+       drives into each output. The stress side is taken at the output where the DC limiter
+       carries that current, not at iclamp.
+     - limiter-5.1 of ``tests/limiter.test`` holds the bound to a hand reading at a peak of
+       4 mA, and limiter-13.4 holds the engine's stress at ss_cold, 5.0 V and no load to the
+       limit bench on the engine's netlist within 20 mV: 2.9748 against 2.9679 V at commit
+       e5063e3. Taken at iclamp, as before that commit, it read 2.9445 V and failed.
    * - R17
      - The DC case S1 leaves out the drop of the opposite NMOS, so the worst pair is always
        RFP to RFN (3.119 V at ss, -40 C with bcs passives on the review's smaller bridge), and it
@@ -296,7 +299,9 @@ a figure or a fault check would be weakened without any row being judged wrongly
        with bcs passives, so a run at one crossing does not show that it is the worst.
      - medium
      - The engine prints the least margin of each side with its pairing.
-     - The least-margin lines of report.txt (``doc/limiters.rst``).
+     - The least-margin lines of report.txt (``doc/limiters.rst``). At commit e5063e3 the least
+       DC stress margin of implant-6m78 lies at ss, 27 C with bcs passives, 6 mV under that at
+       ss_cold_bcs.
    * - R22
      - The wells of the RF limiters follow RFP and RFN, which go to about -0.41 V at start-up,
        and forward-bias the well to substrate junction. The runs have no model of that junction.

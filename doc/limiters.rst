@@ -215,9 +215,17 @@ above it.
 VP the PMOS drop at I / NP and VN the opposite NMOS drop at I / NN, its gate at Vout + VP, as in
 the conduction relation of ``doc/sizing.rst``. The engine solves it on 80 peak currents, from
 the one that leaves 1.0 V downwards until the NMOS gate leaves its table. The clamp bound at an
-output is 3.3 V less VP and VN there, interpolated at the clamp. The bound thus counts the full
-differential from the high input to the low one, VOUT and both drops, which lies across the
-drain and gate of the NMOS that is off.
+output is 3.3 V less VP and VN there, interpolated at the output. The bound thus counts the
+full differential from the high input to the low one, VOUT and both drops, which lies across
+the drain and gate of the NMOS that is off.
+
+**Output at 5.0 V.** At 5.0 V and no load the DC limiter carries all that the bridge drives,
+which is more than iclamp, since iclamp is what 5.0 V behind 200 ohm drives into 3.4 V through
+ideal switches and the clamp sits about 1 V lower. The engine solves the conduction relation at
+5.0 V for 81 loads, from 90 % of the most that the source can deliver down to where the NMOS
+gate leaves its table, which gives the current that the bridge drives into each output. The
+output at which the DC limiter's current meets it, limit_v, is found by the same bisection, and
+the predicted device stress is limit_v plus 3.3 V less the clamp bound there.
 
 **Forced input.** With VOUT held at the DC clamp, a current forced into an input is shared
 between the bridge PMOS array of that input, conducting into VOUT, and the RF limiter on it.
@@ -246,7 +254,7 @@ Each limiter has a leakage side and a stress side, and its margin on each is a v
      - the voltage at which it draws 1 % of the load, less the normal output
      - the voltage at which it draws 1 % of the load, less the normal input peak
    * - stress
-     - the clamp bound at the clamp, less the clamp, the clamp being the voltage at iclamp
+     - the clamp bound at limit_v, less limit_v, the output at 5.0 V and no load
      - 3.3 V less the input that the forced current reaches with VOUT held at the DC clamp
 
 The normal output and input peak are the bridge's at the configuration's amplitude and full load.
@@ -275,9 +283,9 @@ configuration without a window is refused rather than searched again.
 
 report.txt prints the chosen options with the pull-up at typ, the per-corner figures and the
 least margin of each side with its pairing. The figures below are those of ``bin/rectgen size``
-at commit fa0fbf3.
+at commit e5063e3, whose choices are those of commit fa0fbf3, the layout of the signoff run.
 
-.. list-table:: limiters chosen at commit fa0fbf3
+.. list-table:: limiters chosen at commit e5063e3
    :header-rows: 1
 
    * - configuration
@@ -293,7 +301,7 @@ at commit fa0fbf3.
      - 1 stack device, 8 segments (105.12 kohm), 20 fingers
      - 1 stack device, 2 segments (26.28 kohm), 20 fingers
      - 0.201 V at ff, 85 C, wcs
-     - 0.276 V at ss, -40 C, bcs
+     - 0.243 V at ss, 27 C, bcs
      - 0.312 V at ff, 85 C, wcs
      - 0.305 V at ss, -40 C, bcs
    * - bench-1m
@@ -301,22 +309,25 @@ at commit fa0fbf3.
      - 1 stack device, 8 segments (105.12 kohm), 20 fingers
      - 2 stack devices, 16 segments (210.24 kohm), 80 fingers
      - 0.174 V at ff, 85 C, wcs
-     - 0.305 V at ss, -40 C, bcs
+     - 0.273 V at ss, 27 C, bcs
      - 0.449 V at ff, 85 C, wcs
      - 0.323 V at ss, -40 C, bcs
 
 The per-corner figures of report.txt follow. clamp_v is the DC limiter at iclamp (2.8 mA),
-knee_v at 100 uA, bound_v the clamp bound at the clamp, vout_v and vin_v the normal output and
-input peak, dc_leak_ua and rf_leak_ua the current of the DC limiter and of one RF limiter there,
-and forced_v the input under 8.5 mA.
+knee_v at 100 uA, limit_v the output at 5.0 V and no load, bound_v the clamp bound there and
+stress_v the predicted device stress, vout_v and vin_v the normal output and input peak,
+dc_leak_ua and rf_leak_ua the current of the DC limiter and of one RF limiter there, and
+forced_v the input under 8.5 mA.
 
-.. list-table:: implant-6m78, report.txt at commit fa0fbf3
+.. list-table:: implant-6m78, report.txt at commit e5063e3
    :header-rows: 1
 
    * - corner
      - clamp_v
      - knee_v
+     - limit_v
      - bound_v
+     - stress_v
      - vout_v
      - dc_leak_ua
      - vin_v
@@ -325,7 +336,9 @@ and forced_v the input under 8.5 mA.
    * - tt
      - 2.2285
      - 2.0027
-     - 2.7363
+     - 2.2816
+     - 2.7389
+     - 2.8427
      - 1.4050
      - 0.4025
      - 1.8965
@@ -334,7 +347,9 @@ and forced_v the input under 8.5 mA.
    * - ss_cold
      - 2.3115
      - 2.1421
-     - 2.6670
+     - 2.3432
+     - 2.6684
+     - 2.9748
      - 1.3226
      - 0.0114
      - 1.8983
@@ -343,7 +358,9 @@ and forced_v the input under 8.5 mA.
    * - ff_hot
      - 2.1339
      - 1.8353
-     - 2.8046
+     - 2.2166
+     - 2.8091
+     - 2.7075
      - 1.4879
      - 1.8989
      - 1.8951
@@ -352,20 +369,24 @@ and forced_v the input under 8.5 mA.
    * - ss_cold_bcs
      - 2.3946
      - 2.2086
-     - 2.6707
+     - 2.4230
+     - 2.6720
+     - 3.0510
      - 1.3226
      - 0.0114
      - 1.8983
      - 2.8554
      - 2.9950
 
-.. list-table:: bench-1m, report.txt at commit fa0fbf3
+.. list-table:: bench-1m, report.txt at commit e5063e3
    :header-rows: 1
 
    * - corner
      - clamp_v
      - knee_v
+     - limit_v
      - bound_v
+     - stress_v
      - vout_v
      - dc_leak_ua
      - vin_v
@@ -374,7 +395,9 @@ and forced_v the input under 8.5 mA.
    * - tt
      - 2.2285
      - 2.0027
-     - 2.7706
+     - 2.2842
+     - 2.7728
+     - 2.8115
      - 1.4295
      - 0.4837
      - 1.9012
@@ -383,7 +406,9 @@ and forced_v the input under 8.5 mA.
    * - ss_cold
      - 2.3115
      - 2.1421
-     - 2.6965
+     - 2.3451
+     - 2.6976
+     - 2.9474
      - 1.3446
      - 0.0162
      - 1.9022
@@ -392,7 +417,9 @@ and forced_v the input under 8.5 mA.
    * - ff_hot
      - 2.1339
      - 1.8353
-     - 2.8438
+     - 2.2200
+     - 2.8474
+     - 2.6726
      - 1.5146
      - 2.1512
      - 1.9005
@@ -401,34 +428,37 @@ and forced_v the input under 8.5 mA.
    * - ss_cold_bcs
      - 2.3946
      - 2.2086
-     - 2.6994
+     - 2.4250
+     - 2.7005
+     - 3.0245
      - 1.3446
      - 0.0162
      - 1.9022
      - 0.0023
      - 2.9769
 
-The least DC stress margin lies at ss, -40 C with bcs passives, where the clamp is highest,
+The predicted stress is highest at ss, -40 C with bcs passives, where the clamp is highest,
 and the signoff configuration of implant-6m78 adds that pairing as the corner ss_cold_bcs. The
-row clamp_bound holds the clamp bench to the bound at ss_cold, 2.667 V, which limiter-13.2 of
-``tests/limiter.test`` holds to report.txt.
+least DC stress margin of implant-6m78 lies at ss, 27 C with bcs passives, 6 mV under the
+margin at ss_cold_bcs. The row clamp_bound holds the clamp bench to
+the bound at ss_cold, 2.668 V, which limiter-13.2 of ``tests/limiter.test`` holds to report.txt.
 
 tag-13m56
 ~~~~~~~~~
 
 tag-13m56 allows 5 uA of leakage, 1 % of its 0.5 mA load, at a normal output near 2.0 V, and
 no option meets that and the clamp bound together. ``bin/rectgen size configs/tag-13m56`` at
-commit fa0fbf3 fails with
+commit e5063e3 fails with
 
 .. code-block:: text
 
    rectgen: limiter: tag-13m56 has no window for its DC limiter: none of 45 options fits, the
    best, 2 stack devices, 32 segments and 80 shunt fingers, fails on the stress side at ss,
-   -40 C, bcs, its least margin -0.309 V
+   -40 C, bcs, its least margin -0.299 V
 
 and the Makefile leaves tag-13m56 out of the configurations it sizes. The best option of each
 stack count fails as follows on the bridge of 2 x 350 PMOS and 2 x 70 NMOS fingers. The figures
-come from ``limiter::dc_margins`` at commit fa0fbf3, run from a script that is not kept.
+come from ``limiter::dc_margins`` at commit e5063e3, run from a script that is not kept.
 
 .. list-table:: best DC limiter of each stack count on tag-13m56
    :header-rows: 1
@@ -438,21 +468,21 @@ come from ``limiter::dc_margins`` at commit fa0fbf3, run from a script that is n
      - leakage margin
      - stress margin
    * - 1
-     - 4 segments, 20 fingers
-     - -0.443 V at ff, 85 C, wcs
-     - -0.168 V at ss, 85 C, bcs
+     - 2 segments, 80 fingers
+     - -0.421 V at ff, 85 C, wcs
+     - -0.420 V at ss, 85 C, bcs
    * - 2
      - 32 segments, 80 fingers
      - -0.132 V at ff, 85 C, wcs
-     - -0.309 V at ss, -40 C, bcs
+     - -0.299 V at ss, -40 C, bcs
    * - 3
-     - 32 segments, 20 fingers
-     - 0.715 V at ff, 85 C, wcs
-     - below -1.176 V at ss, 85 C, wcs
+     - 2 segments, 20 fingers
+     - 1.791 V at ff, 85 C, wcs
+     - below -0.304 V at ff, 85 C, typ
 
-One stack device fails both sides and leaks most. Two fail both sides, the stress side by more.
-Three keep the leakage side, but at ss, 85 C with wcs passives their clamp lies at 4.48 V or
-above, beyond the stress curve, so the stress margin is known only to lie below -1.176 V.
+One stack device fails both sides. Two fail both sides, the stress side by more. Three keep the
+leakage side, but the output at 5.0 V lies beyond the tables at ff, 85 C with typ passives, so
+the stress margin is known only to lie below -0.304 V.
 
 Benches and rows
 ----------------
@@ -495,7 +525,7 @@ figures are described in ``doc/benches.rst``. The rows that judge them are these
      - signoff/implant-6m78.toml
    * - clamp_bound
      - clamp.vout_v
-     - at most 2.667 V
+     - at most 2.668 V
      - 30 samples at ss_cold and ss_cold_bcs
      - signoff/implant-6m78.toml
    * - input_clamp
@@ -600,7 +630,7 @@ netlist, and 2.35779 V against 2.35830 V of vout_max_v.
      - 2.3559
      - 2.3287
      - 15.0
-     - 3.4, 2.667
+     - 3.4, 2.668
    * - limiter_knee
      - tt
      - 1.9509
@@ -642,7 +672,7 @@ rows were widened to ss_cold_bcs after that run. The signoff run of the CI run t
      - 2.4379
      - 2.4099
      - 15.3
-     - 2.667
+     - 2.668
    * - input_clamp
      - 2.9822
      - 3.0412
@@ -736,21 +766,16 @@ ss_cold.
 
 The clamp agrees within 11 mV, the knee within 22 mV and the forced input within 11 mV.
 
-The stress side does less well. The engine's DC stress margin of 0.276 V at ss, -40 C with bcs
-passives puts the stress at 3.024 V, against 3.0481 V on the schematic and 3.0738 V on the
-extraction. The clamp bound itself holds. Taken at the highest VOUT that the limit bench reached,
-the same relation gives 3.055 V against the schematic's 3.0481 V and 3.067 V against the
-extraction's 3.0738 V at ss_cold_bcs, and 2.989 V against 2.99289 V at ss_cold. The difference
-lies in the clamp. iclamp is the current that 5.0 V behind 200 ohm drives into 3.4 V through
-ideal switches, and the clamp sits about 1 V lower, so at 5.0 V and no load the bridge drives
-more into it. By the engine's own relation the DC limiter carries 3.8 mA at the 2.4268 V that
-the schematic reached at ss_cold_bcs. The highest VOUT of the limit bench therefore lies 32 mV
-(schematic) and 45 mV (extraction) above the engine's clamp there, and the stress margin is
-smaller than the engine reports, by 24 mV on the schematic and by 50 mV on the extraction.
-These stress figures were taken with ``limiter::stress_curve`` and ``limiter::bound`` at commit
-d01b020 from a script that is not kept. limiter-13.4 of ``tests/limiter.test`` holds the
-engine's stress at ss_cold and no load to the limit bench on the engine's netlist within 20 mV,
-and fails: 2.9445 V against 2.9679 V at commit e3a9f78.
+The stress side is predicted at the output at 5.0 V and no load, limit_v. At ss_cold_bcs the
+engine puts limit_v at 2.4230 V and the stress at 3.0510 V, against a highest VOUT of 2.4268 V
+and a stress of 3.0481 V on the schematic and 2.4394 V and 3.0738 V on the extraction.
+limiter-13.4 of ``tests/limiter.test`` holds the engine's stress at ss_cold and no load to the
+limit bench on the engine's netlist within 20 mV, and at commit e5063e3 read 2.9748 V against
+2.9679 V. Before that commit the engine took the stress at the clamp at iclamp, 2.8 mA, which
+lies 32 mV under the schematic's highest VOUT at ss_cold_bcs, since at 5.0 V and no load the
+bridge drives about 3.8 mA into the limiter. Its stress margins were then 24 mV too high on the
+schematic and 50 mV on the extraction, and limiter-13.4 failed at commit e3a9f78, 2.9445 V
+against 2.9679 V.
 
 Leakage
 -------
@@ -798,10 +823,6 @@ Known misses
        without the limiter lines draws 0.128 uA through the bridge PMOS, which the engine's
        limiter current leaves out. Against the 2.221 uA that remains, the engine is 9.5 % low.
        Both operating points were run as those of the leakage paragraph.
-   * - ``rectgen:test:limiter-13.4``
-     - The engine's device stress at 5.0 V, ss_cold and no load lies 23 mV under the limit bench
-       on the schematic, since it takes the clamp at iclamp, not at the larger current that the
-       bridge drives into it at 5.0 V. Its stress margins are too high by about that much.
    * - ``tag-13m56:spec``
      - The engine refuses tag-13m56, since its DC limiter has no window. The RF limiter current
        at its normal input peak at ff_hot waits on that window too.

@@ -27,19 +27,24 @@ Files written
    * - file in build/NAME
      - contents
    * - sizes.tcl
-     - finger counts, rows, stripes, feeds and strap widths of the chosen bridge
+     - finger counts, rows, stripes, feeds and strap widths of the chosen bridge, and the
+       stack, segments and shunt fingers of its three limiters
    * - CELL.spice
      - the schematic, written from sizes.tcl alone by ``engine/netlist.tcl``
    * - predicted.csv
-     - vout_v, pce_pct, ripple_mv and t90_us at each corner, and the three feasibility bounds
+     - vout_v, pce_pct, ripple_mv and t90_us at each corner with the limiters' leakage counted
+       as a loss, the DC limiter's clamp and knee as the clamp bench gives them, and the three
+       feasibility bounds
    * - CELL.layout.tcl
      - the Magic script that tiles the cell, holding its floorplan as data
    * - report.txt
      - the bounds, the verdict and what binds, the sizes, area, path resistance, the
-       switching-delay bound, the reservoir window, the predicted figures and the estimated
-       cost of each bench
+       switching-delay bound, the reservoir window, the limiters with their figures and least
+       margins (``doc/limiters.rst``), the predicted figures and the estimated cost of each
+       bench
    * - benches/
-     - the shared benches with the configuration's cell in place of rectifier_implant_6m78
+     - the shared benches, the limiter benches among them, with the configuration's cell in
+       place of rectifier_implant_6m78
 
 Relations
 ---------
@@ -149,6 +154,11 @@ report.txt in the CI run of commit 49c833a.
      - 700 PMOS, 140 NMOS
 
 The reservoir window of bench-1m runs from 24.8 nF to 63.0 nF, so its 33 nF lies within it.
+
+The limiters are chosen after the finger search, for the bridge that it found. tag-13m56 meets
+its target on the bridge above, but no option of the limiter cell keeps both its leakage and
+its clamp within their bounds, so ``bin/rectgen size`` refuses it before it writes any file
+(``doc/limiters.rst``).
 
 Predictions against simulation
 ------------------------------
