@@ -413,30 +413,30 @@ prints an error line and leaves ngspice with exit code 1 before it prints a figu
 of two periods or fewer holds no whole period to measure, and a knee current above iclamp
 lies outside the sweep.
 
-The figures below were made by ``spice::run`` on the hand-written netlist
+The figures below were made by ``spice::run`` on the netlist
 ``tests/cases/limiter/rectifier_implant_6m78.spice``, the engine's bridge with one stack
 device, 8 segments and 40 shunt fingers in the DC limiter and two stack devices, 8 segments
 and 40 fingers in each RF limiter, with the corners' parameters from
-``signoff/implant-6m78.limits.toml`` and no mismatch.
+``signoff/implant-6m78.limits.toml`` and no mismatch, at commit b4d6d63.
 
-.. list-table:: limiter benches on the hand-written netlist
+.. list-table:: limiter benches on the netlist
    :header-rows: 1
 
    * - figure
      - tt
      - ss_cold
    * - vout_max_v, no load
-     - 2.21052
-     - 2.29438
+     - 2.21053
+     - 2.29437
    * - vout_max_v, 2 mA
-     - 2.15943
-     - 2.24969
+     - 2.15944
+     - 2.24968
    * - vstress_max_v, no load
-     - 2.77261
-     - 2.92572
+     - 2.77263
+     - 2.92571
    * - vstress_max_v, 2 mA
-     - 2.72388
-     - 2.88283
+     - 2.72404
+     - 2.88289
    * - vout_v
      - 2.15343
      - 2.25844
@@ -445,11 +445,9 @@ and 40 fingers in each RF limiter, with the corners' parameters from
      - 2.11533
    * - vin_max_v
      - 2.6754
-     - 2.86204
+     - 2.86202
 
-At tt a limit run took 1.7 to 1.8 s of CPU time, 32 or 40 carrier periods, a clamp run
-0.3 s and an inputs run 0.2 s. In every run the largest stress was RFP to RFN across the
-bridge NMOS.
+At tt a limit run took 1.4 to 1.8 s of CPU time and 32 or 40 carrier periods.
 
 Runner
 ------

@@ -186,7 +186,7 @@ bench ``benches/finger.sp``, which biases each extracted finger at 3.0 V of gate
 
 The limiter is signed off in ``layout/test/test_limiter.mag``, one limiter of the DC form with
 one stack device, 8 segments and 40 shunt fingers, against ``layout/test/test_limiter.spice``.
-That cell is not drawn by hand. The tiler draws it as a limiter block standing alone
+That cell is not a hand-drawn cell. The tiler draws it as a limiter block standing alone
 (``doc/rectifier_layout.rst``), and tile-3.1 of ``tests/tile.test`` holds that the command below
 draws the committed cell again, apart from timestamps and the paths of its leaves.
 

@@ -453,7 +453,7 @@ test limiter-13.1 {the engine's clamp and knee of implant-6m78 within 50 mV of t
     set compared
 } -result {{tt vout_v within} {tt vknee_v within} {ss_cold vout_v within} {ss_cold vknee_v within}}
 
-# The clamp bound is written into the configuration by hand, so it is held to the report.
+# The clamp bound is a number of the configuration, not read from the report, so it is held to the report.
 test limiter-13.2 {clamp_bound of signoff/implant-6m78.toml is the engine's clamp bound at ss_cold} -body {
     set channel [open [implant_file report.txt]]
     set lines [split [read $channel] \n]

@@ -8,7 +8,7 @@ set work [file join $root build benches limiter]
 set limits [file join $root signoff implant-6m78.limits.toml]
 source [file join $root tests limits.tcl]
 
-# the engine's netlist of implant-6m78 with the three limiters, written by hand
+# the engine's netlist of implant-6m78 with the three limiters, a test input written here
 set netlist [file join $cases rectifier_implant_6m78.spice]
 
 set required {

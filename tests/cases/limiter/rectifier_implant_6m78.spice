@@ -1,4 +1,4 @@
-* test input written by hand: the engine's netlist of implant-6m78 with the DC limiter and the RF limiters on RFP and RFN
+* test input written here: the engine's netlist of implant-6m78 with the DC limiter and the RF limiters on RFP and RFN
 .subckt rectifier_implant_6m78 RFP RFN VOUT VSS
 XMP1 VOUT VOUT RFP VOUT sg13_hv_pmos w=10u l=0.4u ng=1 m=500
 XMP2 VOUT VOUT RFN VOUT sg13_hv_pmos w=10u l=0.4u ng=1 m=500
