@@ -3,13 +3,13 @@ Simulation budget
 
 CI has 60 minutes on a machine of two cores. The benches run on the project's reduced
 extraction (``doc/extraction.rst``), and only the second simulation runs on Magic's full R and
-C netlist. Every bench prints its carrier periods and its CPU time, CI prints the time of each
-step and of each signoff run, and the sizing engine prices each candidate bridge at the costs
-measured here (``doc/sizing.rst``).
+C netlist. Every transient bench prints its carrier periods and its CPU time, CI prints the
+time of each step and of each signoff run, and the sizing engine prices each candidate bridge at
+the costs measured on the bridge without limiters (``doc/sizing.rst``).
 
-All figures on this page come from one CI run of commit 49c833a, in which the engine sized
-implant-6m78 at 2 x 500 PMOS and 2 x 75 NMOS fingers. Its reduced netlist holds 46 devices,
-4003 resistors and 135 capacitors.
+All figures on this page come from one CI run of commit 310246c, in which implant-6m78 holds
+the engine's bridge of 2 x 500 PMOS and 2 x 75 NMOS fingers and its three limiters. Its reduced
+netlist holds 70 devices, 5138 resistors and 1583 capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -17,36 +17,38 @@ implant-6m78 at 2 x 500 PMOS and 2 x 75 NMOS fingers. Its reduced netlist holds 
    * - run
      - command
    * - CI run
-     - ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` in a fresh clone with a copy of
+     - ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` in a fresh clone with a link to
        ``shared/`` beside it, so on two cores of the eight-core machine
 
 CI run
 ------
 
-.ci/run took 610 s in all, with every step bound to two cores.
+.ci/run took 1642 s in all, with every step bound to two cores.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - time (s)
-   * - ``make gds netlists extracted tables``, with all 45 device tables swept and the three
-       configurations sized
-     - 98
+   * - ``make gds netlists extracted tables``, with all 90 device tables swept and implant-6m78
+       and bench-1m sized
+     - 112
    * - ``signoff run signoff/leaves.toml``, SIGNOFF PASS
-     - 26
-   * - ``make test``, 780 tests, with the test bridge built and extracted
-     - 204
+     - 27
+   * - ``make test``, 925 tests of which 3 are listed misses, with the test bridge built and
+       extracted
+     - 273
    * - ``make check``
      - 3
-   * - ``signoff run signoff/implant-6m78.toml``, SIGNOFF OPEN with lef and spec open
-     - 104
+   * - ``signoff run signoff/implant-6m78.toml``, SIGNOFF OPEN with lef and spec open, at four
+       corners
+     - 826
    * - ``tclsh checks/predict.tcl implant-6m78``
      - 0
    * - ``make path-resistance``, with Magic's full netlist written by ``signoff extract``
      - 18
-   * - ``make reduction``, the second simulation
-     - 154
+   * - ``make reduction``, the second simulation with the steady and the limit bench
+     - 380
 
 The remaining seconds went to the Debian packages.
 
@@ -68,94 +70,115 @@ decks printed.
      - tt
      - reduced
      - 40
-     - 10.47
+     - 17.31
    * - steady
      - ss_cold
      - reduced
      - 40
-     - 13.68
+     - 19.58
    * - steady
      - ff_hot
      - reduced
+     - 48
+     - 21.76
+   * - steady
+     - ss_cold_bcs
+     - reduced
      - 40
-     - 8.73
+     - 18.13
    * - settle
      - tt
      - reduced
      - 148.3
-     - 28.27
+     - 68.31
    * - settle
      - ss_cold
      - reduced
-     - 148.8
-     - 26.93
+     - 148.4
+     - 70.04
    * - settle
      - ff_hot
      - reduced
-     - 148.3
-     - 29.54
+     - 155.8
+     - 75.51
+   * - settle
+     - ss_cold_bcs
+     - reduced
+     - 148.4
+     - 72.58
+   * - limit, no load
+     - tt
+     - reduced
+     - 40
+     - 18.16
+   * - limit, 2 mA
+     - tt
+     - reduced
+     - 40
+     - 17.77
+   * - limit, no load
+     - ss_cold
+     - reduced
+     - 40
+     - 18.26
+   * - limit, 2 mA
+     - ss_cold
+     - reduced
+     - 40
+     - 18.52
+   * - limit, no load
+     - ff_hot
+     - reduced
+     - 40
+     - 17.81
+   * - limit, 2 mA
+     - ff_hot
+     - reduced
+     - 40
+     - 17.59
+   * - limit, no load
+     - ss_cold_bcs
+     - reduced
+     - 40
+     - 19.03
+   * - limit, 2 mA
+     - ss_cold_bcs
+     - reduced
+     - 48
+     - 23.65
    * - steady, second simulation
      - ss_cold
      - reduced
      - 40
-     - 7.66
+     - 18.49
    * - steady, second simulation
      - ss_cold
-     - full, 1150 fingers
+     - full, 1219 fingers
      - 40
-     - 134.56
+     - 164.07
+   * - limit, second simulation
+     - ss_cold
+     - reduced
+     - 40
+     - 19.94
+   * - limit, second simulation
+     - ss_cold
+     - full, 1219 fingers
+     - 40
+     - 161.5
 
-The settle bench's periods include the 40 of its own steady search. On the reduced netlist a
-period cost 4.2 to 7.4 ms for each device, and on the full netlist 2.9 ms for each finger. Two
-benches ran at once on the two cores, which explains some of the spread. The engine prices a
-device and period of the reduced netlist at 4.8 ms and a finger and period of the full netlist
-at 3.1 ms. Those prices come from single steady runs at ss_cold on an earlier engine-sized
-bridge of 1130 fingers, 9.6 s for 40 periods of 50 reduced devices and 132.9 s for 40 periods of
-the full netlist, which were probes and are not kept.
+The settle bench's periods include the 40 of its own steady search. The transient benches of
+the signoff run printed 514 s of CPU time together. The spec check of that run took 807 s on two
+cores, about 1610 s of CPU time, so the 90 runs of the clamp bench and the 90 of the inputs bench
+took about 1100 s between them by difference, roughly 6 s each. No deck prints the CPU time of
+a DC run, so that figure is an estimate.
 
-The reduced netlist costs more a device than that of the first bridge of 250 fingers, 2.5 ms a
-device and period, because its star-mesh wiring grows faster than its devices, 4003 resistors
-for 46 devices against 210 for 10.
-
-Estimate for the three configurations
--------------------------------------
-
-The engine counts the carrier periods of each bench at three corners: 40 for the steady bench,
-40 and 52 us of carrier for the settle bench and 80 for the two loads of the limit bench. It adds
-80 periods of the full netlist for the second simulation, and prices them as above. The clamp
-bench and the mismatch samples are DC analyses and are not counted. Each configuration may cost
-640 s. The figures below are those of ``report.txt`` from ``bin/rectgen size`` at commit 49c833a.
-
-.. list-table::
-   :header-rows: 1
-
-   * - configuration
-     - fingers
-     - reduced devices
-     - periods (steady, settle, limit)
-     - estimated CPU (s)
-   * - implant-6m78
-     - 1150
-     - 46
-     - 120 + 1178 + 240
-     - 625
-   * - tag-13m56
-     - 840
-     - 34
-     - 120 + 2235 + 240
-     - 632
-   * - bench-1m
-     - 1680
-     - 68
-     - 120 + 276 + 240
-     - 624
-
-Against the run above the estimate of implant-6m78 was conservative: the benches at three
-corners took 117 s where 1178 + 120 periods at 46 devices and 4.8 ms come to 287 s, and the
-steady run of the second simulation took 135 s where its 40 periods of 1150 fingers at 3.1 ms
-come to 143 s. The limit bench is counted but does not exist yet. With
-the three configurations laid out and the limit bench in place, the simulations come to about
-32 minutes of CPU, 16 minutes on two cores, and .ci/run to about 30 minutes.
+On the reduced netlist a period of the transient benches cost 6.2 to 7.0 ms for each device,
+against 4.2 to 7.4 ms on the bridge of 46 devices without limiters in the CI run of commit
+49c833a. The engine prices a device and period of the reduced netlist at 4.8 ms and a finger and
+period of the full netlist at 3.1 ms, from single steady runs on a bridge without limiters, and
+counts neither the fourth corner nor the DC benches, so its estimate of a configuration with
+limiters is low. The whole CI run stays within 28 minutes of the 60.
 
 Conduction path
 ---------------

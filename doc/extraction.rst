@@ -199,8 +199,7 @@ signoff's.
 
 signoff extracts a GDS that it flattens itself, and on it Magic's ``extresist`` reads apart from
 the extraction of the tiled GDS. On the first bridge the two read up to 1.94 % apart in the CI
-run of commit 50a9b3c. On the engine-sized implant-6m78, in the CI run of commit 49c833a that
-``doc/budget.rst`` names, the drains of MN1 and MN2 read 4.1 % and 3.9 % apart (0.1902 against
+run of commit 50a9b3c. On the engine-sized implant-6m78, in the CI run of commit 49c833a, the drains of MN1 and MN2 read 4.1 % and 3.9 % apart (0.1902 against
 0.1984 and 0.1979 ohm), while the reduced netlist lay within 0.03 % of Magic's own extraction on
 every terminal. In probes on an earlier engine-sized bridge of 1130 fingers, which are not kept,
 the drains read 4.2 % apart as well, and Magic's own figures came back unchanged when the tiled

@@ -443,7 +443,7 @@ that layout in ``build/full``, run on a copy of the tree of commit d01b020, gave
 for the path while RFP is high and 1.335073 ohm while RFN is high, and listed the stack, mirror,
 sense and shunt of each limiter as not on a path.
 
-Before the limiters, in the CI run of commit 49c833a described in ``doc/budget.rst``, ``signoff
+Before the limiters, in the CI run of commit 49c833a, ``signoff
 run signoff/implant-6m78.toml`` found the engine-sized rectifier_implant_6m78 of 1150 fingers
 clean in the kit's DRC deck and matching its schematic in LVS, with an area of 16993 um2, which
 the floorplan predicted as 16992.7 um2. The planted faults

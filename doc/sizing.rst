@@ -111,8 +111,8 @@ The cost of a bridge is counted in carrier periods: 40 for each steady bench, 40
 52 us of carrier for each settle bench and 80 for the two loads of the limit bench, at three
 corners, on the reduced netlist of about one device per 25 fingers, and 80 periods of the full
 netlist for the second simulation. A device of the reduced netlist costs 4.8 ms a period and a
-finger of the full netlist 3.1 ms, from probe runs on an earlier engine-sized implant-6m78 that
-``doc/budget.rst`` gives with the costs of the CI run. The budget is 640 s of CPU a configuration, so that three configurations take
+finger of the full netlist 3.1 ms, from probe runs on an earlier engine-sized implant-6m78
+without limiters, against which ``doc/budget.rst`` sets the costs of the CI run. The budget is 640 s of CPU a configuration, so that three configurations take
 about 16 of CI's 60 minutes on two cores.
 
 Verdicts
@@ -164,7 +164,7 @@ Predictions against simulation
 ------------------------------
 
 implant-6m78 is compared with ``signoff run signoff/implant-6m78.toml`` on its reduced
-extraction in the CI run of commit 49c833a (``doc/budget.rst``), whose prediction check printed
+extraction in the CI run of commit 49c833a, whose prediction check printed
 the same errors. tag-13m56 and bench-1m have no layout yet and are compared with the steady
 bench on the engine's schematic, run with ``spice::run`` on build/NAME/benches/steady.sp and the
 corner parameters of each limits file, on the engine's files of commit 4fd807e.
