@@ -243,7 +243,6 @@ proc limiter::voltage {option pairing target} {
 # The voltage at a current as {voltage exact}, or as {top above} where the limiter draws less
 # at the top of its tables, so that the voltage lies above it.
 proc limiter::reach {option pairing target} {
-    variable steps
     lassign $pairing process temp
     if {![number::finite $target] || $target <= 0} {
         error "limiter: the current must be a positive number, got '$target'"
@@ -258,15 +257,35 @@ proc limiter::reach {option pairing target} {
     if {[total $option $pairing $high] < $target} {
         return [list $high above]
     }
+    return [list [Bisect $low $high [list limiter::Below $option $pairing $target]] exact]
+}
+
+# The voltage between low and high at which a test {*}below VOLTAGE turns from true to false,
+# by bisection. Each caller has checked that it is true at low and false at high.
+proc limiter::Bisect {low high below} {
+    variable steps
     for {set i 0} {$i < $steps} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        if {[total $option $pairing $middle] < $target} {
+        if {[{*}$below $middle]} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    return [list [expr {($low + $high) / 2}] exact]
+    return [expr {($low + $high) / 2}]
+}
+
+# whether a limiter carries less than a current, the forced current or what the bridge drives
+proc limiter::Below {option pairing target voltage} {
+    expr {[total $option $pairing $voltage] < $target}
+}
+
+proc limiter::BelowForce {option pairing output fingers force voltage} {
+    expr {[Shared $option $pairing $output $fingers $voltage] < $force}
+}
+
+proc limiter::BelowDrive {option pairing curve voltage} {
+    expr {[total $option $pairing $voltage] < [drive $curve $voltage]}
 }
 
 proc limiter::Describe {option} {
@@ -291,7 +310,6 @@ proc limiter::input {option pairing output fingers force} {
 
 # as reach, for the forced input
 proc limiter::input_reach {option pairing output fingers force} {
-    variable steps
     lassign $pairing process temp
     lassign [stack_span $process $temp [dict get $option stack]] low high
     set high [expr {min($high, [tables::top pmos_stack $process $temp vsd], $output + [tables::top pmos_diode $process $temp vsd])}]
@@ -302,15 +320,7 @@ proc limiter::input_reach {option pairing output fingers force} {
     if {[Shared $option $pairing $output $fingers $high] < $force} {
         return [list $high above]
     }
-    for {set i 0} {$i < $steps} {incr i} {
-        set middle [expr {($low + $high) / 2}]
-        if {[Shared $option $pairing $output $fingers $middle] < $force} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [list [expr {($low + $high) / 2}] exact]
+    return [list [Bisect $low $high [list limiter::BelowForce $option $pairing $output $fingers $force]] exact]
 }
 
 proc limiter::Shared {option pairing output fingers voltage} {
@@ -435,7 +445,6 @@ proc limiter::drive {curve output} {
 # load, as {voltage exact}, or as {top above} where the limiter takes less at the top of its
 # tables or of the drive curve.
 proc limiter::operating {option pairing curve} {
-    variable steps
     lassign $pairing process temp
     lassign [stack_span $process $temp [dict get $option stack]] low high
     set outputs [dict get $curve outputs]
@@ -448,15 +457,7 @@ proc limiter::operating {option pairing curve} {
     if {[total $option $pairing $high] < [drive $curve $high]} {
         return [list $high above]
     }
-    for {set i 0} {$i < $steps} {incr i} {
-        set middle [expr {($low + $high) / 2}]
-        if {[total $option $pairing $middle] < [drive $curve $middle]} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [list [expr {($low + $high) / 2}] exact]
+    return [list [Bisect $low $high [list limiter::BelowDrive $option $pairing $curve]] exact]
 }
 
 # least and greatest
