@@ -28,9 +28,9 @@ Below its threshold the stack draws almost nothing, the pull-up holds SHUNT near
 shunt is off. As the voltage rises, the sense current grows with the stack current until the
 drop across the pull-up passes the threshold of the shunt, which then takes the rest of the
 current. The knee, the voltage at which a limiter sinks 100 uA, lies at 2.00 V at tt for the
-DC limiter of implant-6m78 by the engine. The paper sets its thresholds at 1.4 V (DC) and
+DC limiter of implant-6m78 in the report of ``bin/rectgen size`` at commit e5063e3. The paper sets its thresholds at 1.4 V (DC) and
 1.0 V (RF). Here each limiter must stay off at the normal output or input peak of the
-rectifier, 1.3 V to 1.9 V for implant-6m78, and clamp low enough to keep the bridge within its
+rectifier, 1.3 V to 1.9 V for implant-6m78 in that report, and clamp low enough to keep the bridge within its
 rating.
 
 The plan put an rppd pull-down at the sense gate. The gate voltage was then the stack current
@@ -122,7 +122,9 @@ signoff run of commit fa0fbf3, and the window takes that move in through its pai
 
 One segment is 50 squares of rppd and two contact heads. It measures 13.14 kohm with typ
 passives, 11.84 kohm with bcs and 14.44 kohm with wcs, from the sheet resistance of each section
-of the kit's ``cornerRES.lib`` and the head resistance rzspec / W of its rppd subcircuit.
+of the kit's ``cornerRES.lib`` and the head resistance rzspec / W of its rppd subcircuit, as
+``limiter::segment_ohm`` computes them and limiter-2.1 of ``tests/limiter.test`` holds them to
+a hand calculation.
 
 Size table and netlist
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -169,7 +171,8 @@ limiter as a block between a HIGH and a VSS rail and places the three blocks bes
 bridge, rfp to its left, rfn and dc to its right (``doc/rectifier_layout.rst``). The tiler
 labels GATE, SHUNT and each stackK on Metal2 with the limiter's prefix, and the limit bench
 reads ``v(xdut.ldc_gate)`` and the other inner nets by these names. In implant-6m78 the
-limiters widen the cell from 16992.7 um2 to 32540.6 um2. The area that report.txt prints is
+limiters widen the cell from 16992.7 um2 to 32540.6 um2 in the floorplan of commit fa0fbf3, and
+the signoff run of that commit read an area of 32541 um2. The area that report.txt prints is
 that of the bridge alone, which the finger search prices.
 
 The test cell ``layout/test/test_limiter.mag`` holds one limiter of the DC form, one stack
@@ -440,7 +443,7 @@ forced_v the input under 8.5 mA.
 The predicted stress is highest at ss, -40 C with bcs passives, where the clamp is highest,
 and the signoff configuration of implant-6m78 adds that pairing as the corner ss_cold_bcs. The
 least DC stress margin of implant-6m78 lies at ss, 27 C with bcs passives, 6 mV under the
-margin at ss_cold_bcs. The row clamp_bound holds the clamp bench to
+margin at ss_cold_bcs, in the report of commit e5063e3. The row clamp_bound holds the clamp bench to
 the bound at ss_cold, 2.668 V, which limiter-13.2 of ``tests/limiter.test`` holds to report.txt.
 
 tag-13m56
@@ -541,7 +544,7 @@ figures are described in ``doc/benches.rst``. The rows that judge them are these
 
 Every corner is tt, ss_cold, ff_hot and ss_cold_bcs, the last being ss at -40 C with bcs
 passives and the locked supply and parameters. The limiter rows run at no load as well as at
-full load, since at full load the bridge alone would stay under 3.4 V. The decks give every
+full load, and no load gives the higher clamp and stress. The decks give every
 node 1 Tohm to ground for the bodies of the rppd segments, which reach only capacitors in an
 extraction (``doc/benches.rst``).
 
@@ -790,8 +793,8 @@ configuration's output lies near 2.03 V. The operating points are those of
 ``tests/cases/limiter_engine/leakage.sp``, run through ``spice::run`` at commit d01b020 from a
 script that is not kept, and limiter-13.3 of ``tests/limiter.test`` repeats the one at 2.0 V.
 
-**RF limiters.** At the normal input peak of implant-6m78, 1.90 V at every corner, the engine
-puts each RF limiter at 2.86 uA at ss_cold, 4.77 uA at tt and 6.98 uA at ff_hot, against the
+**RF limiters.** At the normal input peak of implant-6m78, 1.90 V at every corner, the report of
+``bin/rectgen size`` at commit e5063e3 puts each RF limiter at 2.86 uA at ss_cold, 4.77 uA at tt and 6.98 uA at ff_hot, against the
 20 uA that is 1 % of its 2 mA load. The same figure for tag-13m56 at ff_hot, to be held under
 1 % of its load, waits on a DC limiter window for that configuration (``tag-13m56:spec``).
 
