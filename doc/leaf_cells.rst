@@ -260,6 +260,9 @@ same commit.
      - 4706.5
      - at most 6580
 
+Both limits hold at tt, ss_cold and ff_hot, the corners at which ``signoff/leaves.toml`` runs,
+and both fingers fail them at ss and 85 C.
+
 Extraction adds 17.6 to 18.0 ohm um at the six points of the table. Magic's RC netlist of each
 test cell puts 0.90 ohm of Metal1 between each of the source and drain labels and the device,
 and 2 times 0.90 ohm times 10 um is 18.0 ohm um, which accounts for the difference. The test cells measure 78.2 um2 and
